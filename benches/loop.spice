@@ -1,0 +1,97 @@
+* okaslew loop: unity-gain loop gain by Tian's method, switch closed on 2 pF
+.include ../spice/okaslew_amp.spice
+.include adc_load.spice
+
+.param vmode=1 imode=0 vcm=0.5
+
+* SUPPLIES AND REFERENCE
+vdd vdd 0 {vdd}
+vddd vddd 0 {vdd}
+iref vdd ibias 10u
+
+* STATIC PINS
+vpd pd 0 0
+.include trim_mid.spice
+
+* INPUT
+vsrc vsrc 0 {vcm}
+rsrc vsrc vin 1k
+
+* LOOP BREAK
+* The probe sits between OUT and INN, so the DC loop stays closed and
+* both detectors and the ADC load stay on their nets.
+xdut vdd 0 ibias pd trim5 trim4 trim3 trim2 trim1 trim0 vin inn vout okaslew_amp
+vprobe inn vout dc 0 ac {vmode}
+iprobe 0 vout dc 0 ac {imode}
+
+* ADC LOAD
+vclk clk_src 0 {vdd}
+rclk clk_src clk_in 1k
+xload vddd 0 vout clk_in sample adc_load
+
+.control
+save v(vdd) v(vout) v(inn) i(vprobe) v(xdut.xcore.xota.tail) v(xdut.x) v(xdut.dl)
+
+* HEADROOM AT BOTH INPUT ENDS
+alterparam vcm=0.25
+reset
+op
+let vsd_x = v(xdut.xcore.xota.tail) - v(xdut.x)
+let vsd_dl = v(xdut.xcore.xota.tail) - v(xdut.dl)
+let pair_vsd_low = 500 * (vsd_x + vsd_dl - abs(vsd_x - vsd_dl))
+let tail_vsd_low = 1e3 * (v(vdd) - v(xdut.xcore.xota.tail))
+echo "pair_vsd_cm025_mv = $&pair_vsd_low"
+echo "tail_vsd_cm025_mv = $&tail_vsd_low"
+
+alterparam vcm=0.75
+reset
+op
+let vsd_x = v(xdut.xcore.xota.tail) - v(xdut.x)
+let vsd_dl = v(xdut.xcore.xota.tail) - v(xdut.dl)
+let pair_vsd_high = 500 * (vsd_x + vsd_dl - abs(vsd_x - vsd_dl))
+let tail_vsd_high = 1e3 * (v(vdd) - v(xdut.xcore.xota.tail))
+echo "pair_vsd_cm075_mv = $&pair_vsd_high"
+echo "tail_vsd_cm075_mv = $&tail_vsd_high"
+
+* VOLTAGE INJECTION
+alterparam vcm=0.5
+alterparam vmode=1
+alterparam imode=0
+reset
+ac dec 40 1k 2g
+let tv = -v(vout) / v(inn)
+* Plot numbers depend on what ran before, so keep this plot's name
+set vplot = $curplot
+
+* CURRENT INJECTION
+alterparam vmode=0
+alterparam imode=1
+reset
+ac dec 40 1k 2g
+let ib = -i(vprobe)
+let ti = (1 - ib) / ib
+let loop = ({$vplot}.tv * ti - 1) / ({$vplot}.tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+
+meas ac ugf when loop_db=0 fall=1
+meas ac phase_at_ugf find loop_deg at=ugf
+let pm = 180 + phase_at_ugf
+let ugf_mhz = ugf / 1e6
+let gain = loop_db[0]
+echo "pm_deg = $&pm"
+echo "ugf_mhz = $&ugf_mhz"
+echo "gain_db = $&gain"
+
+* Gain margin only where the phase reaches -180 degrees in the sweep
+let lowest_deg = vecmin(loop_deg)
+if lowest_deg < -180
+  meas ac f180 when loop_deg=-180 fall=1
+  meas ac gain_at_180 find loop_db at=f180
+  let margin = -gain_at_180
+  echo "gain_margin_db = $&margin"
+else
+  echo "note: phase stays above -180 degrees up to 2 GHz, no gain margin"
+end
+.endc
+.end

@@ -1,0 +1,67 @@
+source [file join [file dirname [info script]] measure.tcl]
+
+proc settle_edge {table name start} {
+    set time [measure::column $table time]
+    set vout [measure::column $table vout]
+    set clk [measure::column $table clk]
+    set up [measure::column $table up]
+    set dn [measure::column $table dn]
+    set vx [measure::column $table vx]
+    set ptail [measure::column $table ptail]
+
+    lassign [measure::extremes $time $clk 0 [lindex $time end]] clk_low clk_high
+    set half [expr {0.5 * ($clk_low + $clk_high)}]
+
+    # The window ends where the switch-opening edge starts: the first
+    # departure of the clock at the buffers' input from its track level
+    # by 2% of its swing. The inverters and the switch follow that
+    # edge, so the hold kick starts after it, not at the midpoint.
+    set middle [measure::first_crossing $time $clk $half fall $start]
+    set end [measure::departure $time $clk [expr {$middle - 10e-9}] \
+                 [expr {0.02 * ($clk_high - $clk_low)}]]
+
+    set result [measure::settling $time $vout $start $end 1e-3]
+    set final [dict get $result final]
+    measure::report settle_${name}_ns [expr {[dict get $result settle] * 1e9}]
+    measure::report slew_${name}_vus [expr {[measure::slew $time $vout $start $final] * 1e-6}]
+    measure::report overshoot_${name}_mv [expr {[measure::overshoot $time $vout $start $end $final] * 1e3}]
+
+    measure::report up_firings_${name} [measure::count_rises $time $up $half $start $end] %d
+    measure::report dn_firings_${name} [measure::count_rises $time $dn $half $start $end] %d
+
+    lassign [measure::extremes $time $vx $start $end] vx_min vx_max
+    measure::report vx_min_${name}_v $vx_min
+    measure::report vx_max_${name}_v $vx_max
+
+    set ptail_rest [measure::value_at $time $ptail $start]
+    lassign [measure::extremes $time $ptail $start $end] ptail_min ptail_max
+    set kick [expr {max($ptail_max - $ptail_rest, $ptail_rest - $ptail_min)}]
+    measure::report ptail_kick_${name}_mv [expr {$kick * 1e3}]
+
+    return [dict get $result settle]
+}
+
+proc settle_report {path} {
+    set table [measure::read_table $path]
+    set time [measure::column $table time]
+    set vsrc [measure::column $table vsrc]
+
+    lassign [measure::extremes $time $vsrc 0 [lindex $time end]] low high
+    set middle [expr {0.5 * ($low + $high)}]
+    set rise_middle [measure::first_crossing $time $vsrc $middle rise 0]
+    set fall_middle [measure::first_crossing $time $vsrc $middle fall $rise_middle]
+    set rise_start [measure::departure $time $vsrc [expr {$rise_middle - 10e-9}] 1e-3]
+    set fall_start [measure::departure $time $vsrc [expr {$fall_middle - 10e-9}] 1e-3]
+
+    set rise [settle_edge $table rise $rise_start]
+    set fall [settle_edge $table fall $fall_start]
+    measure::report settle_ns [expr {[measure::worst [list $rise $fall]] * 1e9}]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    set directory [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+    if {[catch {settle_report [file join $directory settle.dat]} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,8 @@
+* Trim code pins at mid-scale, code 32
+
+vtrim5 trim5 0 {vdd}
+vtrim4 trim4 0 0
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0

@@ -1,0 +1,171 @@
+namespace eval trim {
+    variable bits 6
+    variable mid_code 32
+
+    # A higher code steers more DAC current into X, which lowers VOUT - VIN.
+    variable polarity -1
+
+    # Tester voltmeter: 10 MOhm inputs, 1 us integration, 10 uV resolution
+    variable settle_time 2e-6
+    variable integration 1e-6
+    variable resolution 1e-5
+
+    variable search_vdd 1.8
+    variable search_temp 27
+}
+
+# VOLTMETER READING
+
+# The reading is one line 'dvm_reading = VALUE' in volts; anything else
+# where it should be is a fault of the tester, never a number.
+proc trim::parse_reading {text} {
+    set found {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*dvm_reading\s*=\s*(.*?)\s*$} $line -> value]} {
+            lappend found $value
+        }
+    }
+    if {[llength $found] == 0} {
+        error "trim: no voltmeter reading"
+    }
+    if {[llength $found] > 1} {
+        error "trim: [llength $found] voltmeter readings where one was expected"
+    }
+    set value [lindex $found 0]
+    if {![string is double -strict $value]} {
+        error "trim: garbled voltmeter reading '$value'"
+    }
+    if {abs($value) > 1.0} {
+        error "trim: voltmeter reading $value V is out of range"
+    }
+    return $value
+}
+
+# SEARCH
+
+# Successive approximation from the most significant bit: a bit stays
+# set while the offset keeps the sign that more code reduces. The two
+# codes either side of the sign change are then compared directly.
+proc trim::search {measure} {
+    variable bits
+    variable polarity
+    set top [expr {(1 << $bits) - 1}]
+
+    set code 0
+    for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$code | (1 << $bit)}]
+        set offset [{*}$measure $trial]
+        if {$offset * $polarity < 0} {
+            set code $trial
+        }
+    }
+
+    set best $code
+    set best_offset [{*}$measure $code]
+    if {$code < $top} {
+        set above [expr {$code + 1}]
+        set above_offset [{*}$measure $above]
+        if {abs($above_offset) < abs($best_offset)} {
+            set best $above
+            set best_offset $above_offset
+        }
+    }
+    return [list $best $best_offset]
+}
+
+# NGSPICE SESSION
+
+# ngspice resolves the deck's relative paths from the current folder, so
+# the session is opened from the deck's own folder.
+proc trim::open_session {deck} {
+    set channel [open [list | ngspice -p $deck 2>@1] r+]
+    fconfigure $channel -buffering line
+    return [dict create channel $channel count 0]
+}
+
+proc trim::close_session {session} {
+    set channel [dict get $session channel]
+    catch {puts $channel quit}
+    catch {close $channel}
+}
+
+# Sends commands and returns what ngspice printed up to the marker.
+proc trim::send {session commands} {
+    set channel [dict get $session channel]
+    set marker "trim_marker_[clock clicks]"
+    foreach command $commands {
+        puts $channel $command
+    }
+    puts $channel "echo $marker"
+    flush $channel
+
+    set output {}
+    while {[gets $channel line] >= 0} {
+        if {[string trim $line] eq $marker} {
+            return $output
+        }
+        append output $line "\n"
+    }
+    error "trim: ngspice ended before answering\n$output"
+}
+
+# One voltmeter reading of VOUT - VIN at a code, supply and temperature.
+proc trim::read_offset {session_name code vdd temp} {
+    upvar 1 $session_name session
+    variable bits
+    variable settle_time
+    variable integration
+    variable resolution
+
+    dict incr session count
+    set tag [dict get $session count]
+    set commands {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend commands "alterparam b$bit=[expr {($code >> $bit) & 1}]"
+    }
+    set stop [expr {$settle_time + $integration}]
+    lappend commands \
+        "alterparam vdd=$vdd" \
+        reset \
+        "option temp=$temp" \
+        "tran 10n $stop 0 50n" \
+        "meas tran dvm_out_$tag avg v(vout) from=$settle_time to=$stop" \
+        "meas tran dvm_in_$tag avg v(vin) from=$settle_time to=$stop" \
+        "let dvm_reading = floor((dvm_out_$tag - dvm_in_$tag) / $resolution + 0.5) * $resolution" \
+        "print dvm_reading" \
+        "destroy all"
+    set output [send $session $commands]
+    if {[regexp -line {^.*(Error|error:|failed).*$} $output line]} {
+        error "trim: ngspice reported '$line' at code $code"
+    }
+    return [parse_reading $output]
+}
+
+# PRODUCTION PROCEDURE
+
+proc trim::measure_open {vdd temp code} {
+    variable active
+    return [read_offset active $code $vdd $temp]
+}
+
+proc trim::run {deck corner_vdd corner_temp} {
+    variable search_vdd
+    variable search_temp
+    variable mid_code
+    variable active
+
+    set here [pwd]
+    cd [file dirname [file normalize $deck]]
+    set active [open_session [file tail $deck]]
+    try {
+        lassign [search [list trim::measure_open $search_vdd $search_temp]] code search_offset
+        set untrimmed [measure_open $corner_vdd $corner_temp $mid_code]
+        set trimmed [measure_open $corner_vdd $corner_temp $code]
+    } finally {
+        cd $here
+        close_session $active
+        unset active
+    }
+    return [dict create code $code search_offset $search_offset \
+                untrimmed $untrimmed trimmed $trimmed]
+}

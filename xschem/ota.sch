@@ -1,0 +1,187 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {OTA} -400 -560 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -400 -480 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -400 -450 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -400 -420 0 0 {name=p3 lab=INP}
+C {devices/ipin.sym} -400 -390 0 0 {name=p4 lab=INN}
+C {devices/opin.sym} -400 -360 0 0 {name=p5 lab=OUT}
+C {devices/iopin.sym} -400 -330 0 0 {name=p6 lab=X}
+C {devices/iopin.sym} -400 -300 0 0 {name=p7 lab=DL}
+C {devices/ipin.sym} -400 -270 0 0 {name=p8 lab=PTAIL}
+C {devices/ipin.sym} -400 -240 0 0 {name=p9 lab=PLOAD2}
+C {devices/ipin.sym} -400 -210 0 0 {name=p10 lab=PDB}
+T {INPUT STAGE} 0 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -480 0 0 {name=MTAIL
+W=53.28
+L=1
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -510 0 0 {name=l1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 -480 2 0 {name=l2 sig_type=std_logic lab=PTAIL}
+C {devices/lab_pin.sym} 20 -450 0 0 {name=l3 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 20 -480 0 0 {name=l4 sig_type=std_logic lab=VDD}
+T {16 uA, 16 fingers of the PTAIL diode} 40 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -360 0 0 {name=MINP
+W=100
+L=0.35
+nf=14
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -80 -390 0 0 {name=l5 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} -120 -360 2 0 {name=l6 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} -80 -330 0 0 {name=l7 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} -80 -360 0 0 {name=l8 sig_type=std_logic lab=VDD}
+T {weak inversion sets GBW} -60 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -360 0 0 {name=MINN
+W=100
+L=0.35
+nf=14
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 -390 0 0 {name=l9 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 140 -360 2 0 {name=l10 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 180 -330 0 0 {name=l11 sig_type=std_logic lab=DL}
+C {devices/lab_pin.sym} 180 -360 0 0 {name=l12 sig_type=std_logic lab=VDD}
+T {matches MINP} 200 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 -220 0 0 {name=MMIRROR
+W=40
+L=1
+nf=20
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -80 -250 0 0 {name=l13 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} -120 -220 2 0 {name=l14 sig_type=std_logic lab=DL}
+C {devices/lab_pin.sym} -80 -190 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -80 -220 0 0 {name=l16 sig_type=std_logic lab=VSS}
+T {matches MDIODE} -60 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 160 -220 0 0 {name=MDIODE
+W=40
+L=1
+nf=20
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 -250 0 0 {name=l17 sig_type=std_logic lab=DL}
+C {devices/lab_pin.sym} 140 -220 2 0 {name=l18 sig_type=std_logic lab=DL}
+C {devices/lab_pin.sym} 180 -190 0 0 {name=l19 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 180 -220 0 0 {name=l20 sig_type=std_logic lab=VSS}
+T {deep weak inversion, DL low for the pair at 0.25 V} 200 -200 0 0 0.2 0.2 {}
+T {OUTPUT STAGE} 420 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 -480 0 0 {name=MLOAD2
+W=166.5
+L=1
+nf=50
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 -510 0 0 {name=l21 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 400 -480 2 0 {name=l22 sig_type=std_logic lab=PLOAD2}
+C {devices/lab_pin.sym} 440 -450 0 0 {name=l23 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 440 -480 0 0 {name=l24 sig_type=std_logic lab=VDD}
+T {50 uA, 50 fingers of the PLOAD2 diode} 460 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 -360 0 0 {name=M2
+W=250
+L=1
+nf=125
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 -390 0 0 {name=l25 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 400 -360 2 0 {name=l26 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 440 -330 0 0 {name=l27 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 440 -360 0 0 {name=l28 sig_type=std_logic lab=VSS}
+T {6.25 times MDIODE, X idles at DL} 460 -340 0 0 0.2 0.2 {}
+T {COMPENSATION} 760 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 760 -480 0 0 {name=RZ
+W=1
+L=14.2
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 760 -510 0 0 {name=l29 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 760 -450 0 0 {name=l30 sig_type=std_logic lab=MILLER}
+C {devices/lab_pin.sym} 740 -480 2 0 {name=l31 sig_type=std_logic lab=VSS}
+T {5 kOhm, zero near twice the GBW} 800 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -360 0 0 {name=CC model=cap_mim_m3_1 W=27.25 L=27.25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 760 -390 0 0 {name=l32 sig_type=std_logic lab=MILLER}
+C {devices/lab_pin.sym} 760 -330 0 0 {name=l33 sig_type=std_logic lab=OUT}
+T {1.5 pF sets GBW and slew} 800 -340 0 0 0.2 0.2 {}
+T {POWER DOWN} 420 -160 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 -80 0 0 {name=MPARK
+W=0.42
+L=15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 -110 0 0 {name=l34 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 400 -80 2 0 {name=l35 sig_type=std_logic lab=PDB}
+C {devices/lab_pin.sym} 440 -50 0 0 {name=l36 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 440 -80 0 0 {name=l37 sig_type=std_logic lab=VDD}
+T {under 1 uA, parks X high. L 15, the L 20 bin fails at ss} 460 -60 0 0 0.2 0.2 {}
