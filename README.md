@@ -105,7 +105,8 @@ and prints the headroom margins and the phase margin at each.
 ## CI
 
 `.ci/run` installs its packages, then runs `make test` with an empty
-HOME. The run of the committed sources on 2026-12-24
-took 6 min 20 s on 8 cores, about 2,900 core-seconds, against the plan's
-budget of 8,000 core-seconds. It ends with `SIGNOFF OPEN`, with
+HOME. Its run of these sources from a clean clone on 2026-12-24
+spent 300 s in `make test` on 8 cores, so at most 2,400 core-seconds
+(300 s times 8; the CPU time itself was not measured), against the
+plan's budget of 8,000 core-seconds. It ends with `SIGNOFF OPEN`, with
 model_settle as the only open locked row.
