@@ -6,10 +6,13 @@ low-power microcontroller on SKY130. It is a two-stage Miller op-amp
 cap_mim_m3_1 Miller capacitor, res_high_po nulling resistor) with a slew
 enhancer. Two asymmetric comparators, whose input devices have unequal
 channel lengths, watch the error between VIN and VOUT. When it exceeds
-their switching threshold (about 170 mV) one of them gates a pair of
-boost current sources into the compensation node X and the output, so a
-0.5 V step slews at about 60 to 120 V/us instead of 10 V/us. In the linear
-region the boost is idle. A bias mirror fed by a 10 uA reference
+their switching threshold (171 mV on average at tt, 138.5 to 205 mV over
+the four corners and 20 samples, printed by the idle bench in CI's run,
+schematic) one of them gates a pair of boost current sources into the
+compensation node X and the output, so a 0.5 V step slews at 58.8 to
+118.7 V/us over both edges and the four corners (settle bench, same run,
+schematic) instead of about 10 V/us unboosted (16 uA of tail current
+into 1.5 pF, by hand). In the linear region the boost is idle. A bias mirror fed by a 10 uA reference
 powers everything and takes the PD pin, and a 6-bit current DAC in the
 first-stage load trims the offset once on the tester.
 
@@ -78,7 +81,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
 (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). Rows with a tt figure only run
 at tt. On each edge at tt the settle bench fires that edge's detector
 exactly once and the other not at all. It prints V(X), which stays
-between 0.35 and 0.71 V on every edge at every corner. The falling edge
+between 0.348 and 0.705 V on every edge at every corner in the same run. The falling edge
 fires twice at ss_cold and ss_hot, which is listed.
 
 Items that are not met or not built yet are listed in `signoff/pending`,
