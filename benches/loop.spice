@@ -30,68 +30,79 @@ rclk clk_src clk_in 1k
 xload vddd 0 vout clk_in sample adc_load
 
 .control
-save v(vdd) v(vout) v(inn) i(vprobe) v(xdut.xcore.xota.tail) v(xdut.x) v(xdut.dl)
+save v(vdd) v(vout) v(inn) i(vprobe) v(xdut.xcore.xota.tail) v(xdut.x) v(xdut.xcore.xota.g) v(xdut.sx) v(xdut.sd)
+let pm_worst = 180
 
-* HEADROOM AT BOTH INPUT ENDS
-alterparam vcm=0.25
-reset
-op
-let vsd_x = v(xdut.xcore.xota.tail) - v(xdut.x)
-let vsd_dl = v(xdut.xcore.xota.tail) - v(xdut.dl)
-let pair_vsd_low = 500 * (vsd_x + vsd_dl - abs(vsd_x - vsd_dl))
-let tail_vsd_low = 1e3 * (v(vdd) - v(xdut.xcore.xota.tail))
-echo "pair_vsd_cm025_mv = $&pair_vsd_low"
-echo "tail_vsd_cm025_mv = $&tail_vsd_low"
+foreach tag 025 050 075
 
-alterparam vcm=0.75
-reset
-op
-let vsd_x = v(xdut.xcore.xota.tail) - v(xdut.x)
-let vsd_dl = v(xdut.xcore.xota.tail) - v(xdut.dl)
-let pair_vsd_high = 500 * (vsd_x + vsd_dl - abs(vsd_x - vsd_dl))
-let tail_vsd_high = 1e3 * (v(vdd) - v(xdut.xcore.xota.tail))
-echo "pair_vsd_cm075_mv = $&pair_vsd_high"
-echo "tail_vsd_cm075_mv = $&tail_vsd_high"
+* HEADROOM
+  alterparam vcm={$tag}e-2
+  alterparam vmode=1
+  alterparam imode=0
+  reset
+  op
+  let tail = v(xdut.xcore.xota.tail)
+  let pair_vsd = 1e3 * min(tail - v(xdut.sx), tail - v(xdut.sd))
+  let cascode_vds = 1e3 * min(v(xdut.x) - v(xdut.sx), v(xdut.xcore.xota.g) - v(xdut.sd))
+  let mirror_vds = 1e3 * min(v(xdut.sx), v(xdut.sd))
+  let tail_vsd = 1e3 * (v(vdd) - tail)
+  let x_v = v(xdut.x)
+  echo "pair_vsd_cm{$tag}_mv = $&pair_vsd"
+  echo "cascode_vds_cm{$tag}_mv = $&cascode_vds"
+  echo "mirror_vds_cm{$tag}_mv = $&mirror_vds"
+  echo "tail_vsd_cm{$tag}_mv = $&tail_vsd"
+  echo "x_cm{$tag}_v = $&x_v"
 
 * VOLTAGE INJECTION
-alterparam vcm=0.5
-alterparam vmode=1
-alterparam imode=0
-reset
-ac dec 40 1k 2g
-let tv = -v(vout) / v(inn)
+  ac dec 40 1k 2g
+  let tv = -v(vout) / v(inn)
 * Plot numbers depend on what ran before, so keep this plot's name
-set vplot = $curplot
+  set vplot = $curplot
 
 * CURRENT INJECTION
-alterparam vmode=0
-alterparam imode=1
-reset
-ac dec 40 1k 2g
-let ib = -i(vprobe)
-let ti = (1 - ib) / ib
-let loop = ({$vplot}.tv * ti - 1) / ({$vplot}.tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = 180 / pi * cph(loop)
+  alterparam vmode=0
+  alterparam imode=1
+  reset
+  ac dec 40 1k 2g
+  let ib = -i(vprobe)
+  let ti = (1 - ib) / ib
+  let loop = ({$vplot}.tv * ti - 1) / ({$vplot}.tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_deg = 180 / pi * cph(loop)
 
-meas ac ugf when loop_db=0 fall=1
-meas ac phase_at_ugf find loop_deg at=ugf
-let pm = 180 + phase_at_ugf
-let ugf_mhz = ugf / 1e6
-let gain = loop_db[0]
-echo "pm_deg = $&pm"
-echo "ugf_mhz = $&ugf_mhz"
-echo "gain_db = $&gain"
+  let ugf = -1
+  meas ac ugf when loop_db=0 fall=1
+  if ugf > 0
+    meas ac phase_at_ugf find loop_deg at=ugf
+    let pm = 180 + phase_at_ugf
+    let ugf_mhz = ugf / 1e6
+    let gain = loop_db[0]
+    echo "pm_cm{$tag}_deg = $&pm"
+    echo "ugf_cm{$tag}_mhz = $&ugf_mhz"
+    echo "gain_cm{$tag}_db = $&gain"
+    if pm < pm_worst
+      let pm_worst = pm
+    end
+  else
+    echo "no unity-gain crossing at CM 0.$tag V"
+    let pm_worst = -1000
+  end
 
 * Gain margin only where the phase reaches -180 degrees in the sweep
-let lowest_deg = vecmin(loop_deg)
-if lowest_deg < -180
-  meas ac f180 when loop_deg=-180 fall=1
-  meas ac gain_at_180 find loop_db at=f180
-  let margin = -gain_at_180
-  echo "gain_margin_db = $&margin"
-else
-  echo "note: phase stays above -180 degrees up to 2 GHz, no gain margin"
+  let lowest_deg = vecmin(loop_deg)
+  if lowest_deg < -180
+    meas ac f180 when loop_deg=-180 fall=1
+    meas ac gain_at_180 find loop_db at=f180
+    let margin = -gain_at_180
+    echo "gain_margin_cm{$tag}_db = $&margin"
+  else
+    echo "note: phase stays above -180 degrees up to 2 GHz at CM 0.$tag V"
+  end
+end
+
+* A missing crossing leaves no phase margin to print
+if pm_worst > -1000
+  echo "pm_deg = $&pm_worst"
 end
 .endc
 .end

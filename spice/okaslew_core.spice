@@ -1,7 +1,7 @@
 * okaslew_core: amplifier, both slew detectors and the boost sources
 
-.subckt okaslew_core VDD VSS INP INN OUT X DL PD PDB PTAIL PLOAD2 PDET PBU PBD NBU NBD
-xota VDD VSS INP INN OUT X DL PTAIL PLOAD2 PDB ota
+.subckt okaslew_core VDD VSS INP INN OUT X SX SD PD PDB PTAIL PFOLD NCAS PLOAD2 PDET PBU PBD NBU NBD
+xota VDD VSS INP INN OUT X SX SD PTAIL PFOLD NCAS PLOAD2 PD PDB ota
 
 * SLEW DETECTORS
 * The falling detector is the rising one with its inputs swapped.

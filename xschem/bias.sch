@@ -17,6 +17,8 @@ C {devices/opin.sym} -400 -240 0 0 {name=p10 lab=PBU}
 C {devices/opin.sym} -400 -200 0 0 {name=p11 lab=PBD}
 C {devices/opin.sym} -400 -160 0 0 {name=p12 lab=NBU}
 C {devices/opin.sym} -400 -120 0 0 {name=p13 lab=NBD}
+C {devices/opin.sym} -400 -80 0 0 {name=p14 lab=PFOLD}
+C {devices/opin.sym} -400 -40 0 0 {name=p15 lab=NCAS}
 T {REFERENCE} -260 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 0 0 0 {name=MN_REF
 W=10
@@ -266,7 +268,7 @@ C {devices/lab_pin.sym} 420 1380 0 1 {name=l49 sig_type=std_logic lab=WAKE}
 C {devices/lab_pin.sym} 380 1350 0 0 {name=l50 sig_type=std_logic lab=WAKEB}
 C {devices/lab_pin.sym} 420 1320 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 1350 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {drives seven boost feet} 460 1375 0 0 0.2 0.2 {}
+T {drives eight boost feet} 460 1375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1500 0 0 {name=MN_WAKE
 W=1
 L=0.15
@@ -1207,3 +1209,176 @@ C {devices/lab_pin.sym} 2940 300 0 0 {name=l246 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 2980 330 0 1 {name=l247 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2980 300 0 1 {name=l248 sig_type=std_logic lab=VSS}
 T {pull-down} 3020 325 0 0 0.2 0.2 {}
+T {PFOLD} 3560 -120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3580 0 0 0 {name=MP_PFOLD
+W=1
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3600 30 0 1 {name=lf57 sig_type=std_logic lab=PFOLD}
+C {devices/lab_pin.sym} 3560 0 0 0 {name=lf58 sig_type=std_logic lab=PFOLD}
+C {devices/lab_pin.sym} 3600 -30 0 1 {name=lf59 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3600 0 0 1 {name=lf60 sig_type=std_logic lab=VDD}
+T {unit of the fold sources, low density for matching} 3640 25 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3580 150 0 0 {name=MP_PFOLD_OFF
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3600 180 0 1 {name=lf61 sig_type=std_logic lab=PFOLD}
+C {devices/lab_pin.sym} 3560 150 0 0 {name=lf62 sig_type=std_logic lab=PDB}
+C {devices/lab_pin.sym} 3600 120 0 1 {name=lf63 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3600 150 0 1 {name=lf64 sig_type=std_logic lab=VDD}
+T {pull-up} 3640 175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3580 300 0 0 {name=MN_PFOLD
+W=1
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3600 270 0 1 {name=lf65 sig_type=std_logic lab=PFOLD}
+C {devices/lab_pin.sym} 3560 300 0 0 {name=lf66 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 3600 330 0 1 {name=lf67 sig_type=std_logic lab=PFOLD_FOOT}
+C {devices/lab_pin.sym} 3600 300 0 1 {name=lf68 sig_type=std_logic lab=VSS}
+T {1 uA sink unit} 3640 325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3580 450 0 0 {name=MN_PFOLD_FOOT
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3600 420 0 1 {name=lf69 sig_type=std_logic lab=PFOLD_FOOT}
+C {devices/lab_pin.sym} 3560 450 0 0 {name=lf70 sig_type=std_logic lab=PDB}
+C {devices/lab_pin.sym} 3600 480 0 1 {name=lf71 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3600 450 0 1 {name=lf72 sig_type=std_logic lab=VSS}
+T {leg foot} 3640 475 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3580 600 0 0 {name=MN_PFOLD_BOOST
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3600 570 0 1 {name=lf73 sig_type=std_logic lab=PFOLD}
+C {devices/lab_pin.sym} 3560 600 0 0 {name=lf74 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 3600 630 0 1 {name=lf75 sig_type=std_logic lab=PFOLD_BOOST}
+C {devices/lab_pin.sym} 3600 600 0 1 {name=lf76 sig_type=std_logic lab=VSS}
+T {wake slew, lands as the pulse ends} 3640 625 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3580 750 0 0 {name=MN_PFOLD_WAKE
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3600 720 0 1 {name=lf77 sig_type=std_logic lab=PFOLD_BOOST}
+C {devices/lab_pin.sym} 3560 750 0 0 {name=lf78 sig_type=std_logic lab=WAKE}
+C {devices/lab_pin.sym} 3600 780 0 1 {name=lf79 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3600 750 0 1 {name=lf80 sig_type=std_logic lab=VSS}
+T {boost foot} 3640 775 0 0 0.2 0.2 {}
+T {NCAS} 3900 -120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3920 0 0 0 {name=MP_NCAS
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3940 30 0 1 {name=lc225 sig_type=std_logic lab=NCAS}
+C {devices/lab_pin.sym} 3900 0 0 0 {name=lc226 sig_type=std_logic lab=FEED}
+C {devices/lab_pin.sym} 3940 -30 0 1 {name=lc227 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3940 0 0 1 {name=lc228 sig_type=std_logic lab=VDD}
+T {copy of FEED} 3980 25 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3920 150 0 0 {name=MN_NCAS
+W=0.5
+L=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3940 120 0 1 {name=lc229 sig_type=std_logic lab=NCAS}
+C {devices/lab_pin.sym} 3900 150 0 0 {name=lc230 sig_type=std_logic lab=NCAS}
+C {devices/lab_pin.sym} 3940 180 0 1 {name=lc231 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3940 150 0 1 {name=lc232 sig_type=std_logic lab=VSS}
+T {long diode, cascode sources near 0.25 V} 3980 175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3920 300 0 0 {name=MN_NCAS_OFF
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3940 270 0 1 {name=lc233 sig_type=std_logic lab=NCAS}
+C {devices/lab_pin.sym} 3900 300 0 0 {name=lc234 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 3940 330 0 1 {name=lc235 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3940 300 0 1 {name=lc236 sig_type=std_logic lab=VSS}
+T {cascodes off in power-down} 3980 325 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 240 80 240 {}
-L 4 -80 -20 -80 240 {}
-L 4 80 -20 80 240 {}
+L 4 -80 280 80 280 {}
+L 4 -80 -20 -80 280 {}
+L 4 80 -20 80 280 {}
 B 5 97.5 -2.5 102.5 2.5 {name=VDD dir=inout}
 B 5 97.5 17.5 102.5 22.5 {name=VSS dir=inout}
 B 5 97.5 37.5 102.5 42.5 {name=IBIAS dir=inout}
@@ -24,6 +24,8 @@ B 5 97.5 157.5 102.5 162.5 {name=PBU dir=out}
 B 5 97.5 177.5 102.5 182.5 {name=PBD dir=out}
 B 5 97.5 197.5 102.5 202.5 {name=NBU dir=out}
 B 5 97.5 217.5 102.5 222.5 {name=NBD dir=out}
+B 5 97.5 237.5 102.5 242.5 {name=PFOLD dir=out}
+B 5 97.5 257.5 102.5 262.5 {name=NCAS dir=out}
 L 4 80 0 100 0 {}
 T {VDD} 75 -6 0 1 0.2 0.2 {}
 L 4 80 20 100 20 {}
@@ -50,5 +52,9 @@ L 4 80 200 100 200 {}
 T {NBU} 75 194 0 1 0.2 0.2 {}
 L 4 80 220 100 220 {}
 T {NBD} 75 214 0 1 0.2 0.2 {}
-T {bias} -40 245 0 0 0.25 0.25 {}
+L 4 80 240 100 240 {}
+T {PFOLD} 75 234 0 1 0.2 0.2 {}
+L 4 80 260 100 260 {}
+T {NCAS} 75 254 0 1 0.2 0.2 {}
+T {bias} -40 285 0 0 0.25 0.25 {}
 T {@name} -80 -40 0 0 0.2 0.2 {}

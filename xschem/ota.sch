@@ -11,10 +11,14 @@ C {devices/ipin.sym} -400 -420 0 0 {name=p3 lab=INP}
 C {devices/ipin.sym} -400 -390 0 0 {name=p4 lab=INN}
 C {devices/opin.sym} -400 -360 0 0 {name=p5 lab=OUT}
 C {devices/iopin.sym} -400 -330 0 0 {name=p6 lab=X}
-C {devices/iopin.sym} -400 -300 0 0 {name=p7 lab=DL}
-C {devices/ipin.sym} -400 -270 0 0 {name=p8 lab=PTAIL}
-C {devices/ipin.sym} -400 -240 0 0 {name=p9 lab=PLOAD2}
-C {devices/ipin.sym} -400 -210 0 0 {name=p10 lab=PDB}
+C {devices/iopin.sym} -400 -300 0 0 {name=p7 lab=SX}
+C {devices/iopin.sym} -400 -270 0 0 {name=p8 lab=SD}
+C {devices/ipin.sym} -400 -240 0 0 {name=p9 lab=PTAIL}
+C {devices/ipin.sym} -400 -210 0 0 {name=p10 lab=PFOLD}
+C {devices/ipin.sym} -400 -180 0 0 {name=p11 lab=NCAS}
+C {devices/ipin.sym} -400 -150 0 0 {name=p12 lab=PLOAD2}
+C {devices/ipin.sym} -400 -120 0 0 {name=p13 lab=PD}
+C {devices/ipin.sym} -400 -90 0 0 {name=p14 lab=PDB}
 T {INPUT STAGE} 0 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -480 0 0 {name=MTAIL
 W=53.28
@@ -51,7 +55,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -80 -390 0 0 {name=l5 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} -120 -360 2 0 {name=l6 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} -80 -330 0 0 {name=l7 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} -80 -330 0 0 {name=l7 sig_type=std_logic lab=SX}
 C {devices/lab_pin.sym} -80 -360 0 0 {name=l8 sig_type=std_logic lab=VDD}
 T {weak inversion sets GBW} -60 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -360 0 0 {name=MINN
@@ -70,52 +74,14 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 180 -390 0 0 {name=l9 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 140 -360 2 0 {name=l10 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 180 -330 0 0 {name=l11 sig_type=std_logic lab=DL}
+C {devices/lab_pin.sym} 180 -330 0 0 {name=l11 sig_type=std_logic lab=SD}
 C {devices/lab_pin.sym} 180 -360 0 0 {name=l12 sig_type=std_logic lab=VDD}
 T {matches MINP} 200 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 -220 0 0 {name=MMIRROR
-W=40
-L=1
-nf=20
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -80 -250 0 0 {name=l13 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} -120 -220 2 0 {name=l14 sig_type=std_logic lab=DL}
-C {devices/lab_pin.sym} -80 -190 0 0 {name=l15 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -80 -220 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {matches MDIODE} -60 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 160 -220 0 0 {name=MDIODE
-W=40
-L=1
-nf=20
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 180 -250 0 0 {name=l17 sig_type=std_logic lab=DL}
-C {devices/lab_pin.sym} 140 -220 2 0 {name=l18 sig_type=std_logic lab=DL}
-C {devices/lab_pin.sym} 180 -190 0 0 {name=l19 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 180 -220 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {deep weak inversion, DL low for the pair at 0.25 V} 200 -200 0 0 0.2 0.2 {}
-T {OUTPUT STAGE} 420 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 -480 0 0 {name=MLOAD2
-W=166.5
-L=1
-nf=50
+T {FOLDED CASCODE} -100 -200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -120 0 0 {name=MFOLDX
+W=8
+L=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -126,15 +92,34 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 440 -510 0 0 {name=l21 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 400 -480 2 0 {name=l22 sig_type=std_logic lab=PLOAD2}
-C {devices/lab_pin.sym} 440 -450 0 0 {name=l23 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 440 -480 0 0 {name=l24 sig_type=std_logic lab=VDD}
-T {50 uA, 50 fingers of the PLOAD2 diode} 460 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 -360 0 0 {name=M2
-W=250
-L=1
-nf=125
+C {devices/lab_pin.sym} -80 -150 0 0 {name=l13 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -120 -120 2 0 {name=l14 sig_type=std_logic lab=PFOLD}
+C {devices/lab_pin.sym} -80 -90 0 0 {name=l15 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} -80 -120 0 0 {name=l16 sig_type=std_logic lab=VDD}
+T {8 uA, 8 units of the PFOLD diode} -60 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 160 -120 0 0 {name=MFOLDD
+W=8
+L=2
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 -150 0 0 {name=l17 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 140 -120 2 0 {name=l18 sig_type=std_logic lab=PFOLD}
+C {devices/lab_pin.sym} 180 -90 0 0 {name=l19 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 180 -120 0 0 {name=l20 sig_type=std_logic lab=VDD}
+T {matches MFOLDX} 200 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 30 0 0 {name=MCASX
+W=4
+L=0.5
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -145,11 +130,107 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 440 -390 0 0 {name=l25 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 400 -360 2 0 {name=l26 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 440 -330 0 0 {name=l27 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 440 -360 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {6.25 times MDIODE, X idles at DL} 460 -340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -80 0 0 0 {name=l21 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} -120 30 2 0 {name=l22 sig_type=std_logic lab=NCAS}
+C {devices/lab_pin.sym} -80 60 0 0 {name=l23 sig_type=std_logic lab=SX}
+C {devices/lab_pin.sym} -80 30 0 0 {name=l24 sig_type=std_logic lab=VSS}
+T {short L, small cap on SX} -60 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 160 30 0 0 {name=MCASD
+W=4
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l25 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 140 30 2 0 {name=l26 sig_type=std_logic lab=NCAS}
+C {devices/lab_pin.sym} 180 60 0 0 {name=l27 sig_type=std_logic lab=SD}
+C {devices/lab_pin.sym} 180 30 0 0 {name=l28 sig_type=std_logic lab=VSS}
+T {matches MCASX} 200 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 180 0 0 {name=MMIRX
+W=8
+L=2
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -80 150 0 0 {name=l29 sig_type=std_logic lab=SX}
+C {devices/lab_pin.sym} -120 180 2 0 {name=l30 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} -80 210 0 0 {name=l31 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -80 180 0 0 {name=l32 sig_type=std_logic lab=VSS}
+T {16 um2 for matching} -60 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 160 180 0 0 {name=MMIRD
+W=8
+L=2
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 150 0 0 {name=l33 sig_type=std_logic lab=SD}
+C {devices/lab_pin.sym} 140 180 2 0 {name=l34 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 180 210 0 0 {name=l35 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 180 180 0 0 {name=l36 sig_type=std_logic lab=VSS}
+T {matches MMIRX, wide-swing: gate on G} 200 200 0 0 0.2 0.2 {}
+T {OUTPUT STAGE} 420 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 -480 0 0 {name=MLOAD2
+W=119.88
+L=1
+nf=36
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 -510 0 0 {name=l37 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 400 -480 2 0 {name=l38 sig_type=std_logic lab=PLOAD2}
+C {devices/lab_pin.sym} 440 -450 0 0 {name=l39 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 440 -480 0 0 {name=l40 sig_type=std_logic lab=VDD}
+T {36 uA, 36 fingers of the PLOAD2 diode} 460 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 -360 0 0 {name=M2
+W=180
+L=1
+nf=90
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 -390 0 0 {name=l41 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 400 -360 2 0 {name=l42 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 440 -330 0 0 {name=l43 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 440 -360 0 0 {name=l44 sig_type=std_logic lab=VSS}
+T {X idles near 0.55 V} 460 -340 0 0 0.2 0.2 {}
 T {COMPENSATION} 760 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 760 -480 0 0 {name=RZ
 W=1
@@ -157,16 +238,16 @@ L=14.2
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 760 -510 0 0 {name=l29 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 760 -450 0 0 {name=l30 sig_type=std_logic lab=MILLER}
-C {devices/lab_pin.sym} 740 -480 2 0 {name=l31 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 760 -510 0 0 {name=l45 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 760 -450 0 0 {name=l46 sig_type=std_logic lab=MILLER}
+C {devices/lab_pin.sym} 740 -480 2 0 {name=l47 sig_type=std_logic lab=VSS}
 T {5 kOhm, zero near twice the GBW} 800 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -360 0 0 {name=CC model=cap_mim_m3_1 W=27.25 L=27.25 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 760 -390 0 0 {name=l32 sig_type=std_logic lab=MILLER}
-C {devices/lab_pin.sym} 760 -330 0 0 {name=l33 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 760 -390 0 0 {name=l48 sig_type=std_logic lab=MILLER}
+C {devices/lab_pin.sym} 760 -330 0 0 {name=l49 sig_type=std_logic lab=OUT}
 T {1.5 pF sets GBW and slew} 800 -340 0 0 0.2 0.2 {}
-T {POWER DOWN} 420 -160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 -80 0 0 {name=MPARK
+T {POWER DOWN} 420 -50 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 30 0 0 {name=MPARK
 W=0.42
 L=15
 nf=1
@@ -180,8 +261,27 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 440 -110 0 0 {name=l34 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 400 -80 2 0 {name=l35 sig_type=std_logic lab=PDB}
-C {devices/lab_pin.sym} 440 -50 0 0 {name=l36 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 440 -80 0 0 {name=l37 sig_type=std_logic lab=VDD}
-T {under 1 uA, parks X high. L 15, the L 20 bin fails at ss} 460 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 440 0 0 0 {name=l50 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 400 30 2 0 {name=l51 sig_type=std_logic lab=PDB}
+C {devices/lab_pin.sym} 440 60 0 0 {name=l52 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 440 30 0 0 {name=l53 sig_type=std_logic lab=VDD}
+T {under 1 uA, parks X high. L 15, the L 20 bin fails at ss} 460 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 180 0 0 {name=MGOFF
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 150 0 0 {name=l54 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 400 180 2 0 {name=l55 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 440 210 0 0 {name=l56 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 440 180 0 0 {name=l57 sig_type=std_logic lab=VSS}
+T {holds the mirror off} 460 200 0 0 0.2 0.2 {}
