@@ -1382,3 +1382,29 @@ C {devices/lab_pin.sym} 3900 300 0 0 {name=lc234 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 3940 330 0 1 {name=lc235 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3940 300 0 1 {name=lc236 sig_type=std_logic lab=VSS}
 T {cascodes off in power-down} 3980 325 0 0 0.2 0.2 {}
+T {WIRE LOADS} -260 1660 0 0 0.3 0.3 {}
+T {estimated from the floorplan, about 0.1 fF/um; removed once the block is drawn} -260 1680 0 0 0.2 0.2 {}
+C {devices/code_shown.sym} -260 1700 0 0 {name=WIRE_LOADS only_toplevel=false value="CW_IBIAS IBIAS VSS 10f
+CW_WAKE WAKE VSS 10f
+CW_WAKEB WAKEB VSS 2f
+CW_TIMER TIMER VSS 2f
+CW_TIMER_FOOT TIMER_FOOT VSS 1f
+CW_NAND_MID NAND_MID VSS 1f
+CW_REF_FOOT REF_FOOT VSS 1f
+CW_PTAIL_FOOT PTAIL_FOOT VSS 1f
+CW_PTAIL_BOOST PTAIL_BOOST VSS 1f
+CW_PLOAD2_FOOT PLOAD2_FOOT VSS 1f
+CW_PLOAD2_BOOST PLOAD2_BOOST VSS 1f
+CW_PDET_FOOT PDET_FOOT VSS 1f
+CW_PDET_BOOST PDET_BOOST VSS 1f
+CW_PTRIM_FOOT PTRIM_FOOT VSS 1f
+CW_PTRIM_BOOST PTRIM_BOOST VSS 1f
+CW_PBU_FOOT PBU_FOOT VSS 1f
+CW_PBU_BOOST PBU_BOOST VSS 1f
+CW_PBD_FOOT PBD_FOOT VSS 1f
+CW_PBD_BOOST PBD_BOOST VSS 1f
+CW_FEED_FOOT FEED_FOOT VSS 1f
+CW_FEED_BOOST FEED_BOOST VSS 1f
+CW_PFOLD_FOOT PFOLD_FOOT VSS 1f
+CW_PFOLD_BOOST PFOLD_BOOST VSS 1f
+CW_FEED FEED VSS 6f"}

@@ -589,3 +589,17 @@ C {devices/lab_pin.sym} 1980 20 2 0 {name=l118 sig_type=std_logic lab=TRIM0}
 C {devices/lab_pin.sym} 2020 -10 0 0 {name=l119 sig_type=std_logic lab=TRIM0_B}
 C {devices/lab_pin.sym} 2020 20 0 0 {name=l120 sig_type=std_logic lab=VSS}
 T {minimum, static code} 2040 40 0 0 0.2 0.2 {}
+T {WIRE LOADS} 0 760 0 0 0.3 0.3 {}
+T {estimated from the floorplan, about 0.1 fF/um; removed once the block is drawn} 0 780 0 0 0.2 0.2 {}
+C {devices/code_shown.sym} 0 800 0 0 {name=WIRE_LOADS only_toplevel=false value="CW_SRC0 SRC0 VSS 1f
+CW_SRC1 SRC1 VSS 1f
+CW_SRC2 SRC2 VSS 1f
+CW_SRC3 SRC3 VSS 1f
+CW_SRC4 SRC4 VSS 1f
+CW_SRC5 SRC5 VSS 1f
+CW_TRIM0_B TRIM0_B VSS 1f
+CW_TRIM1_B TRIM1_B VSS 1f
+CW_TRIM2_B TRIM2_B VSS 1f
+CW_TRIM3_B TRIM3_B VSS 1f
+CW_TRIM4_B TRIM4_B VSS 1f
+CW_TRIM5_B TRIM5_B VSS 1f"}
