@@ -233,15 +233,15 @@ C {devices/lab_pin.sym} 440 -360 0 0 {name=l44 sig_type=std_logic lab=VSS}
 T {X idles near 0.55 V} 460 -340 0 0 0.2 0.2 {}
 T {COMPENSATION} 760 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 760 -480 0 0 {name=RZ
-W=1
-L=14.2
+W=1.41
+L=20
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 760 -510 0 0 {name=l45 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 760 -450 0 0 {name=l46 sig_type=std_logic lab=MILLER}
 C {devices/lab_pin.sym} 740 -480 2 0 {name=l47 sig_type=std_logic lab=VSS}
-T {5 kOhm, zero near twice the GBW} 800 -460 0 0 0.2 0.2 {}
+T {5 kOhm, zero near twice the GBW. W 1.41 is a drawn width of the kit} 800 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -360 0 0 {name=CC model=cap_mim_m3_1 W=27.25 L=27.25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 760 -390 0 0 {name=l48 sig_type=std_logic lab=MILLER}
 C {devices/lab_pin.sym} 760 -330 0 0 {name=l49 sig_type=std_logic lab=OUT}
