@@ -66,6 +66,42 @@ test reading-range {a reading of more than 1 V fails} -body {
     trim::parse_reading "dvm_reading = 1.5\n"
 } -returnCodes error -match glob -result {*out of range*}
 
+# ACCEPTANCE
+
+test accept-inside {a code inside the range is kept} -body {
+    list [trim::check_code 1] [trim::check_code 45] [trim::check_code 62]
+} -result {1 45 62}
+
+test accept-top {a search that ends at code 63 rejects the part} -body {
+    trim::check_code 63
+} -returnCodes error -match glob -result {*rejected*code 63*}
+
+test accept-bottom {a search that ends at code 0 rejects the part} -body {
+    trim::check_code 0
+} -returnCodes error -match glob -result {*rejected*code 0*}
+
+# STATIC ERROR
+
+test static-worst-last {the largest magnitude wins when it is at 0.75 V} -body {
+    trim::static_error {0.25 0.4e-3 0.5 0.1e-3 0.75 1.2e-3}
+} -result 0.0012
+
+test static-worst-first {the largest magnitude wins when it is at 0.25 V} -body {
+    trim::static_error {0.25 1.2e-3 0.5 0.1e-3 0.75 0.4e-3}
+} -result 0.0012
+
+test static-worst-negative {a negative error larger than the positive ones sets the magnitude} -body {
+    trim::static_error {0.25 -2.5e-3 0.5 0.1e-3 0.75 1.2e-3}
+} -result 0.0025
+
+test static-missing {a level without a reading fails} -body {
+    trim::static_error {0.25 0.4e-3 0.75 1.2e-3}
+} -returnCodes error -match glob -result {*no static error reading at 0.5 V*}
+
+test static-garbled {a garbled reading fails} -body {
+    trim::static_error {0.25 0.4e-3 0.5 0.1e-3 0.75 1.2.3e-3}
+} -returnCodes error -match glob -result {*garbled*0.75 V*}
+
 # PROCEDURE ON NGSPICE
 
 test procedure-planted {the planted offset of the case deck trims to code 45} -body {
@@ -74,6 +110,23 @@ test procedure-planted {the planted offset of the case deck trims to code 45} -b
         [expr {abs([dict get $result untrimmed] - 4e-3) < 2e-5}] \
         [expr {abs([dict get $result trimmed] - 0.1e-3) < 2e-5}]
 } -result {45 1 1}
+
+test procedure-static {the planted level error reads -0.4, 0.1 and 0.6 mV at 0.25, 0.5 and 0.75 V} -body {
+    set result [trim::run [file join $root tests cases trim_planted.spice] 1.8 27]
+    set static [dict get $result static]
+    list [expr {abs([dict get $static 0.25] + 0.4e-3) < 2e-5}] \
+        [expr {abs([dict get $static 0.5] - 0.1e-3) < 2e-5}] \
+        [expr {abs([dict get $static 0.75] - 0.6e-3) < 2e-5}] \
+        [expr {abs([trim::static_error $static] - 0.6e-3) < 2e-5}]
+} -result {1 1 1 1}
+
+test procedure-beyond-top {15 mV at mid-scale is beyond the range and the part is rejected} -body {
+    trim::run [file join $root tests cases trim_beyond_top.spice] 1.8 27
+} -returnCodes error -match glob -result {*rejected*code 63*}
+
+test procedure-beyond-bottom {-15 mV at mid-scale ends the search at code 0 and the part is rejected} -body {
+    trim::run [file join $root tests cases trim_beyond_bottom.spice] 1.8 27
+} -returnCodes error -match glob -result {*rejected*code 0*}
 
 test procedure-no-output {a deck without VOUT fails rather than reading zero} -body {
     trim::run [file join $root tests cases trim_no_output.spice] 1.8 27

@@ -1,6 +1,7 @@
 * Production tester around the buffer: static code, switch held closed, voltmeter on VOUT and VIN
 
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=1
+.param vin=0.5
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
@@ -17,7 +18,7 @@ vtrim1 trim1 0 {b1 * vdd}
 vtrim0 trim0 0 {b0 * vdd}
 
 * INPUT
-vsrc vsrc 0 0.5
+vsrc vsrc 0 {vin}
 rsrc vsrc vin 1k
 
 xdut vdd 0 ibias pd trim5 trim4 trim3 trim2 trim1 trim0 vin vout okaslew_buffer

@@ -12,6 +12,10 @@ namespace eval trim {
 
     variable search_vdd 1.8
     variable search_temp 27
+    variable search_vin 0.5
+
+    # Static error levels
+    variable static_levels {0.25 0.5 0.75}
 }
 
 # VOLTMETER READING
@@ -109,8 +113,8 @@ proc trim::send {session commands} {
     error "trim: ngspice ended before answering\n$output"
 }
 
-# One voltmeter reading of VOUT - VIN at a code, supply and temperature.
-proc trim::read_offset {session_name code vdd temp} {
+# One voltmeter reading of VOUT - VIN at a code, supply, temperature and input level.
+proc trim::read_offset {session_name code vdd temp vin} {
     upvar 1 $session_name session
     variable bits
     variable settle_time
@@ -126,6 +130,7 @@ proc trim::read_offset {session_name code vdd temp} {
     set stop [expr {$settle_time + $integration}]
     lappend commands \
         "alterparam vdd=$vdd" \
+        "alterparam vin=$vin" \
         reset \
         "option temp=$temp" \
         "tran 10n $stop 0 50n" \
@@ -141,16 +146,53 @@ proc trim::read_offset {session_name code vdd temp} {
     return [parse_reading $output]
 }
 
+# ACCEPTANCE
+
+# A search that ends at either end code may have run out of range, so
+# the part is rejected rather than reported as trimmed.
+proc trim::check_code {code} {
+    variable bits
+    set top [expr {(1 << $bits) - 1}]
+    if {$code == 0 || $code == $top} {
+        error "trim: part rejected, the search ended at code $code, so its offset may lie beyond the trim range"
+    }
+    return $code
+}
+
+# STATIC ERROR
+
+# Largest magnitude of VOUT - VIN over the static levels, from a dict of
+# level and reading in volts.
+proc trim::static_error {readings} {
+    variable static_levels
+    set worst {}
+    foreach level $static_levels {
+        if {![dict exists $readings $level]} {
+            error "trim: no static error reading at $level V"
+        }
+        set value [dict get $readings $level]
+        if {![string is double -strict $value]} {
+            error "trim: garbled static error reading '$value' at $level V"
+        }
+        if {$worst eq {} || abs($value) > $worst} {
+            set worst [expr {abs($value)}]
+        }
+    }
+    return $worst
+}
+
 # PRODUCTION PROCEDURE
 
-proc trim::measure_open {vdd temp code} {
+proc trim::measure_open {vdd temp vin code} {
     variable active
-    return [read_offset active $code $vdd $temp]
+    return [read_offset active $code $vdd $temp $vin]
 }
 
 proc trim::run {deck corner_vdd corner_temp} {
     variable search_vdd
     variable search_temp
+    variable search_vin
+    variable static_levels
     variable mid_code
     variable active
 
@@ -158,14 +200,23 @@ proc trim::run {deck corner_vdd corner_temp} {
     cd [file dirname [file normalize $deck]]
     set active [open_session [file tail $deck]]
     try {
-        lassign [search [list trim::measure_open $search_vdd $search_temp]] code search_offset
-        set untrimmed [measure_open $corner_vdd $corner_temp $mid_code]
-        set trimmed [measure_open $corner_vdd $corner_temp $code]
+        lassign [search [list trim::measure_open $search_vdd $search_temp $search_vin]] code search_offset
+        check_code $code
+        set untrimmed [measure_open $corner_vdd $corner_temp $search_vin $mid_code]
+
+        # The trimmed offset doubles as the static error at the search level
+        set trimmed [measure_open $corner_vdd $corner_temp $search_vin $code]
+        set static [dict create $search_vin $trimmed]
+        foreach level $static_levels {
+            if {![dict exists $static $level]} {
+                dict set static $level [measure_open $corner_vdd $corner_temp $level $code]
+            }
+        }
     } finally {
         cd $here
         close_session $active
         unset active
     }
     return [dict create code $code search_offset $search_offset \
-                untrimmed $untrimmed trimmed $trimmed]
+                untrimmed $untrimmed trimmed $trimmed static $static]
 }

@@ -47,6 +47,13 @@ proc main {} {
     puts "vos_untrimmed_mv = [format %.4f [expr {[dict get $result untrimmed] * 1e3}]]"
     puts "vos_search_mv = [format %.4f [expr {[dict get $result search_offset] * 1e3}]]"
     puts "code = [dict get $result code]"
+
+    set static [dict get $result static]
+    puts "static_error_mv = [format %.4f [expr {[trim::static_error $static] * 1e3}]]"
+    foreach level $trim::static_levels {
+        set name static_error_[format %03d [expr {round($level * 100)}]]_mv
+        puts "$name = [format %.4f [expr {[dict get $static $level] * 1e3}]]"
+    }
 }
 
 if {[catch main message]} {
