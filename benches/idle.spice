@@ -46,18 +46,49 @@ end
 echo "boost_fired = $&fired_total"
 
 * DETECTOR THRESHOLDS AT MID-SCALE
+* A failed meas leaves its vector as it was, so each one starts from a
+* value outside its sweep and is printed only when it has moved. Each
+* threshold is kept in a control variable, because every sweep opens a
+* plot of its own.
+set rise_mv = 1000
+set fall_mv = 1000
 alterparam vcm=0.5
 reset
 dc vdiff -0.05 0.45 1m
 let half = v(vdd)[0] / 2
+let vsw_rise = 1
 meas dc vsw_rise when v(xdut.xcore.up)=$&half rise=1
-let vsw_rise_mv = 1e3 * vsw_rise
-echo "vsw_rise_mv = $&vsw_rise_mv"
+if vsw_rise lt 0.5
+  let vsw_rise_mv = 1e3 * vsw_rise
+  echo "vsw_rise_mv = $&vsw_rise_mv"
+  set rise_mv = "$&vsw_rise_mv"
+else
+  echo "vsw_rise measurement failed"
+end
 
 dc vdiff 0.05 -0.45 -1m
 let half = v(vdd)[0] / 2
+let vsw_fall = -1
 meas dc vsw_fall when v(xdut.xcore.dn)=$&half rise=1
-let vsw_fall_mv = -1e3 * vsw_fall
-echo "vsw_fall_mv = $&vsw_fall_mv"
+if vsw_fall gt -0.5
+  let vsw_fall_mv = -1e3 * vsw_fall
+  echo "vsw_fall_mv = $&vsw_fall_mv"
+  set fall_mv = "$&vsw_fall_mv"
+else
+  echo "vsw_fall measurement failed"
+end
+
+* LOWEST THRESHOLD
+let rise_kept = $rise_mv
+let fall_kept = $fall_mv
+if rise_kept lt 1000 and fall_kept lt 1000
+  let vsw_min_mv = fall_kept
+  if rise_kept lt fall_kept
+    let vsw_min_mv = rise_kept
+  end
+  echo "vsw_min_mv = $&vsw_min_mv"
+else
+  echo "vsw_min not printed, a threshold was not found"
+end
 .endc
 .end
