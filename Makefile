@@ -35,5 +35,6 @@ clean:
 
 # CROSSINGS OUTSIDE THE LOCKED CORNERS
 # Run by hand before the corners close; not part of CI.
+CROSSINGS_JOBS ?= 2
 crossings: netlist
-	tclsh benches/crossings.tcl
+	tclsh benches/crossings.tcl -j $(CROSSINGS_JOBS)

@@ -1,11 +1,18 @@
 Crossings
 =========
 
-``make crossings`` runs the loop bench outside CI at the skewed corners
-that the locked set leaves out, each with both input ends. It builds its
-own model header from the kit's continuous models, because the
-sign-off configuration holds only the locked corners. The run below is
-on the schematic netlists of the committed sources.
+``make crossings`` runs the crossings outside CI through ``signoff sim``,
+so every run starts ngspice as sign-off does (design review of the plan,
+R15). Its configuration, ``benches/crossings.toml``, includes the
+project's sign-off configuration and adds the crossing corners, each of
+which sets ``short=1`` for the steps deck. One run takes the loop,
+detector and wake benches, and the shortest case of the steps bench once
+its deck is in the tree, to every crossing with no mismatch samples. It
+prints a table for each bench with every figure the bench printed, and
+fails when a figure is missing at any crossing. The table below is
+older. It came from the loop bench alone, run in plain ngspice with a
+model header of its own and without sign-off's start-up file, so its
+gain-dependent figures are not comparable with a run through sign-off.
 
 .. list-table::
    :header-rows: 1
