@@ -3,10 +3,9 @@
 namespace eval crossings {
     variable config benches/crossings.toml
     variable out build/crossings
-    variable number {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
 
-    # Figures every run of a bench must give, besides all others it prints
-    variable required {loop {pm_deg} detector {vsw_mv delay_ns release_ns} wake {wake_ns} steps_short {}}
+    # Figures that every run of a bench must give
+    variable required {loop pm_deg detector {vsw_mv delay_ns release_ns} wake wake_ns steps_short settle_ns}
 }
 
 # CROSSING CORNERS
@@ -21,132 +20,68 @@ proc crossings::corners {config} {
     return $names
 }
 
-# FIGURES OF ONE RUN
-# Read from the run's logs as sign-off reads them: every 'name = number'
-# counts, and a name whose measure failed even once is missing.
-proc crossings::read_figures {folder} {
-    variable number
+# FIGURES
+# signoff sim prints each run's figures on one line, 'BENCH CORNER:
+# name=value, ...', with a range where a name was printed more than once.
+proc crossings::figures {log bench crossing} {
+    if {![regexp -line "^$bench $crossing: (.*)\$" $log -> text]} {
+        error "crossings: no line for $bench at $crossing"
+    }
     set values [dict create]
-    foreach file {run.log post.log} {
-        set path [file join $folder $file]
-        if {![file exists $path]} {
-            continue
+    foreach item [split $text ","] {
+        set item [string trim $item]
+        if {[regexp {^and \d+ more$} $item]} {
+            error "crossings: $bench at $crossing prints more figures than signoff shows"
         }
-        set channel [open $path]
-        set text [read $channel]
-        close $channel
-        foreach line [split $text "\n"] {
-            if {[regexp -nocase {^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)} $line -> first second]} {
-                dict set values [string tolower "$first$second"] failed
-                continue
-            }
-            if {![regexp {^\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S*)(.*)$} $line -> name value rest]
-                || [string trim $rest] eq "bytes."} {
-                continue
-            }
-            set name [string tolower $name]
-            if {![regexp "^($number)(,-?0\\.0*e\\+00)?$" $value -> value]} {
-                dict set values $name failed
-            } elseif {![dict exists $values $name] || [dict get $values $name] ne "failed"} {
-                dict lappend values $name $value
+        if {![regexp {^(\w+)=(\S+)$} $item -> name value]} {
+            error "crossings: $bench at $crossing: '$item' is not a figure"
+        }
+        foreach part [split [string map {.. " "} $value]] {
+            if {![string is double -strict $part]} {
+                error "crossings: $bench at $crossing: $name is '$value'"
             }
         }
+        dict set values $name $value
     }
     return $values
 }
 
-# A run that printed one name several times shows the range
-proc crossings::show {values} {
-    if {$values eq "failed"} {
-        return missing
-    }
-    set low [tcl::mathfunc::min {*}$values]
-    set high [tcl::mathfunc::max {*}$values]
-    if {$low == $high} {
-        return [format %.5g $low]
-    }
-    return [format %.5g..%.5g $low $high]
-}
-
-# FIGURES OF EVERY RUN
-# spec/values.csv holds only the values of rows, and sign-off's line for
-# a run shows at most 30 figures. So that line only says whether the run
-# counted, and its figures come from the run's folder under out.
-proc crossings::collect {log out benches crossings} {
-    set figures [dict create]
+# TABLE
+# One block a bench, a line a figure and a column a crossing. A run with
+# no figures shows as missing, and the table's caller fails.
+proc crossings::table {log benches crossings} {
+    variable required
+    set lines {}
     set faults {}
     foreach bench $benches {
+        set figures [dict create]
+        set names {}
         foreach crossing $crossings {
-            if {![regexp -line "^$bench $crossing: (.*)\$" $log -> text]} {
-                lappend faults "$bench at $crossing: sign-off printed no line for this run"
+            if {[catch {figures $log $bench $crossing} values]} {
+                lappend faults $values
                 continue
             }
-            if {![regexp {^\w+=} $text]} {
-                lappend faults "$bench at $crossing: $text"
-                continue
-            }
-            set values [read_figures [file join $out spec $bench $crossing]]
-            foreach {-> name} [regexp -all -inline {(?:^|, )(\w+)=} $text] {
+            foreach name [dict get $required $bench] {
                 if {![dict exists $values $name]} {
-                    lappend faults "$bench at $crossing: sign-off shows $name, which the logs lack"
+                    lappend faults "crossings: $bench at $crossing gives no $name"
                 }
             }
             dict for {name value} $values {
-                dict set figures $bench $name $crossing [show $value]
-            }
-        }
-    }
-    return [list $figures $faults]
-}
-
-# TABLE
-# One block a bench, a line a figure and a column a crossing. Returns the
-# text and whether any figure is missing.
-proc crossings::table {figures benches crossings} {
-    variable required
-    set lines {}
-    set missing 0
-    foreach bench $benches {
-        set names {}
-        if {[dict exists $required $bench]} {
-            set names [dict get $required $bench]
-        }
-        if {[dict exists $figures $bench]} {
-            foreach name [dict keys [dict get $figures $bench]] {
                 if {$name ni $names} {
                     lappend names $name
                 }
+                dict set figures $name $crossing $value
             }
         }
-        lappend lines ""
-        if {[llength $names] == 0} {
-            lappend lines "$bench: no figure at any crossing"
-            set missing 1
-            continue
-        }
-
-        set first [expr {[tcl::mathfunc::max {*}[lmap name [list $bench {*}$names] {string length $name}]] + 2}]
-        set width [expr {[tcl::mathfunc::max {*}[lmap crossing $crossings {string length $crossing}]] + 2}]
-        set cells {}
+        lappend lines "" [format %-26s $bench][join [lmap crossing $crossings {format %-16s $crossing}] ""]
         foreach name $names {
-            foreach crossing $crossings {
-                set value missing
-                if {[dict exists $figures $bench $name $crossing]} {
-                    set value [dict get $figures $bench $name $crossing]
-                }
-                if {$value eq "missing"} {
-                    set missing 1
-                }
-                dict set cells $name $crossing $value
-                set width [expr {max($width, [string length $value] + 2)}]
-            }
-        }
-        lappend lines [format "%-${first}s" $bench][join [lmap crossing $crossings {format "%${width}s" $crossing}] ""]
-        foreach name $names {
-            lappend lines [format "%-${first}s" $name][join [lmap crossing $crossings {format "%${width}s" [dict get $cells $name $crossing]}] ""]
+            set cells [lmap crossing $crossings {
+                expr {[dict exists $figures $name $crossing] ? [dict get $figures $name $crossing] : "missing"}
+            }]
+            lappend lines [format %-26s $name][join [lmap cell $cells {format %-16s $cell}] ""]
         }
     }
-    return [list [join $lines "\n"] $missing]
+    return [list [join $lines "\n"] $faults]
 }
 
 proc crossings::main {arguments} {
@@ -154,21 +89,16 @@ proc crossings::main {arguments} {
     variable out
 
     set cores 2
-    if {[llength $arguments] == 2 && [lindex $arguments 0] eq "-j" && [string is integer -strict [lindex $arguments 1]]} {
+    if {[llength $arguments] == 2 && [lindex $arguments 0] eq "-j"} {
         set cores [lindex $arguments 1]
     } elseif {[llength $arguments] != 0} {
         error "usage: tclsh benches/crossings.tcl ?-j CORES?"
     }
     set crossings [corners $config]
-    set benches {loop detector wake}
-    if {[file exists benches/steps.spice]} {
-        lappend benches steps_short
-    } else {
-        puts "note: benches/steps.spice is not there yet, so steps_short is left out"
-    }
+    set benches {loop detector wake steps_short}
 
-    # signoff exits non-zero when a run fails or a row is not met, so the
-    # table, not its exit code, says what is missing.
+    # signoff exits non-zero when a row is not met there, so the table,
+    # not its exit code, says what is missing.
     puts "signoff sim $config [join $benches] at [join $crossings {, }]"
     catch {exec signoff sim $config {*}$benches --corner [join $crossings ,] --samples 0 \
                --out $out -j $cores 2>@1} log
@@ -177,8 +107,7 @@ proc crossings::main {arguments} {
     puts $channel $log
     close $channel
 
-    lassign [collect $log $out $benches $crossings] figures faults
-    lassign [table $figures $benches $crossings] text missing
+    lassign [table $log $benches $crossings] text faults
     puts $text
     puts ""
     foreach line [split $log "\n"] {
@@ -189,7 +118,7 @@ proc crossings::main {arguments} {
     foreach fault $faults {
         puts "failed: $fault"
     }
-    return [expr {$missing || [llength $faults] > 0}]
+    return [expr {[llength $faults] > 0}]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

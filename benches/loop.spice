@@ -35,23 +35,23 @@ let pm_worst = 180
 
 foreach tag 025 050 075
 
-* HEADROOM
+* HEADROOM AT BOTH INPUT ENDS
   alterparam vcm={$tag}e-2
   alterparam vmode=1
   alterparam imode=0
   reset
   op
-  let tail = v(xdut.xcore.xota.tail)
-  let pair_vsd = 1e3 * min(tail - v(xdut.sx), tail - v(xdut.sd))
-  let cascode_vds = 1e3 * min(v(xdut.x) - v(xdut.sx), v(xdut.xcore.xota.g) - v(xdut.sd))
-  let mirror_vds = 1e3 * min(v(xdut.sx), v(xdut.sd))
-  let tail_vsd = 1e3 * (v(vdd) - tail)
-  let x_v = v(xdut.x)
-  echo "pair_vsd_cm{$tag}_mv = $&pair_vsd"
-  echo "cascode_vds_cm{$tag}_mv = $&cascode_vds"
-  echo "mirror_vds_cm{$tag}_mv = $&mirror_vds"
-  echo "tail_vsd_cm{$tag}_mv = $&tail_vsd"
-  echo "x_cm{$tag}_v = $&x_v"
+  if $tag ne 050
+    let tail = v(xdut.xcore.xota.tail)
+    let pair_vsd = 1e3 * min(tail - v(xdut.sx), tail - v(xdut.sd))
+    let cascode_vds = 1e3 * min(v(xdut.x) - v(xdut.sx), v(xdut.xcore.xota.g) - v(xdut.sd))
+    let mirror_vds = 1e3 * min(v(xdut.sx), v(xdut.sd))
+    let tail_vsd = 1e3 * (v(vdd) - tail)
+    echo "pair_vsd_cm{$tag}_mv = $&pair_vsd"
+    echo "cascode_vds_cm{$tag}_mv = $&cascode_vds"
+    echo "mirror_vds_cm{$tag}_mv = $&mirror_vds"
+    echo "tail_vsd_cm{$tag}_mv = $&tail_vsd"
+  end
 
 * VOLTAGE INJECTION
   ac dec 40 1k 2g
