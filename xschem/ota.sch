@@ -215,7 +215,7 @@ T {36 uA, 36 fingers of the PLOAD2 diode} 460 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 -360 0 0 {name=M2
 W=180
 L=1
-nf=90
+nf=45
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -230,7 +230,7 @@ C {devices/lab_pin.sym} 440 -390 0 0 {name=l41 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 400 -360 2 0 {name=l42 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 440 -330 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 -360 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {X idles near 0.55 V} 460 -340 0 0 0.2 0.2 {}
+T {4 um fingers keep its row short, X idles near 0.55 V} 460 -340 0 0 0.2 0.2 {}
 T {COMPENSATION} 760 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 760 -480 0 0 {name=RZ
 W=1.41
