@@ -102,6 +102,20 @@ test static-garbled {a garbled reading fails} -body {
     trim::static_error {0.25 0.4e-3 0.5 0.1e-3 0.75 1.2.3e-3}
 } -returnCodes error -match glob -result {*garbled*0.75 V*}
 
+# NGSPICE OUTPUT
+
+test output-warning {a recovered convergence warning is no failure} -body {
+    trim::check_output "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\ndvm_reading = 1e-3\n" 32
+} -result {}
+
+test output-error {an error line fails} -body {
+    trim::check_output "Error: no such vector vout\n" 32
+} -returnCodes error -match glob -result {*no such vector*code 32}
+
+test output-failed {a failed step fails} -body {
+    trim::check_output "doAnalyses: TRAN:  Timestep too small\nsimulation(s) failed\n" 40
+} -returnCodes error -match glob -result {*failed*code 40}
+
 # PROCEDURE ON NGSPICE
 
 test procedure-planted {the planted offset of the case deck trims to code 45} -body {

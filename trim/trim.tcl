@@ -113,6 +113,19 @@ proc trim::send {session commands} {
     error "trim: ngspice ended before answering\n$output"
 }
 
+# A warning that ngspice recovers from (gmin stepping giving way to
+# source stepping) is not a failure, an error or a failed step is.
+proc trim::check_output {output code} {
+    foreach line [split $output "\n"] {
+        if {[regexp {^\s*Warning:} $line]} {
+            continue
+        }
+        if {[regexp {Error|error:|failed} $line]} {
+            error "trim: ngspice reported '$line' at code $code"
+        }
+    }
+}
+
 # One voltmeter reading of VOUT - VIN at a code, supply, temperature and input level.
 proc trim::read_offset {session_name code vdd temp vin} {
     upvar 1 $session_name session
@@ -140,9 +153,7 @@ proc trim::read_offset {session_name code vdd temp vin} {
         "print dvm_reading" \
         "destroy all"
     set output [send $session $commands]
-    if {[regexp -line {^.*(Error|error:|failed).*$} $output line]} {
-        error "trim: ngspice reported '$line' at code $code"
-    }
+    check_output $output $code
     return [parse_reading $output]
 }
 
