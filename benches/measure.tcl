@@ -258,6 +258,38 @@ proc measure::overshoot {times values start end final} {
     return [expr {$excess > 0 ? $excess : 0.0}]
 }
 
+# Largest move against the direction of a step (edge rise or fall)
+# between from and to, never negative: for a fall, the largest
+# v(t2) - v(t1) with t2 after t1.
+proc measure::turnback {times values from to edge} {
+    if {$edge ni {rise fall}} {
+        error "measure: edge '$edge' is not rise or fall"
+    }
+    if {$to <= $from} {
+        error "measure: empty window $from to $to"
+    }
+    set sign [expr {$edge eq "rise" ? -1.0 : 1.0}]
+    set lowest [expr {$sign * [value_at $times $values $from]}]
+    set largest 0.0
+    set samples {}
+    foreach time $times value $values {
+        if {$time > $from && $time < $to} {
+            lappend samples $value
+        }
+    }
+    lappend samples [value_at $times $values $to]
+    foreach value $samples {
+        set signed [expr {$sign * $value}]
+        if {$signed - $lowest > $largest} {
+            set largest [expr {$signed - $lowest}]
+        }
+        if {$signed < $lowest} {
+            set lowest $signed
+        }
+    }
+    return $largest
+}
+
 proc measure::count_rises {times values level from to} {
     return [llength [crossings $times $values $level rise $from $to]]
 }

@@ -25,6 +25,7 @@ proc settle_edge {table name start} {
     measure::report settle_${name}_ns [expr {[dict get $result settle] * 1e9}]
     measure::report slew_${name}_vus [expr {[measure::slew $time $vout $start $final] * 1e-6}]
     measure::report overshoot_${name}_mv [expr {[measure::overshoot $time $vout $start $end $final] * 1e3}]
+    measure::report turnback_${name}_mv [expr {[measure::turnback $time $vout $start $end $name] * 1e3}]
 
     measure::report up_firings_${name} [measure::count_rises $time $up $half $start $end] %d
     measure::report dn_firings_${name} [measure::count_rises $time $dn $half $start $end] %d

@@ -15,9 +15,9 @@ C {devices/opin.sym} -400 -300 0 0 {name=p7 lab=FIRE}
 C {devices/opin.sym} -400 -270 0 0 {name=p8 lab=FIRE_B}
 T {ASYMMETRIC PAIR} 0 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -480 0 0 {name=MTAIL
-W=26.64
+W=19.98
 L=1
-nf=8
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 20 -450 0 0 {name=l9 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} -20 -480 2 0 {name=l10 sig_type=std_logic lab=PDET}
 C {devices/lab_pin.sym} 20 -510 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -480 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {8 uA, 8 fingers of the PDET diode} 40 -460 0 0 0.2 0.2 {}
+T {6 uA, 6 fingers of the PDET diode} 40 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -360 0 0 {name=MINP
 W=30
 L=0.35
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 140 -360 2 0 {name=l18 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 180 -390 0 0 {name=l19 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 180 -360 0 0 {name=l20 sig_type=std_logic lab=VDD}
 T {L 0.52 sets Vsw, 10.1 um2} 200 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 -220 0 0 {name=MDIODEP
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -220 0 0 {name=MDIODEP
 W=1.5
 L=0.5
 nf=1
@@ -82,15 +82,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -80 -250 0 0 {name=l21 sig_type=std_logic lab=MIRP}
 C {devices/lab_pin.sym} -120 -220 2 0 {name=l22 sig_type=std_logic lab=MIRP}
 C {devices/lab_pin.sym} -80 -190 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -80 -220 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {narrow for a fast MIRP node} -60 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 160 -220 0 0 {name=MDIODEN
+T {lvt for pair headroom at 0.25 V, narrow for a fast MIRP} -60 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 -220 0 0 {name=MDIODEN
 W=2
 L=0.5
 nf=1
@@ -101,14 +101,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 180 -250 0 0 {name=l25 sig_type=std_logic lab=MIRN}
 C {devices/lab_pin.sym} 140 -220 2 0 {name=l26 sig_type=std_logic lab=MIRN}
 C {devices/lab_pin.sym} 180 -190 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 180 -220 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {unit of the INN mirror} 200 -200 0 0 0.2 0.2 {}
+T {lvt unit of the INN mirror} 200 -200 0 0 0.2 0.2 {}
 T {CURRENT COMPARISON} 420 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 -480 0 0 {name=MPDIODE
 W=2
@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 600 -480 2 0 {name=l34 sig_type=std_logic lab=PM}
 C {devices/lab_pin.sym} 640 -510 0 0 {name=l35 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 640 -480 0 0 {name=l36 sig_type=std_logic lab=VDD}
 T {twice the INN current into Z} 660 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 -360 0 0 {name=MTURN
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 -360 0 0 {name=MTURN
 W=2
 L=0.5
 nf=1
@@ -159,7 +159,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 440 -390 0 0 {name=l37 sig_type=std_logic lab=PM}
@@ -167,7 +167,7 @@ C {devices/lab_pin.sym} 400 -360 2 0 {name=l38 sig_type=std_logic lab=MIRN}
 C {devices/lab_pin.sym} 440 -330 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 -360 0 0 {name=l40 sig_type=std_logic lab=VSS}
 T {copies the INN current} 460 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 -360 0 0 {name=MSINK
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 -360 0 0 {name=MSINK
 W=3
 L=0.5
 nf=2
@@ -178,7 +178,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 640 -390 0 0 {name=l41 sig_type=std_logic lab=Z}
