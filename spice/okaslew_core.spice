@@ -1,7 +1,7 @@
 * okaslew_core: amplifier, both slew detectors and the boost sources
 
 .subckt okaslew_core VDD VSS INP INN OUT X SX SD PD PDB PTAIL PFOLD NCAS PLOAD2 PDET PBU PBD NBU NBD
-xota VDD VSS INP INN OUT X SX SD PTAIL PFOLD NCAS PLOAD2 PD PDB ota
+xota VDD VSS INP INN OUT X SX SD MILLER PTAIL PFOLD NCAS PLOAD2 PD PDB ota
 
 * SLEW DETECTORS
 * The falling detector is the rising one with its inputs swapped.
@@ -9,7 +9,7 @@ xdetup VDD VSS INP INN PDET PD UP UP_B slew_detector
 xdetdn VDD VSS INN INP PDET PD DN DN_B slew_detector
 
 * BOOST SOURCES
-xboost VDD VSS X OUT UP UP_B DN DN_B PBU PBD NBU NBD slew_boost
+xboost VDD VSS MILLER OUT UP UP_B DN DN_B PBU PBD NBU NBD slew_boost
 
 * WIRE LOADS
 * Estimated from the floorplan at about 0.1 fF/um, until the core is drawn
@@ -17,6 +17,7 @@ cw_inp INP VSS 12f
 cw_inn INN VSS 12f
 cw_out OUT VSS 15f
 cw_x X VSS 10f
+cw_miller MILLER VSS 6f
 cw_up UP VSS 6f
 cw_up_b UP_B VSS 6f
 cw_dn DN VSS 6f

@@ -13,6 +13,7 @@ C {devices/opin.sym} -400 -360 0 0 {name=p5 lab=OUT}
 C {devices/iopin.sym} -400 -330 0 0 {name=p6 lab=X}
 C {devices/iopin.sym} -400 -300 0 0 {name=p7 lab=SX}
 C {devices/iopin.sym} -400 -270 0 0 {name=p8 lab=SD}
+C {devices/iopin.sym} -300 -270 0 0 {name=p15 lab=MILLER}
 C {devices/ipin.sym} -400 -240 0 0 {name=p9 lab=PTAIL}
 C {devices/ipin.sym} -400 -210 0 0 {name=p10 lab=PFOLD}
 C {devices/ipin.sym} -400 -180 0 0 {name=p11 lab=NCAS}

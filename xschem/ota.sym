@@ -15,6 +15,7 @@ B 5 137.5 -92.5 142.5 -87.5 {name=OUT dir=out}
 B 5 137.5 -72.5 142.5 -67.5 {name=X dir=inout}
 B 5 137.5 -52.5 142.5 -47.5 {name=SX dir=inout}
 B 5 137.5 -32.5 142.5 -27.5 {name=SD dir=inout}
+B 5 137.5 -12.5 142.5 -7.5 {name=MILLER dir=inout}
 B 5 -142.5 -12.5 -137.5 -7.5 {name=PTAIL dir=in}
 B 5 -142.5 7.5 -137.5 12.5 {name=PFOLD dir=in}
 B 5 -142.5 27.5 -137.5 32.5 {name=NCAS dir=in}
@@ -49,6 +50,8 @@ L 4 120 -50 140 -50 {}
 T {SX} 115 -56 0 1 0.2 0.2 {}
 L 4 120 -30 140 -30 {}
 T {SD} 115 -36 0 1 0.2 0.2 {}
+L 4 120 -10 140 -10 {}
+T {MILLER} 115 -16 0 1 0.2 0.2 {}
 P 4 5 -120 -100 120 -100 120 120 -120 120 -120 -100 {}
 T {ota} 0 -130 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 130 0 0 0.2 0.2 {hcenter=true}

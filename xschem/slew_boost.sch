@@ -7,7 +7,7 @@ E {}
 T {SLEW BOOST} -400 -640 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -400 -560 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -530 0 0 {name=p2 lab=VSS}
-C {devices/iopin.sym} -400 -500 0 0 {name=p3 lab=X}
+C {devices/iopin.sym} -400 -500 0 0 {name=p3 lab=MILLER}
 C {devices/iopin.sym} -400 -470 0 0 {name=p4 lab=OUT}
 C {devices/ipin.sym} -400 -440 0 0 {name=p5 lab=UP}
 C {devices/ipin.sym} -400 -410 0 0 {name=p6 lab=UP_B}
@@ -22,7 +22,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 -480 0 0 {name=MSOURCE_UP
 W=1
 L=0.5
 nf=1
-mult=190
+mult=220
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 20 -450 0 0 {name=l1 sig_type=std_logic lab=SOURCE_UP}
 C {devices/lab_pin.sym} -20 -480 2 0 {name=l2 sig_type=std_logic lab=PBU}
 C {devices/lab_pin.sym} 20 -510 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -480 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {190 units of the PBU diode} 40 -460 0 0 0.2 0.2 {}
+T {220 units of the PBU diode} 40 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -360 0 0 {name=MSWITCH_SOURCE_UP
 W=10
 L=0.15
@@ -72,14 +72,14 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -190 0 0 {name=l9 sig_type=std_logic lab=SINK_UP}
 C {devices/lab_pin.sym} -20 -220 2 0 {name=l10 sig_type=std_logic lab=UP}
-C {devices/lab_pin.sym} 20 -250 0 0 {name=l11 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 20 -250 0 0 {name=l11 sig_type=std_logic lab=MILLER}
 C {devices/lab_pin.sym} 20 -220 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {X stays near mid-rail} 40 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MSINK_UP
 W=0.5
 L=0.5
 nf=1
-mult=100
+mult=80
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -93,13 +93,13 @@ C {devices/lab_pin.sym} 20 -70 0 0 {name=l13 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 -100 2 0 {name=l14 sig_type=std_logic lab=NBU}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l15 sig_type=std_logic lab=SINK_UP}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {100 units of the NBU diode} 40 -80 0 0 0.2 0.2 {}
+T {80 units of the NBU diode} 40 -80 0 0 0.2 0.2 {}
 T {DN SOURCE AND SINK} 400 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -480 0 0 {name=MSOURCE_DN
 W=1
 L=0.5
 nf=1
-mult=65
+mult=90
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -113,7 +113,7 @@ C {devices/lab_pin.sym} 420 -450 0 0 {name=l17 sig_type=std_logic lab=SOURCE_DN}
 C {devices/lab_pin.sym} 380 -480 2 0 {name=l18 sig_type=std_logic lab=PBD}
 C {devices/lab_pin.sym} 420 -510 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 -480 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {65 units of the PBD diode} 440 -460 0 0 0.2 0.2 {}
+T {90 units of the PBD diode} 440 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -360 0 0 {name=MSWITCH_SOURCE_DN
 W=4
 L=0.15
@@ -128,7 +128,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -330 0 0 {name=l21 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 420 -330 0 0 {name=l21 sig_type=std_logic lab=MILLER}
 C {devices/lab_pin.sym} 380 -360 2 0 {name=l22 sig_type=std_logic lab=DN_B}
 C {devices/lab_pin.sym} 420 -390 0 0 {name=l23 sig_type=std_logic lab=SOURCE_DN}
 C {devices/lab_pin.sym} 420 -360 0 0 {name=l24 sig_type=std_logic lab=VDD}
@@ -156,7 +156,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=MSINK_DN
 W=0.5
 L=0.5
 nf=1
-mult=150
+mult=250
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -170,7 +170,7 @@ C {devices/lab_pin.sym} 420 -70 0 0 {name=l29 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 -100 2 0 {name=l30 sig_type=std_logic lab=NBD}
 C {devices/lab_pin.sym} 420 -130 0 0 {name=l31 sig_type=std_logic lab=SINK_DN}
 C {devices/lab_pin.sym} 420 -100 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {150 units of the NBD diode} 440 -80 0 0 0.2 0.2 {}
+T {250 units of the NBD diode} 440 -80 0 0 0.2 0.2 {}
 T {BIAS DECOUPLING} 800 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -480 0 0 {name=MDECAP_PBU
 W=32

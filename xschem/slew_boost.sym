@@ -9,7 +9,7 @@ S {}
 E {}
 B 5 -142.5 -92.5 -137.5 -87.5 {name=VDD dir=inout}
 B 5 -142.5 -72.5 -137.5 -67.5 {name=VSS dir=inout}
-B 5 137.5 -92.5 142.5 -87.5 {name=X dir=inout}
+B 5 137.5 -92.5 142.5 -87.5 {name=MILLER dir=inout}
 B 5 137.5 -72.5 142.5 -67.5 {name=OUT dir=inout}
 B 5 -142.5 -52.5 -137.5 -47.5 {name=UP dir=in}
 B 5 -142.5 -32.5 -137.5 -27.5 {name=UP_B dir=in}
@@ -24,7 +24,7 @@ T {VDD} -115 -96.0 0 0 0.2 0.2 {}
 L 4 -140 -70.0 -120 -70.0 {}
 T {VSS} -115 -76.0 0 0 0.2 0.2 {}
 L 4 120 -90.0 140 -90.0 {}
-T {X} 115 -96.0 0 1 0.2 0.2 {}
+T {MILLER} 115 -96.0 0 1 0.2 0.2 {}
 L 4 120 -70.0 140 -70.0 {}
 T {OUT} 115 -76.0 0 1 0.2 0.2 {}
 L 4 -140 -50.0 -120 -50.0 {}
