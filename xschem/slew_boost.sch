@@ -253,15 +253,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -480 0 0 {name=CCANCEL_PBU model=cap_mim_
 C {devices/lab_pin.sym} 1200 -510 0 0 {name=l49 sig_type=std_logic lab=UP}
 C {devices/lab_pin.sym} 1200 -450 0 0 {name=l50 sig_type=std_logic lab=PBU}
 T {UP rise offsets 70% of the PBU kick} 1240 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -360 0 0 {name=CCANCEL_PBD model=cap_mim_m3_1 W=1.8 L=1.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -360 0 0 {name=CCANCEL_PBD model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -390 0 0 {name=l51 sig_type=std_logic lab=DN}
 C {devices/lab_pin.sym} 1200 -330 0 0 {name=l52 sig_type=std_logic lab=PBD}
-T {DN rise offsets 70% of the PBD kick} 1240 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -220 0 0 {name=CCANCEL_NBU model=cap_mim_m3_1 W=1.6 L=1.6 MF=1 spiceprefix=X}
+T {DN rise offsets the PBD kick, 2 um is the drawn minimum} 1240 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -220 0 0 {name=CCANCEL_NBU model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -250 0 0 {name=l53 sig_type=std_logic lab=UP_B}
 C {devices/lab_pin.sym} 1200 -190 0 0 {name=l54 sig_type=std_logic lab=NBU}
-T {UP_B fall offsets 70% of the NBU kick} 1240 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -100 0 0 {name=CCANCEL_NBD model=cap_mim_m3_1 W=1.9 L=1.9 MF=1 spiceprefix=X}
+T {UP_B fall offsets the NBU kick, 2 um is the drawn minimum} 1240 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -100 0 0 {name=CCANCEL_NBD model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -130 0 0 {name=l55 sig_type=std_logic lab=DN_B}
 C {devices/lab_pin.sym} 1200 -70 0 0 {name=l56 sig_type=std_logic lab=NBD}
-T {DN_B fall offsets 70% of the NBD kick} 1240 -80 0 0 0.2 0.2 {}
+T {DN_B fall offsets the NBD kick, 2 um is the drawn minimum} 1240 -80 0 0 0.2 0.2 {}
