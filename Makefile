@@ -3,10 +3,14 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/home
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist settle unit test crossings clean
-all: netlist
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all netlist layout settle unit test crossings clean
+all: netlist layout
 
 netlist: $(NETLISTS)
+
+layout: build/layout/okaslew_core.mag build/layout/okaslew_core.spice build/spice/okaslew_core.spice
 
 # XSCHEM NETLISTS
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc
@@ -14,6 +18,31 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' \
 	  -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line" >&2; rm -f $@; exit 1; }
+
+# CORE LAYOUT
+# Magic reports a script error on its output and still exits 0, so the
+# log is read as well.
+build/layout/okaslew_core.mag: layout/okaslew_core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/okaslew_core.tcl </dev/null >magic.log 2>&1
+	@! grep -E 'Error|error:|layout:' build/layout/magic.log || { rm -f $@; exit 1; }
+	@test -s $@
+
+# The netlist that the runs simulate. Magic writes a merged finger bank
+# as M=N, which is written out as the kit's mult=N m=N.
+build/layout/okaslew_core.spice: build/layout/okaslew_core.mag layout/extract.tcl
+	cd build/layout && $(MAGIC) ../../layout/extract.tcl </dev/null >extract.log 2>&1
+	@! grep -E 'Error|error:' build/layout/extract.log
+	sed -e 's/okaslew_core_flat/okaslew_core/' -e 's/ M=\([0-9]*\)$$/ mult=\1 m=\1/' \
+	  build/layout/okaslew_core_flat.spice > $@
+	@grep -q '^\.subckt okaslew_core ' $@
+
+# The core's schematic for LVS and for runs with --schematic: its level
+# and the three leaves inside it.
+build/spice/okaslew_core.spice: spice/okaslew_core.spice build/xschem/ota.spice \
+    build/xschem/slew_detector.spice build/xschem/slew_boost.spice
+	@mkdir -p build/spice
+	cat $^ > $@
 
 # MAIN JOB
 settle: netlist
@@ -23,7 +52,7 @@ settle: netlist
 unit:
 	tclsh tests/all.tcl
 
-test: netlist unit
+test: netlist layout unit
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \

@@ -1,6 +1,10 @@
 * slew_detector bench: threshold, delay at 50 mV overdrive and release at 60 V/us
 .param vcm=0.5 vstart=0 t1=5n v1=0 t2=6n v2=0 t3=100n v3=0
 
+* The detector is flat inside the drawn core, so this bench runs the
+* leaf schematic on its own.
+.include ../build/xschem/slew_detector.spice
+
 * SUPPLY AND BIAS
 VVDD vdd 0 {vdd}
 VPD pd 0 0

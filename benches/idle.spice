@@ -1,4 +1,5 @@
 * okaslew idle: boost control nets at 10 mV, open loop, and the detector thresholds
+.include ../spice/okaslew_core.spice
 .include ../spice/okaslew_amp.spice
 .include adc_load.spice
 

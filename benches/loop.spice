@@ -1,4 +1,5 @@
 * okaslew loop: unity-gain loop gain by Tian's method, switch closed on 2 pF
+.include ../spice/okaslew_core.spice
 .include ../spice/okaslew_amp.spice
 .include adc_load.spice
 
@@ -30,7 +31,9 @@ rclk clk_src clk_in 1k
 xload vddd 0 vout clk_in sample adc_load
 
 .control
-save v(vdd) v(vout) v(inn) i(vprobe) v(xdut.xcore.xota.tail) v(xdut.x) v(xdut.xcore.xota.g) v(xdut.sx) v(xdut.sd)
+* The core is simulated from its extracted netlist, whose inner nets
+* are named xota_tail and xota_g rather than xota.tail and xota.g.
+save v(vdd) v(vout) v(inn) i(vprobe) v(xdut.xcore.xota_tail) v(xdut.x) v(xdut.xcore.xota_g) v(xdut.sx) v(xdut.sd)
 let pm_worst = 180
 
 foreach tag 025 050 075
@@ -42,9 +45,9 @@ foreach tag 025 050 075
   reset
   op
   if $tag ne 050
-    let tail = v(xdut.xcore.xota.tail)
+    let tail = v(xdut.xcore.xota_tail)
     let pair_vsd = 1e3 * min(tail - v(xdut.sx), tail - v(xdut.sd))
-    let cascode_vds = 1e3 * min(v(xdut.x) - v(xdut.sx), v(xdut.xcore.xota.g) - v(xdut.sd))
+    let cascode_vds = 1e3 * min(v(xdut.x) - v(xdut.sx), v(xdut.xcore.xota_g) - v(xdut.sd))
     let mirror_vds = 1e3 * min(v(xdut.sx), v(xdut.sd))
     let tail_vsd = 1e3 * (v(vdd) - tail)
     echo "pair_vsd_cm{$tag}_mv = $&pair_vsd"

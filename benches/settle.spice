@@ -1,4 +1,5 @@
 * okaslew settle: 0.25 to 0.75 V step and back, each at the start of a track phase
+.include ../spice/okaslew_core.spice
 .include ../spice/okaslew_buffer.spice
 .include adc_load.spice
 

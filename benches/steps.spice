@@ -1,4 +1,5 @@
 * okaslew steps: step sizes from just above Vsw to 0.5 V at both ends, switch closed and in hold, wake into an open switch
+.include ../spice/okaslew_core.spice
 .include ../spice/okaslew_buffer.spice
 .include adc_load.spice
 

@@ -1,4 +1,5 @@
 * okaslew supply: idle current awake with the boost idle, and power-down current
+.include ../spice/okaslew_core.spice
 .include ../spice/okaslew_buffer.spice
 .include adc_load.spice
 

@@ -1,4 +1,5 @@
 * okaslew wake: PD released with 0.5 V at the input, switch closed
+.include ../spice/okaslew_core.spice
 .include ../spice/okaslew_buffer.spice
 .include adc_load.spice
 

@@ -1,6 +1,5 @@
 * okaslew_amp: core with its bias and trim DAC, open loop
 
-.include okaslew_core.spice
 .subckt okaslew_amp VDD VSS IBIAS PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 INP INN OUT
 xbias VDD VSS IBIAS PD PDB PTAIL PLOAD2 PDET PTRIM PBU PBD NBU NBD PFOLD NCAS bias
 

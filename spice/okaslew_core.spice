@@ -11,15 +11,4 @@ xdetdn VDD VSS INN INP PDET PD DN DN_B slew_detector
 * BOOST SOURCES
 xboost VDD VSS MILLER OUT UP UP_B DN DN_B PBU PBD NBU NBD slew_boost
 
-* WIRE LOADS
-* Estimated from the floorplan at about 0.1 fF/um, until the core is drawn
-cw_inp INP VSS 12f
-cw_inn INN VSS 12f
-cw_out OUT VSS 15f
-cw_x X VSS 10f
-cw_miller MILLER VSS 6f
-cw_up UP VSS 6f
-cw_up_b UP_B VSS 6f
-cw_dn DN VSS 6f
-cw_dn_b DN_B VSS 6f
 .ends okaslew_core

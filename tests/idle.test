@@ -46,7 +46,7 @@ proc planted_deck {path rise fall} {
     lappend deck [string map [list RISE $rise FALL $fall] $planted]
     foreach line [lrange $lines 1 end] {
         if {[regexp {^\.include\s+(\S+)} $line -> file]} {
-            if {[string match *okaslew_amp* $file] || [string match *adc_load* $file]} {
+            if {[string match *okaslew_amp* $file] || [string match *okaslew_core* $file] || [string match *adc_load* $file]} {
                 continue
             }
             set line ".include [file join $root benches $file]"

@@ -286,8 +286,3 @@ C {devices/lab_pin.sym} 400 180 2 0 {name=l55 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 440 210 0 0 {name=l56 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 180 0 0 {name=l57 sig_type=std_logic lab=VSS}
 T {holds the mirror off} 460 200 0 0 0.2 0.2 {}
-T {WIRE LOADS} 760 -240 0 0 0.3 0.3 {}
-T {estimated from the floorplan, about 0.1 fF/um; removed once the block is drawn} 760 -220 0 0 0.2 0.2 {}
-C {devices/code_shown.sym} 760 -200 0 0 {name=WIRE_LOADS only_toplevel=false value="CW_TAIL TAIL VSS 4f
-CW_G G VSS 4f
-CW_MILLER MILLER VSS 1f"}
