@@ -394,8 +394,6 @@ set rows [list \
 ]
 
 
-set flipped_rows {}
-
 # Terminals of the passives and the channel below them that they use
 set passive_nets {X VSS OUT MILLER UP DN UP_B DN_B PBU PBD NBU NBD}
 
@@ -414,13 +412,8 @@ for {set i 0} {$i <= $count} {incr i} {
 for {set i 0} {$i < $count} {incr i} {
     foreach item [lindex $rows $i] {
         lassign $item name kind w l nf gate odd even body
-        if {$i in $flipped_rows} {
-            lappend from_above($i) $gate $odd
-            lappend from_below([expr {$i+1}]) $even $body
-        } else {
-            lappend from_above($i) $even $body
-            lappend from_below([expr {$i+1}]) $gate $odd
-        }
+        lappend from_above($i) $even $body
+        lappend from_below([expr {$i+1}]) $gate $odd
     }
 }
 lappend from_below($count) {*}$passive_nets
@@ -442,9 +435,7 @@ set device_gap 2.8
 
 set top [channel ch0 0 $channel_nets(0)]
 for {set i 0} {$i < $count} {incr i} {
-    # A turned row starts half a device gap along, so that its jogs fall
-    # between those of the row below.
-    set x [expr {$i in $flipped_rows ? 1.4 : 0}]
+    set x 0
     set base [expr {$top + 0.75}]
     set row_top $top
     foreach item [lindex $rows $i] {
@@ -485,15 +476,10 @@ foreach {name top_net bottom_net} {cc_pbu UP PBU cc_pbd DN PBD cc_nbu UP_B NBU c
 for {set i 0} {$i < $count} {incr i} {
     foreach item [lindex $rows $i] {
         lassign $item name kind w l nf gate odd even body
-        set down ch$i
-        set up ch[expr {$i+1}]
-        if {$i in $flipped_rows} {
-            lassign [list $up $down] down up
-        }
-        connect $name even $even $down
-        connect $name body $body $down
-        connect $name gate $gate $up
-        connect $name odd $odd $up
+        connect $name even $even ch$i
+        connect $name body $body ch$i
+        connect $name gate $gate ch[expr {$i+1}]
+        connect $name odd $odd ch[expr {$i+1}]
     }
 }
 
