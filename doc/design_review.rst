@@ -33,11 +33,12 @@ Plan review
      - Vsw of 150 to 200 mV. The overrun at each corner and sample stays
        below Vsw, and below twice the lowest Vsw.
      - Detector bench (Vsw, delay, release on a ramp at the boosted
-       slew). Settle and wake benches print firings per edge. At tt
-       every edge fires once. The falling edge fires its detector twice at
-       ss_cold and ss_hot, and overshoots by 35 mV at ff_hot, so R1 is
-       not yet met at those corners (listed in ``signoff/pending``). See
-       the note on boost release.
+       slew). Settle and wake benches print firings per edge. On the
+       schematic every edge fires its own detector once at the five
+       corners and never the other. On the extracted core the detectors
+       release late and both edges overshoot by 70 to 240 mV, which is
+       listed in ``signoff/pending``. See the notes on the turn-back and
+       on the drawn core.
    * - R2
      - Equal boost currents on the X and OUT sides pull X to VSS, M2
        cuts off and the output overshoots by 0.35 to 0.4 V on release.
@@ -163,11 +164,10 @@ specification. Both held for the plan.
      - high
      - Every skewed crossing is run at both input ends and at both
        supply ends.
-     - ``make crossings`` runs the loop bench, which prints both input
-       ends, at fs and sf hot and cold at 1.62 V, fs hot at 1.98 V, ff
-       hot at 1.62 V and cold at 1.98 V, and ff and ss against the
-       opposite res and cap corner. It runs outside CI. The bottom end is
-       still short at fs and ff hot and is listed.
+     - ``make crossings`` runs the loop, detector, wake and short steps
+       benches at every skewed crossing through ``signoff sim``, and the
+       loop bench prints both input ends. The bottom end was mended by
+       the folded first stage (R14, R18).
    * - S2
      - The model has the PD and TRIM pins but no behaviour behind them.
        A chip simulation that releases PD and samples 300 ns later
@@ -179,3 +179,77 @@ specification. Both held for the plan.
        and a project row compares model and transistor wake times.
      - Not built yet. The rule stands in the model's row of
        ``signoff/pending``.
+
+Third review
+------------
+
+The first cut was simulated, its netlists and waveforms were read, and
+the plan was reviewed again with the design. A last review covered the
+fixes. Figures are from ``signoff sim`` or ``signoff run`` on the
+schematic unless they say the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - At fs, 1.62 V, 85 C the X-side input device kept 10 mV at VIN
+       0.25 V, because X idled at M2's Vgs. The falling step took 457 ns
+       and VOUT sat 31 mV below VIN at 0.25 V.
+     - high
+     - Folded-cascode first stage (see R18), fs_hot locked, static error
+       at 0.25, 0.5 and 0.75 V as project rows.
+     - Every locked row at fs_hot. Loop bench: pair Vsd at VIN 0.25 V is
+       165 mV at fs_hot (note on the bottom-end headroom). The trim bench
+       prints the static error at three levels, 20 samples, every corner
+       (static_error rows). The falling step at fs_hot settles in 82 ns
+       on the schematic and in the extracted run of the settle bench.
+   * - R15
+     - ``make crossings`` ran ngspice without sign-off's start-up file,
+       so its gain-dependent figures were off by up to 2x.
+     - medium
+     - Crossings run through ``signoff sim`` with a configuration of
+       their own outside ``signoff/``.
+     - ``make crossings`` (``benches/crossings.toml``), recorded in the
+       crossings note.
+   * - R16
+     - The OUT-side sources are sized for 2 pF, but the output is bare
+       for the first nanoseconds of each step and during hold, so steps
+       into a bare node overran by up to 0.5 V.
+     - high
+     - The OUT-side boost limited once the error falls below Vsw.
+     - Not built. The steps bench holds the steps at both ends, switch
+       closed and in hold, and a wake into an open switch. On the
+       schematic every step settles within 160 ns with no other-edge
+       firing, but steps in hold still overshoot by 0.4 V. On the
+       extracted core the steps and steps_firings rows miss (listed in
+       ``signoff/pending``).
+   * - R17
+     - A part whose offset lies beyond the trim range ended its search at
+       code 0 or 63 and was reported as trimmed.
+     - medium
+     - A search that ends at either end code rejects the part.
+     - Trim tests with planted offsets of 15 mV either way, which must
+       fail with the rejection.
+   * - R18
+     - A cascode load with no fold current carries no current at all.
+     - high
+     - Two matched pfet_01v8 fold sources of 8 uA into G and X, paid for
+       by a 36 uA second stage and 6 uA detector tails.
+     - Loop bench: pair, cascode and mirror margins at both input ends.
+       Supply bench: 110 uA at tt against 120 uA.
+   * - R19
+     - An early release of the rising edge's OUT-side source alone lets
+       its X-side sink pull X to VSS.
+     - high
+     - The rising edge's two sides switch together. Both X-side currents
+       now inject at the Miller node rather than at X, which removes the
+       Rz offset that set the turn-back (note on the turn-back).
+     - Settle and steps benches print V(X) minimum per edge and step:
+       above 0.48 V on every closed-switch step on the schematic. The
+       wake into an open switch still pulls X to 0.06 V (listed with R16).

@@ -77,6 +77,60 @@ bench, schematic, folded-cascode first stage,
      - 331.9
      - 182.6
 
-The turn-back is not brought down at every corner. A fix has to remove
-the X offset at release without a step in M2's current, which points to
-an X-side current that tapers before it stops. The case stays open.
+Fix
+---
+
+The X-side sources now inject at the Miller node, the junction of Rz
+and Cc, instead of at X, so no boost current flows through Rz and X
+keeps no offset to give back at release. The magnitudes were then swept
+again over the five corners (settle bench, schematic, trial netlists):
+the rising pair at 220 units into OUT and 80 out of the Miller node,
+the falling pair at 90 into the Miller node and 250 out of OUT. With
+them the falling edge fires its detector once at every corner and the
+slew stays above 44 V/us. The run ``signoff sim signoff/okaslew.toml
+settle steps wake loop idle detector supply`` at the five corners
+(schematic, no mismatch) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rise turn-back (mV)
+     - Rise overshoot (mV)
+     - Fall turn-back (mV)
+     - Fall overshoot (mV)
+   * - tt
+     - 101.1
+     - 1.3
+     - 38.9
+     - 0.2
+   * - ss_cold
+     - 123.8
+     - 0.6
+     - 46.5
+     - 0.1
+   * - ss_hot
+     - 116.4
+     - 1.3
+     - 72.6
+     - 0.2
+   * - ff_hot
+     - 59.7
+     - 5.1
+     - 29.4
+     - 0.4
+   * - fs_hot
+     - 98.4
+     - 2.0
+     - 40.3
+     - 0.3
+
+The falling turn-back came down by a factor of 2 to 5. The rising
+figure is now a dip rather than an overshoot: the OUT-side source lifts
+the bare output to VIN within a few nanoseconds, the detector releases,
+and the 2 pF behind the switch pulls the output back by about 100 mV,
+which the first stage then recovers in 30 to 40 ns.
+
+On the extracted core the detectors fire and release later, and both
+edges overshoot by 70 to 240 mV (see the note on the drawn core). That
+case is open in ``signoff/pending``.
