@@ -2,31 +2,33 @@
 
 okaslew-buffer is the unity-gain buffer that drives the SAR ADC of a
 low-power microcontroller on SKY130. It is a two-stage Miller op-amp
-(pfet_01v8_lvt input pair, nfet_01v8 common-source second stage,
-cap_mim_m3_1 Miller capacitor, res_high_po nulling resistor) with a slew
-enhancer. Two asymmetric comparators, whose input devices have unequal
-channel lengths, watch the error between VIN and VOUT. When it exceeds
-their switching threshold (171 mV on average at tt, 138.5 to 205 mV over
-the four corners and 20 samples, printed by the idle bench in CI's run,
-schematic) one of them gates a pair of boost current sources into the
-compensation node X and the output, so a 0.5 V step slews at 58.8 to
-118.7 V/us over both edges and the four corners (settle bench, same run,
-schematic) instead of about 10 V/us unboosted (16 uA of tail current
-into 1.5 pF, by hand). In the linear region the boost is idle. A bias mirror fed by a 10 uA reference
-powers everything and takes the PD pin, and a 6-bit current DAC in the
-first-stage load trims the offset once on the tester.
+with a slew enhancer. The first stage is a pfet_01v8_lvt input pair
+folded into nfet_01v8 cascodes, with pfet_01v8 fold sources and a
+wide-swing nfet_01v8 mirror, so the pair keeps its headroom at the
+bottom of the input range. The second stage is an nfet_01v8 common
+source, compensated by a cap_mim_m3_1 Miller capacitor with a
+res_high_po nulling resistor. Two asymmetric comparators, whose input
+devices have unequal channel lengths, watch the error between VIN and
+VOUT. When it exceeds their switching threshold (the lower of the two lies between 129 and
+208 mV over the five corners and 20 samples, idle bench in the run below) one of them
+gates a pair of boost current sources into the Miller node and the
+output, so a 0.5 V step slews at 44 to 115 V/us instead of about
+10 V/us unboosted. In the linear region the boost is idle. A bias mirror
+fed by a 10 uA reference powers everything and takes the PD pin, and a
+6-bit current DAC steering into the cascode sources trims the offset
+once on the tester.
 
 ```
                       +----------------------------------------------+
   VIN  ---[1 kOhm]--->| INP                                          |
-                      |   ota ---------- X ----------+--> OUT -------+--> VOUT --> switch --> 2 pF
-                      |    ^ INN         |  Cc, Rz   |               |    (ADC)
+                      |   ota --- X --Rz-- MILLER --Cc--+--> OUT ----+--> VOUT --> switch --> 2 pF
+                      |    ^ INN              |         |            |    (ADC)
                       |    +-------------|-----------|---------------+
                       |                  |           |               |
                       |   slew_detector (rise) --UP--+               |
                       |   slew_detector (fall) --DN--+--> slew_boost |
-                      |                                (X and OUT)   |
-                      |   trimdac (TRIM5..0) ---> first-stage load   |
+                      |                          (MILLER and OUT)    |
+                      |   trimdac (TRIM5..0) ---> cascode sources    |
                       |   bias (IBIAS 10 uA, PD) ---> every line     |
                       +----------------------------------------------+
 ```
@@ -35,12 +37,12 @@ first-stage load trims the offset once on the tester.
 
 | Block | Source | Contents |
 |---|---|---|
-| `ota` | `xschem/ota.sch` | lvt pair W 100 L 0.35 in weak inversion, NMOS mirror, M2, PMOS load, Cc 1.5 pF, Rz 5 kOhm, power-down pull-up of X |
-| `slew_detector` | `xschem/slew_detector.sch` | asymmetric pair (L 0.35 and 0.52), current comparison, two inverters; used twice |
-| `slew_boost` | `xschem/slew_boost.sch` | four sources switched at their drains, gates on their own bias lines with MOS decoupling |
-| `bias` | `xschem/bias.sch` | reference diode, one mirror leg per line, PD switches, wake boost of the lines |
-| `trimdac` | `xschem/trimdac.sch` | 6-bit binary current DAC steering between the two first-stage load nodes |
-| `okaslew_core` | `spice/okaslew_core.spice` | `ota`, both detectors, `slew_boost` |
+| `ota` | `xschem/ota.sch` | lvt pair W 100 L 0.35 in weak inversion, nfet_01v8 cascodes on SX and SD, 8 uA pfet_01v8 fold sources, wide-swing mirror, M2 with a 36 uA load, Cc 1.5 pF, Rz 5 kOhm, power-down devices |
+| `slew_detector` | `xschem/slew_detector.sch` | asymmetric pair (L 0.35 and 0.52) on a 6 uA tail, nfet_01v8_lvt current comparison, two inverters; used twice |
+| `slew_boost` | `xschem/slew_boost.sch` | four sources switched at their drains into MILLER and OUT, gates on their own bias lines with MOS decoupling |
+| `bias` | `xschem/bias.sch` | reference diode, one mirror leg per line (fold line and cascode gate line included), PD switches, wake boost of the lines |
+| `trimdac` | `xschem/trimdac.sch` | 6-bit binary current DAC steering between the two cascode sources |
+| `okaslew_core` | `spice/okaslew_core.spice`, drawn by `layout/okaslew_core.tcl` | `ota`, both detectors, `slew_boost` |
 | `okaslew_amp` | `spice/okaslew_amp.spice` | core, bias and trim DAC, open loop |
 | `okaslew_buffer` | `spice/okaslew_buffer.spice` | the macro, INN tied to OUT |
 
@@ -55,34 +57,45 @@ first-stage load trims the offset once on the tester.
 
 ## Results
 
-Every figure below is from the schematic netlists (first-cut transistors,
-estimated junction areas, no extraction), taken from CI's run of
-`signoff run signoff/okaslew.toml` (its `spec/values.csv`) on the
-committed sources.
+The core (OTA, detectors, boost) is drawn, and every figure below is
+simulated on its extracted netlist, with the bias block and trim DAC as
+schematics. The figures come from `signoff run signoff/okaslew.toml` on
+the committed sources (run of 2026-12-25, its `spec/values.csv`), and the
+core's own rows from `signoff run signoff/okaslew_core.toml`. The
+corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
+85 C), ff_hot (1.98 V, 85 C) and fs_hot (fs, 1.62 V, 85 C). Rows with a
+tt figure only run at tt.
 
-| Row | Limit | tt | Worst of the four corners | Status |
+| Row | Limit | tt | Worst of the five corners | Status |
 |---|---|---|---|---|
-| settle_typ, both steps to 1 mV at tt | at most 200 ns | 88.8 ns | | met |
-| settle_rise, 0.25 to 0.75 V | at most 200 ns | 66.2 ns | 83.0 ns (ss_hot) | met |
-| settle_fall, 0.75 to 0.25 V | at most 200 ns | 88.8 ns | 117.5 ns (ff_hot) | met |
-| phase_margin, boost idle | at least 55 deg | 85.0 deg | 79.9 deg (ff_hot) | met |
-| boost_idle at 10 mV, 20 samples | 0 firings | 0 | 0 (80 runs) | met |
-| wake, PD edge to 1 mV | at most 1500 ns | 167.5 ns | 298 ns (ss_cold) | met |
+| settle_typ, both steps to 1 mV | at most 200 ns | 90.7 ns | | met |
+| settle_rise, 0.25 to 0.75 V | at most 200 ns | 89.7 ns | 116.1 ns (fs_hot) | met |
+| settle_fall, 0.75 to 0.25 V | at most 200 ns | 90.7 ns | 113.4 ns (ss_hot) | met |
+| phase_margin, boost idle | at least 55 deg | 73.3 deg | 66.7 deg (ff_hot) | met |
+| boost_idle at 10 mV, 20 samples | 0 firings | 0 | 0 (100 runs) | met |
+| wake, PD edge to 1 mV | at most 1500 ns | 431 ns | 549 ns (ss_cold) | met |
 | vos_trimmed_typ, 20 samples | at most 1 mV | 0.17 mV | | met |
-| vos_trimmed, code held, 20 samples | at most 3 mV | 0.17 mV | 1.05 mV (ss_hot) | met |
-| vos_untrimmed, 20 samples | printed | -5.53 to 6.15 mV | | printed |
-| idle_current, reference included | at most 120 uA | 106.6 uA | | met |
+| vos_trimmed, code held, 20 samples | at most 3 mV | 0.17 mV | 1.04 mV (ff_hot) | met |
+| vos_untrimmed, 20 samples | printed | -6.65 to 5.67 mV | | printed |
+| idle_current, reference included | at most 120 uA | 105.3 uA | | met |
 | model_settle, model against transistors | at most 15% | | | pending, the model is not built |
-| settle_fast (stretch) | at most 120 ns | 88.8 ns | | met |
-| slew_rise (stretch) | at least 40 V/us | 75.7 V/us | 58.8 V/us (ss_cold) | met |
-| slew_fall (stretch) | at least 40 V/us | 92.0 V/us | 67.5 V/us (ss_cold) | met |
+| settle_fast (stretch) | at most 120 ns | 90.7 ns | | met |
+| slew_rise (stretch) | at least 40 V/us | 79.1 V/us | 54.7 V/us (ss_cold) | met |
+| slew_fall (stretch) | at least 40 V/us | 65.2 V/us | 44.4 V/us (ss_cold) | met |
+| static_error_typ, project, 20 samples | at most 1 mV | 0.32 mV | | met |
+| static_error, project, 20 samples | at most 3 mV | 0.32 mV | 1.22 mV (fs_hot) | met |
+| vsw_min, project, 20 samples | at least 100 mV | 147.5 mV | 129.4 mV (ss_cold) | met |
+| steps, project | at most 200 ns | 129.0 ns | 259.2 ns (ss_cold) | missed, pending |
+| steps_firings, project | 0 | 0 | 1 (fs_hot) | missed, pending |
+| core_phase_margin, core configuration | at least 55 deg | 73.3 deg | 66.7 deg (ff_hot) | met |
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
-(1.62 V, 85 C) and ff_hot (1.98 V, 85 C). Rows with a tt figure only run
-at tt. On each edge at tt the settle bench fires that edge's detector
-exactly once and the other not at all. It prints V(X), which stays
-between 0.348 and 0.705 V on every edge at every corner in the same run. The falling edge
-fires twice at ss_cold and ss_hot, which is listed.
+The core measures 35,734 um2 (`okaslew_core.area_um2`), with zero DRC
+errors in both decks and an LVS match. On the schematic the settle
+bench's edges overshoot by at most 5 mV and the steps rows are met; after
+extraction the detectors fire and release later, the edges overshoot by
+70 to 240 mV and the two steps rows miss (see the note on the drawn
+core). The crossings outside the locked corners, run through sign-off
+on the same sources, are in `doc/crossings.rst`.
 
 Items that are not met or not built yet are listed in `signoff/pending`,
 which CI prints. The design review and its coverage are in
@@ -91,25 +104,25 @@ short note in `doc/`.
 
 ## Use
 
-The project needs ngspice, xschem, Tcl with tcllib, the SKY130 PDK under
-`$PDK_ROOT`, and the sign-off command `signoff`, which judges every
+The project needs ngspice, xschem, Magic, Tcl with tcllib, the SKY130 PDK
+under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every
 figure against the specification. Only a last line of `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that all that failed is on the pending
 list.
 
 ```
-make settle    # netlist the leaves, run the settle bench at tt
-make test      # netlist, Tcl tests, then signoff run on each configuration
+make           # netlist the leaves, draw and extract the core
+make settle    # the settle bench at tt
+make test      # the above, Tcl tests, then signoff run on each configuration
 ```
 
-`make crossings` runs the loop bench at the skewed crossings outside CI
-and prints the headroom margins and the phase margin at each.
+`make crossings` runs the loop, detector, wake and short steps benches
+at the skewed crossings outside CI, through `signoff sim` with the
+configuration `benches/crossings.toml`, and prints a table of every
+figure.
 
 ## CI
 
 `.ci/run` installs its packages, then runs `make test` with an empty
-HOME. Its run of these sources from a clean clone on 2026-12-24
-spent 300 s in `make test` on 8 cores, so at most 2,400 core-seconds
-(300 s times 8; the CPU time itself was not measured), against the
-plan's budget of 8,000 core-seconds. It ends with `SIGNOFF OPEN`, with
-model_settle as the only open locked row.
+HOME and prints the CPU time (user plus system, core-seconds) of
+`make test` and everything it starts. CI_TIME_PLACEHOLDER
