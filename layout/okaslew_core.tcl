@@ -261,17 +261,21 @@ proc port_label {net channel x} {
 # PASSIVES
 # Cc: the top plate is the metal4 over the cap, the bottom plate comes
 # up on a metal4 strip at the right edge.
-proc mim {name w l x y} {
-    global devices
+# A generated cell centred on x y; returns its box in um
+proc centred {name kind x y args} {
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
+    magic::gencell sky130::$kind $name {*}$args
     select cell $name
     lassign [box values] x1 y1 x2 y2
     move [coord [expr {$x - ($x1+$x2)*0.0025}]] [coord [expr {$y - ($y1+$y2)*0.0025}]]
-    lassign [box values] x1 y1 x2 y2
+    set result [lmap value [box values] {expr {$value*0.005}}]
     select clear
-    set x1 [expr {$x1*0.005}]; set y1 [expr {$y1*0.005}]
-    set x2 [expr {$x2*0.005}]; set y2 [expr {$y2*0.005}]
+    return $result
+}
+
+proc mim {name w l x y} {
+    global devices
+    lassign [centred $name sky130_fd_pr__cap_mim_m3_1 $x $y w $w l $l] x1 y1 x2 y2
     set devices($name) [dict create x1 $x1 y1 $y1 x2 $x2 y2 $y2 \
         top [list metal4 [list [expr {$x1+1.0}]] [expr {($y1+$y2)/2.0}]] \
         bottom [list metal4 [list [expr {$x2-0.36}]] [expr {$y1+0.3}]]]
@@ -281,15 +285,7 @@ proc mim {name w l x y} {
 # Rz: a straight res_high_po with a contact head at each end
 proc resistor {name w l x y} {
     global devices
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 $name w $w l $l guard 1 viagb 100
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move [coord [expr {$x - ($x1+$x2)*0.0025}]] [coord [expr {$y - ($y1+$y2)*0.0025}]]
-    lassign [box values] x1 y1 x2 y2
-    select clear
-    set x1 [expr {$x1*0.005}]; set y1 [expr {$y1*0.005}]
-    set x2 [expr {$x2*0.005}]; set y2 [expr {$y2*0.005}]
+    lassign [centred $name sky130_fd_pr__res_high_po_1p41 $x $y w $w l $l guard 1 viagb 100] x1 y1 x2 y2
     set head [expr {$l/2.0 + 1.0}]
     set body_y [expr {$y1 + 0.265}]
     rect metal1 [expr {$x1-0.65}] [expr {$body_y-0.115}] [expr {$x1+0.4}] [expr {$body_y+0.115}]
