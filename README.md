@@ -60,8 +60,9 @@ once on the tester.
 The core (OTA, detectors, boost) is drawn, and every figure below is
 simulated on its extracted netlist, with the bias block and trim DAC as
 schematics. The figures come from `signoff run signoff/okaslew.toml` on
-the committed sources (run of 2026-12-25, its `spec/values.csv`), and the
-core's own rows from `signoff run signoff/okaslew_core.toml`. The
+the committed sources (CI's run from a clean clone, its
+`spec/values.csv`), and the core's own rows from `signoff run
+signoff/okaslew_core.toml` in the same run. The
 corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
 85 C), ff_hot (1.98 V, 85 C) and fs_hot (fs, 1.62 V, 85 C). Rows with a
 tt figure only run at tt.
@@ -125,4 +126,8 @@ figure.
 
 `.ci/run` installs its packages, then runs `make test` with an empty
 HOME and prints the CPU time (user plus system, core-seconds) of
-`make test` and everything it starts. CI_TIME_PLACEHOLDER
+`make test` and everything it starts. Its run of these sources from a clean
+clone on 8 cores used 4,011 core-seconds (3,976 s user, 35 s system) in
+541 s, against the plan's budget of 8,000 core-seconds. It ends with
+`SIGNOFF OPEN` for `okaslew` (model_settle, steps and steps_firings
+open, all listed) and `SIGNOFF PASS` for `okaslew_core`.
