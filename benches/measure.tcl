@@ -190,6 +190,16 @@ proc measure::worst {values} {
 
 # SETTLING
 
+# A settling window ends where the switch-opening edge starts after
+# from: the first departure of the clock at the buffers' input from its
+# track level by 2% of its swing. The inverters and the switch follow
+# that edge, so the hold kick starts after it, not at the midpoint.
+proc measure::window_end {times clk low high from} {
+    set half [expr {0.5 * ($low + $high)}]
+    set middle [first_crossing $times $clk $half fall $from]
+    return [departure $times $clk [expr {$middle - 10e-9}] [expr {0.02 * ($high - $low)}]]
+}
+
 # The final value is the mean over the last window_final seconds before
 # end. Settling runs from start to the last time the waveform is more
 # than band from that final value; a waveform still outside the band at

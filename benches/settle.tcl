@@ -12,13 +12,7 @@ proc settle_edge {table name start} {
     lassign [measure::extremes $time $clk 0 [lindex $time end]] clk_low clk_high
     set half [expr {0.5 * ($clk_low + $clk_high)}]
 
-    # The window ends where the switch-opening edge starts: the first
-    # departure of the clock at the buffers' input from its track level
-    # by 2% of its swing. The inverters and the switch follow that
-    # edge, so the hold kick starts after it, not at the midpoint.
-    set middle [measure::first_crossing $time $clk $half fall $start]
-    set end [measure::departure $time $clk [expr {$middle - 10e-9}] \
-                 [expr {0.02 * ($clk_high - $clk_low)}]]
+    set end [measure::window_end $time $clk $clk_low $clk_high $start]
 
     set result [measure::settling $time $vout $start $end 1e-3]
     set final [dict get $result final]

@@ -16,15 +16,6 @@ proc steps::track_starts {time clk low high} {
     return $starts
 }
 
-# The window ends where the switch-opening edge starts, as in the settle
-# bench, because the hold kick follows that edge.
-proc steps::window_end {time clk low high after} {
-    set half [expr {0.5 * ($low + $high)}]
-    set middle [measure::first_crossing $time $clk $half fall $after]
-    return [measure::departure $time $clk [expr {$middle - 10e-9}] \
-                [expr {0.02 * ($high - $low)}]]
-}
-
 proc steps::next_after {times after} {
     foreach time $times {
         if {$time > $after} {
@@ -136,7 +127,7 @@ proc steps::report {path} {
             set reference [steps::next_after $tracks $start]
             incr held
         }
-        set end [steps::window_end $time $clk $low $high $reference]
+        set end [measure::window_end $time $clk $low $high $reference]
         set name [format "step%02d_%s_%s_%d_%d" $index $phase $edge \
                       [expr {round($before * 1e3)}] [expr {round($after * 1e3)}]]
         set figures [steps::measure_case $table $name $start $reference $end $edge]
@@ -154,7 +145,7 @@ proc steps::report {path} {
         } else {
             set reference [steps::next_after $tracks $release]
         }
-        set end [steps::window_end $time $clk $low $high $reference]
+        set end [measure::window_end $time $clk $low $high $reference]
         set figures [steps::measure_case $table wake $release $reference $end rise]
         dict set figures phase wake
         dict set figures edge rise
