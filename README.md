@@ -91,9 +91,10 @@ tt figure only run at tt.
 | core_phase_margin, core configuration | at least 55 deg | 73.3 deg | 66.7 deg (ff_hot) | met |
 
 The core measures 35,734 um2 (`okaslew_core.area_um2`), with zero DRC
-errors in both decks and an LVS match. On the schematic the settle
-bench's edges overshoot by at most 5 mV and the steps rows are met; after
-extraction the detectors fire and release later, the edges overshoot by
+errors in both decks and an LVS match. On the schematic, in a
+`signoff sim` run of the settle and steps benches at the five corners
+made before the core was drawn, the edges overshoot by at most 5 mV and
+the steps rows are met. After extraction the detectors fire and release later, the edges overshoot by
 70 to 240 mV and the two steps rows miss (see the note on the drawn
 core). The crossings outside the locked corners, run through sign-off
 on the same sources, are in `doc/crossings.rst`.
