@@ -128,7 +128,7 @@ figure.
 `.ci/run` installs its packages, then runs `make test` with an empty
 HOME and prints the CPU time (user plus system, core-seconds) of
 `make test` and everything it starts. Its run of these sources from a clean
-clone on 8 cores used 4,011 core-seconds (3,976 s user, 35 s system) in
-541 s, against the plan's budget of 8,000 core-seconds. It ends with
+clone on 8 cores used 4,000 core-seconds (3,964 s user, 36 s system) in
+537 s, against the plan's budget of 8,000 core-seconds. It ends with
 `SIGNOFF OPEN` for `okaslew` (model_settle, steps and steps_firings
 open, all listed) and `SIGNOFF PASS` for `okaslew_core`.
