@@ -5,12 +5,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout settle unit test crossings clean
-all: netlist layout
+.PHONY: all netlist layout model settle unit test crossings clean
+all: netlist layout model
 
 netlist: $(NETLISTS)
 
 layout: build/layout/okaslew_core.mag build/layout/okaslew_core.spice build/spice/okaslew_core.spice
+
+model: build/model/okaslew_buffer.osdi
 
 # XSCHEM NETLISTS
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc
@@ -44,6 +46,11 @@ build/spice/okaslew_core.spice: spice/okaslew_core.spice build/xschem/ota.spice 
 	@mkdir -p build/spice
 	cat $^ > $@
 
+# VERILOG-A MODEL
+build/model/okaslew_buffer.osdi: model/okaslew_buffer.va
+	@mkdir -p build/model
+	openvaf -o $@ $<
+
 # MAIN JOB
 settle: netlist
 	signoff sim signoff/okaslew.toml settle --corner tt
@@ -52,7 +59,7 @@ settle: netlist
 unit:
 	tclsh tests/all.tcl
 
-test: netlist layout unit
+test: netlist layout model unit
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \

@@ -21,7 +21,7 @@ vdiff inp_src cm 0
 rinp inp_src inp 1k
 rinn cm inn 1k
 
-xdut vdd 0 ibias pd trim5 trim4 trim3 trim2 trim1 trim0 inp inn vout okaslew_amp
+xdut vdd 0 ibias pd trim5 trim4 trim3 trim2 trim1 trim0 inp inn vout x okaslew_amp
 
 * ADC LOAD
 vclk clk_src 0 {vdd}

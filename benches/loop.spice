@@ -21,7 +21,7 @@ rsrc vsrc vin 1k
 * LOOP BREAK
 * The probe sits between OUT and INN, so the DC loop stays closed and
 * both detectors and the ADC load stay on their nets.
-xdut vdd 0 ibias pd trim5 trim4 trim3 trim2 trim1 trim0 vin inn vout okaslew_amp
+xdut vdd 0 ibias pd trim5 trim4 trim3 trim2 trim1 trim0 vin inn vout x okaslew_amp
 vprobe inn vout dc 0 ac {vmode}
 iprobe 0 vout dc 0 ac {imode}
 
@@ -33,7 +33,7 @@ xload vddd 0 vout clk_in sample adc_load
 .control
 * The core is simulated from its extracted netlist, whose inner nets
 * are named xota_tail and xota_g rather than xota.tail and xota.g.
-save v(vdd) v(vout) v(inn) i(vprobe) v(xdut.xcore.xota_tail) v(xdut.x) v(xdut.xcore.xota_g) v(xdut.sx) v(xdut.sd)
+save v(vdd) v(vout) v(inn) i(vprobe) v(xdut.xcore.xota_tail) v(x) v(xdut.xcore.xota_g) v(xdut.sx) v(xdut.sd)
 let pm_worst = 180
 
 foreach tag 025 050 075
@@ -47,7 +47,7 @@ foreach tag 025 050 075
   if $tag ne 050
     let tail = v(xdut.xcore.xota_tail)
     let pair_vsd = 1e3 * min(tail - v(xdut.sx), tail - v(xdut.sd))
-    let cascode_vds = 1e3 * min(v(xdut.x) - v(xdut.sx), v(xdut.xcore.xota_g) - v(xdut.sd))
+    let cascode_vds = 1e3 * min(v(x) - v(xdut.sx), v(xdut.xcore.xota_g) - v(xdut.sd))
     let mirror_vds = 1e3 * min(v(xdut.sx), v(xdut.sd))
     let tail_vsd = 1e3 * (v(vdd) - tail)
     echo "pair_vsd_cm{$tag}_mv = $&pair_vsd"

@@ -25,14 +25,14 @@ rclk clk_src clk_in 1k
 xload vddd 0 vout clk_in sample adc_load
 
 .control
-save v(vsrc) v(vout) v(clk_in) v(xdut.xamp.xcore.up) v(xdut.xamp.xcore.dn) v(xdut.xamp.x) v(xdut.xamp.ptail)
+save v(vsrc) v(vout) v(clk_in) v(xdut.xamp.xcore.up) v(xdut.xamp.xcore.dn) v(xdut.x) v(xdut.xamp.ptail)
 tran 0.1n 2.52u 0 0.5n
 let vsrc = v(vsrc)
 let vout = v(vout)
 let clk = v(clk_in)
 let up = v(xdut.xamp.xcore.up)
 let dn = v(xdut.xamp.xcore.dn)
-let vx = v(xdut.xamp.x)
+let vx = v(xdut.x)
 let ptail = v(xdut.xamp.ptail)
 set wr_singlescale
 set wr_vecnames

@@ -43,7 +43,7 @@ rclk clk_src clk_in 1k
 xload vddd 0 vout clk_in sample adc_load
 
 .control
-save v(vsrc) v(vout) v(clk_in) v(pd) v(short) v(xdut.xamp.xcore.up) v(xdut.xamp.xcore.dn) v(xdut.xamp.x)
+save v(vsrc) v(vout) v(clk_in) v(pd) v(short) v(xdut.xamp.xcore.up) v(xdut.xamp.xcore.dn) v(xdut.x)
 * The stop time follows the short flag, read from the operating point.
 op
 let selected = v(short)
@@ -59,7 +59,7 @@ let pd = v(pd)
 let short = v(short)
 let up = v(xdut.xamp.xcore.up)
 let dn = v(xdut.xamp.xcore.dn)
-let vx = v(xdut.xamp.x)
+let vx = v(xdut.x)
 set wr_singlescale
 set wr_vecnames
 option numdgt=8

@@ -1,6 +1,6 @@
-* okaslew_amp: core with its bias and trim DAC, open loop
+* okaslew_amp: core with its bias and trim DAC, open loop, X brought out
 
-.subckt okaslew_amp VDD VSS IBIAS PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 INP INN OUT
+.subckt okaslew_amp VDD VSS IBIAS PD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 INP INN OUT X
 xbias VDD VSS IBIAS PD PDB PTAIL PLOAD2 PDET PTRIM PBU PBD NBU NBD PFOLD NCAS bias
 
 * The DAC steers into the cascode sources, which are low-impedance nodes.

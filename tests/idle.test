@@ -18,7 +18,7 @@ xrise vdd vss inp inn up up_b planted_detector threshold=RISE
 xfall vdd vss inn inp dn dn_b planted_detector threshold=FALL
 .ends planted_core
 
-.subckt okaslew_amp vdd vss ibias pd trim5 trim4 trim3 trim2 trim1 trim0 inp inn out
+.subckt okaslew_amp vdd vss ibias pd trim5 trim4 trim3 trim2 trim1 trim0 inp inn out x
 xcore vdd vss inp inn planted_core
 rout out vss 1meg
 .ends okaslew_amp

@@ -1,0 +1,361 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches measure.tcl]
+
+namespace eval model {
+    namespace export *
+}
+
+# CURVE HELPERS
+
+# Slope of a least-squares line through the samples with x within
+# half_width of centre.
+proc model::local_slope {xs ys centre half_width} {
+    set count 0
+    set sum_x 0.0
+    set sum_y 0.0
+    set sum_xx 0.0
+    set sum_xy 0.0
+    foreach x $xs y $ys {
+        if {abs($x - $centre) > $half_width} {
+            continue
+        }
+        incr count
+        set sum_x [expr {$sum_x + $x}]
+        set sum_y [expr {$sum_y + $y}]
+        set sum_xx [expr {$sum_xx + $x * $x}]
+        set sum_xy [expr {$sum_xy + $x * $y}]
+    }
+    if {$count < 3} {
+        error "model: fewer than three samples within $half_width of $centre"
+    }
+    set spread [expr {$count * $sum_xx - $sum_x * $sum_x}]
+    if {$spread <= 0} {
+        error "model: no spread in x around $centre"
+    }
+    return [expr {($count * $sum_xy - $sum_x * $sum_y) / $spread}]
+}
+
+# Sweeps may run downwards, so the samples are put in increasing x first.
+proc model::sorted {xs ys} {
+    set pairs {}
+    foreach x $xs y $ys {
+        lappend pairs [list $x $y]
+    }
+    set sorted_x {}
+    set sorted_y {}
+    foreach pair [lsort -real -index 0 $pairs] {
+        lappend sorted_x [lindex $pair 0]
+        lappend sorted_y [lindex $pair 1]
+    }
+    return [list $sorted_x $sorted_y]
+}
+
+proc model::interpolate {xs ys x} {
+    lassign [sorted $xs $ys] xs ys
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        error "model: $x lies outside the sweep [lindex $xs 0] to [lindex $xs end]"
+    }
+    return [measure::value_at $xs $ys $x]
+}
+
+# First x, in sweep order, where ys crosses level.
+proc model::sweep_crossing {xs ys level} {
+    set count [llength $xs]
+    for {set i 1} {$i < $count} {incr i} {
+        set y0 [expr {[lindex $ys [expr {$i - 1}]] - $level}]
+        set y1 [expr {[lindex $ys $i] - $level}]
+        if {($y0 < 0 && $y1 >= 0) || ($y0 > 0 && $y1 <= 0)} {
+            set x0 [lindex $xs [expr {$i - 1}]]
+            set x1 [lindex $xs $i]
+            return [expr {$x0 + ($x1 - $x0) * $y0 / ($y0 - $y1)}]
+        }
+    }
+    error "model: the sweep never crosses $level"
+}
+
+# Bisection for a monotonic function given as a command prefix.
+proc model::solve {function target low high} {
+    set f_low [expr {[{*}$function $low] - $target}]
+    set f_high [expr {[{*}$function $high] - $target}]
+    if {$f_low * $f_high > 0} {
+        error "model: no solution for $function = $target between $low and $high"
+    }
+    for {set i 0} {$i < 200} {incr i} {
+        set middle [expr {0.5 * ($low + $high)}]
+        set f_middle [expr {[{*}$function $middle] - $target}]
+        if {$f_middle * $f_low > 0} {
+            set low $middle
+            set f_low $f_middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+proc model::softplus {x} {
+    return [expr {max($x, 0.0) + log(1.0 + exp(-abs($x)))}]
+}
+
+# FIRST STAGE
+
+# The current that the first stage sinks from X against the input
+# difference, with X held where the closed loop puts it. The model's
+# stage is a tanh on each side of its zero with its own limit, because
+# the folded stage sinks up to the tail current but sources only the
+# fold current.
+proc model::limit_current {gm excess limit} {
+    return [expr {$limit * tanh($gm * $excess / $limit)}]
+}
+
+proc model::fit_stage1 {vd current} {
+    lassign [sorted $vd $current] vd current
+    set zero [sweep_crossing $vd $current 0.0]
+    set gm [local_slope $vd $current $zero 5e-3]
+    if {$gm <= 0} {
+        error "model: the first stage's transconductance is $gm, not positive"
+    }
+    set high [lindex $vd end]
+    set low [lindex $vd 0]
+    set top [lindex $current end]
+    set bottom [lindex $current 0]
+    if {$top <= 0 || $bottom >= 0} {
+        error "model: the first stage's current does not change sign over the sweep"
+    }
+    # A limit beyond gm times the excess is out of reach of a tanh.
+    set positive [solve [list model::limit_current $gm [expr {$high - $zero}]] $top \
+                      [expr {1.0001 * $top}] [expr {1e3 * $top}]]
+    set negative [solve [list model::limit_current $gm [expr {$zero - $low}]] [expr {-$bottom}] \
+                      [expr {-1.0001 * $bottom}] [expr {-1e3 * $bottom}]]
+    return [dict create gm1 $gm vd0 $zero itail_sink $positive itail_source $negative]
+}
+
+proc model::stage1_current {fit vd} {
+    set excess [expr {$vd - [dict get $fit vd0]}]
+    set gm [dict get $fit gm1]
+    if {$excess >= 0} {
+        return [limit_current $gm $excess [dict get $fit itail_sink]]
+    }
+    return [expr {-[limit_current $gm [expr {-$excess}] [dict get $fit itail_source]]}]
+}
+
+# The stage's own pole from the phase of its transconductance, with X
+# held, at frequency.
+proc model::fit_stage_pole {gm frequency} {
+    lassign $gm gm_re gm_im
+    if {$gm_re <= 0 || $gm_im > 0} {
+        error "model: the first stage's transconductance reads $gm_re + j $gm_im S"
+    }
+    return [expr {-$gm_im / ($gm_re * 2.0 * acos(-1.0) * $frequency)}]
+}
+
+# SECOND STAGE
+
+# M2 follows I = I0 (softplus((vx - vt) / s) / softplus((vx0 - vt) / s))^2,
+# which is square law above threshold and exponential below it. For a
+# given softness s the threshold is set by the measured transconductance
+# at vx0, where M2 carries the load's current.
+proc model::m2_gm {softness vx0 current vt} {
+    set argument [expr {($vx0 - $vt) / $softness}]
+    set logistic [expr {1.0 / (1.0 + exp(-$argument))}]
+    return [expr {2.0 * $current * $logistic / ($softness * [softplus $argument])}]
+}
+
+proc model::m2_current {softness vt vx0 current vx} {
+    return [expr {$current * pow([softplus [expr {($vx - $vt) / $softness}]]
+                                 / [softplus [expr {($vx0 - $vt) / $softness}]], 2)}]
+}
+
+proc model::m2_threshold {softness vx0 current gm2} {
+    # The transconductance falls as the threshold drops below vx0, to
+    # 2 I / (vx0 - vt) far below.
+    return [solve [list model::m2_gm $softness $vx0 $current] $gm2 \
+                [expr {$vx0 - 20.0 * $current / $gm2}] [expr {$vx0 + 8.0 * $softness}]]
+}
+
+# The current at vx0 + 80 mV, where X goes while the boost slews,
+# picks the softness.
+proc model::m2_error {vx0 current gm2 target softness} {
+    set vt [m2_threshold $softness $vx0 $current $gm2]
+    return [m2_current $softness $vt $vx0 $current [expr {$vx0 + 0.08}]]
+}
+
+proc model::fit_stage2 {vx iout isink_x vx0} {
+    lassign [sorted $vx $iout] vx_sorted iout_sorted
+    set source [lindex $iout_sorted 0]
+    if {$source <= 0} {
+        error "model: the load current with M2 off is $source, not positive"
+    }
+    set gm2 [expr {-([interpolate $vx_sorted $iout_sorted [expr {$vx0 + 5e-3}]]
+                     - [interpolate $vx_sorted $iout_sorted [expr {$vx0 - 5e-3}]]) / 10e-3}]
+    if {$gm2 <= 0} {
+        error "model: M2's transconductance is $gm2, not positive"
+    }
+    set high [expr {$source - [interpolate $vx_sorted $iout_sorted [expr {$vx0 + 0.08}]]}]
+    # Far below threshold the transconductance tends to 2 I / s, so the
+    # softness lies under that.
+    set softness [solve [list model::m2_error $vx0 $source $gm2 $high] $high \
+                      0.01 [expr {0.98 * 2.0 * $source / $gm2}]]
+    set vt [m2_threshold $softness $vx0 $source $gm2]
+
+    lassign [sorted $vx $isink_x] vx_sorted isink_sorted
+    set conductance [local_slope $vx_sorted $isink_sorted $vx0 10e-3]
+    if {$conductance <= 0} {
+        error "model: the conductance at X is $conductance, not positive"
+    }
+    return [dict create isrc $source gm2 $gm2 vt2 $vt m2_softness $softness \
+                ro1 [expr {1.0 / $conductance}]]
+}
+
+# DETECTORS AND BOOST
+
+# The threshold is where the detector's output crosses half the supply,
+# and the OUT-side magnitude is the step in OUT's held current between
+# just below it and 0.3 V of input difference.
+proc model::fit_detector {vd fire iout half sign} {
+    set threshold [sweep_crossing $vd $fire $half]
+    set below [expr {$threshold - $sign * 20e-3}]
+    set driven [expr {$sign * 0.3}]
+    set total [interpolate $vd $iout $driven]
+    set step [expr {$total - [interpolate $vd $iout $below]}]
+    return [dict create vsw [expr {abs($threshold)}] out [expr {abs($step)}] out_total $total]
+}
+
+# The X-side magnitude is X's held current at 0.3 V of input difference,
+# read where MILLER sits at rest (vx0), less the first stage's saturated
+# current there and its output conductance.
+proc model::fit_boost_x {vx miller isink_x vx0 stage1 ro1 sign} {
+    lassign [sorted $miller $vx] miller_sorted vx_sorted
+    set x_level [interpolate $miller_sorted $vx_sorted $vx0]
+    set current [interpolate $vx $isink_x $x_level]
+    set stage [expr {[stage1_current $stage1 [expr {$sign * 0.3}]] + ($x_level - $vx0) / $ro1}]
+    return [expr {abs($current - $stage)}]
+}
+
+# COMPENSATION
+
+# held: X driven with OUT held, so X sees Rz and Cc in series to ground,
+# M2's gate-drain capacitance beside them and its own capacitance.
+# driven: X, OUT and INP driven together, which leaves X's own
+# capacitance. MILLER has no capacitance of its own to speak of, so Rz
+# carries the drop (1 - vm) in phase, Cc the current of Rz, and the rest
+# of the branch's quadrature current is the gate-drain capacitance.
+proc model::fit_compensation {held_yx held_vm driven_yx driven_yout frequency} {
+    set omega [expr {2.0 * acos(-1.0) * $frequency}]
+    lassign $held_yx held_re held_im
+    lassign $held_vm vm_re vm_im
+    lassign $driven_yx driven_re driven_im
+    lassign $driven_yout out_re out_im
+
+    set branch_re [expr {$held_re - $driven_re}]
+    set branch_im [expr {$held_im - $driven_im}]
+    set drop_re [expr {1.0 - $vm_re}]
+    set drop_im [expr {-$vm_im}]
+    if {$branch_re <= 0 || $drop_re <= 0} {
+        error "model: the Rz and Cc branch reads $branch_re S in phase with a drop of $drop_re V"
+    }
+    set rz [expr {$drop_re / $branch_re}]
+
+    # Rz Cc = (1 - vm) / (j omega vm), real where MILLER has no load
+    set magnitude [expr {$vm_re * $vm_re + $vm_im * $vm_im}]
+    set product [expr {($drop_im * $vm_re - $drop_re * $vm_im) / ($omega * $magnitude)}]
+    if {$product <= 0} {
+        error "model: the Rz and Cc branch gives a time constant of $product s"
+    }
+    set cgd [expr {($branch_im - $drop_im / $rz) / $omega}]
+    return [dict create rz $rz cc [expr {$product / $rz}] cgd [expr {max($cgd, 0.0)}] \
+                cx [expr {$driven_im / $omega}] cout [expr {$out_im / $omega}]]
+}
+
+# DELAYS
+
+# Detection runs from the input difference crossing the threshold to the
+# detector's output crossing half the supply; release likewise on the
+# way back. sign is 1 for the rising detector and -1 for the falling one.
+# The model's lag node is squared at half swing, which a first-order lag
+# reaches after ln 2 of its time constant.
+proc model::fit_delays {table fire_name half vsw sign from} {
+    set time [measure::column $table time]
+    set vin [measure::column $table vin]
+    set out [measure::column $table out]
+    set fire [measure::column $table $fire_name]
+    set difference {}
+    foreach a $vin b $out {
+        lappend difference [expr {$sign * ($a - $b)}]
+    }
+    set armed [measure::first_crossing $time $difference $vsw rise $from]
+    set fired [measure::first_crossing $time $fire $half rise $armed]
+    set disarmed [measure::first_crossing $time $difference $vsw fall $fired]
+    set released [measure::first_crossing $time $fire $half fall $disarmed]
+    return [dict create on [expr {$fired - $armed}] off [expr {$released - $disarmed}] \
+                tau_on [expr {($fired - $armed) / log(2.0)}] \
+                tau_off [expr {($released - $disarmed) / log(2.0)}]]
+}
+
+# LOAD LINE
+
+# After a step of OUT the load's current returns as c + A exp(-t / tau).
+# Three equally spaced window means give tau and A, and A is taken back
+# to the end of the step. The gain is the relative change of the load
+# current per volt of step, positive where a rising step lowers it.
+proc model::fit_load_kick {table step_end step from to source} {
+    set time [measure::column $table time]
+    set current [measure::column $table iout]
+    set span [expr {($to - $from) / 3.0}]
+    set width [expr {0.5 * $span}]
+    foreach k {0 1 2} {
+        set start [expr {$from + $k * $span}]
+        set mean($k) [measure::mean $time $current $start [expr {$start + $width}]]
+    }
+    set early [expr {$mean(0) - $mean(1)}]
+    set late [expr {$mean(1) - $mean(2)}]
+    if {$early * $late <= 0 || abs($early) <= abs($late)} {
+        error "model: the load current after the step does not decay ($mean(0), $mean(1), $mean(2))"
+    }
+    set tau [expr {$span / log($early / $late)}]
+    # early / (1 - exp(-span / tau)) is the decaying part's mean over the
+    # first window, which is its value at from times the window's average.
+    set mean_first [expr {$early / (1.0 - exp(-$span / $tau))}]
+    set at_from [expr {$mean_first * ($width / $tau) / (1.0 - exp(-$width / $tau))}]
+    set at_step [expr {$at_from * exp(($from - $step_end) / $tau)}]
+    return [dict create tau $tau gain [expr {-$at_step / ($source * $step)}]]
+}
+
+# WAKE
+
+# Each of the model's bias levels ramps at its rate once PD falls, and
+# its currents rise in proportion beyond its threshold (on). Between 10
+# and 90% the current rises over 0.8 (1 - on) / rate, and it reaches half
+# at (on + 0.5 (1 - on)) / rate.
+# base, where given, is the level that the current would hold with only
+# the earlier lines awake; the levels are then fractions of the swing
+# from base.
+# sign -1 reads a current that falls on wake as one that rises.
+proc model::fit_wake {table column from to {base ""} {sign 1}} {
+    set time [measure::column $table time]
+    set pd [measure::column $table pd]
+    set current {}
+    foreach value [measure::column $table $column] {
+        lappend current [expr {$sign * $value}]
+    }
+    lassign [measure::extremes $time $pd $from $to] pd_low pd_high
+    set release [measure::first_crossing $time $pd [expr {0.5 * ($pd_low + $pd_high)}] fall $from]
+    set asleep [expr {$base eq "" ? [measure::value_at $time $current $release] : $sign * $base}]
+    set awake [measure::mean $time $current [expr {$to - 50e-9}] $to]
+    set swing [expr {$awake - $asleep}]
+    if {$swing <= 0} {
+        error "model: $column does not rise on wake ($asleep to $awake)"
+    }
+    # The PD edge and the detectors' first firing kick the currents
+    # briefly, so each level is timed at its last upward crossing.
+    foreach fraction {0.1 0.5 0.9} {
+        set level [expr {$asleep + $fraction * $swing}]
+        set found [measure::crossings $time $current $level rise $release $to]
+        if {[llength $found] == 0} {
+            error "model: $column never crosses $fraction of its swing on wake"
+        }
+        set at($fraction) [expr {[lindex $found end] - $release}]
+    }
+    set rise [expr {($at(0.9) - $at(0.1)) / 0.8}]
+    set full [expr {$at(0.5) + 0.5 * $rise}]
+    return [dict create rate [expr {1.0 / $full}] on [expr {1.0 - $rise / $full}] t50 $at(0.5)]
+}

@@ -1,0 +1,352 @@
+package require tcltest 2
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches model_bench.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+proc sweep {from to step} {
+    set values {}
+    set count [expr {int(round(($to - $from) / $step))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend values [expr {$from + $i * $step}]
+    }
+    return $values
+}
+
+proc table {columns} {
+    set table [dict create]
+    foreach {name values} $columns {
+        dict set table $name $values
+    }
+    return $table
+}
+
+# FIRST STAGE
+
+# 150 uS, 16 uA sinking, 8 uA sourcing, zero at -0.4 mV
+set stage1_fit [dict create gm1 150e-6 vd0 -0.4e-3 itail_sink 16e-6 itail_source 8e-6]
+set vd [sweep -0.1 0.1 1e-3]
+set current {}
+foreach v $vd {
+    lappend current [model::stage1_current $stage1_fit $v]
+}
+
+test stage1-known {tanh stage recovers its gm, zero and both limits} -body {
+    set fit [model::fit_stage1 $vd $current]
+    list [near [dict get $fit gm1] 150e-6 0.01] [near [dict get $fit vd0] -0.4e-3 0.05] \
+        [near [dict get $fit itail_sink] 16e-6 0.01] [near [dict get $fit itail_source] 8e-6 0.01]
+} -result {1 1 1 1}
+
+test stage1-reversed {a downward sweep gives the same fit} -body {
+    set fit [model::fit_stage1 [lreverse $vd] [lreverse $current]]
+    list [near [dict get $fit itail_sink] 16e-6 0.01] [near [dict get $fit itail_source] 8e-6 0.01]
+} -result {1 1}
+
+test stage1-limits-swapped {a stage that sources more than it sinks is read so} -body {
+    set swapped [dict create gm1 150e-6 vd0 0 itail_sink 8e-6 itail_source 16e-6]
+    set values {}
+    foreach v $vd {
+        lappend values [model::stage1_current $swapped $v]
+    }
+    set fit [model::fit_stage1 $vd $values]
+    list [near [dict get $fit itail_sink] 8e-6 0.01] [near [dict get $fit itail_source] 16e-6 0.01]
+} -result {1 1}
+
+test stage1-no-zero {a current that never changes sign fails} -body {
+    set shifted {}
+    foreach i $current {
+        lappend shifted [expr {$i + 20e-6}]
+    }
+    model::fit_stage1 $vd $shifted
+} -returnCodes error -match glob -result {*never crosses*}
+
+test stage1-pole {the phase of gm gives the stage's time constant} -body {
+    # 2 ns at 10 MHz: phase -atan(0.1257)
+    set omega_tau [expr {2.0 * acos(-1.0) * 10e6 * 2e-9}]
+    set re [expr {150e-6 / (1.0 + $omega_tau * $omega_tau)}]
+    set im [expr {-$re * $omega_tau}]
+    near [model::fit_stage_pole [list $re $im] 10e6] 2e-9 0.001
+} -result 1
+
+test stage1-pole-leading {a leading phase fails} -body {
+    model::fit_stage_pole {150e-6 1e-6} 10e6
+} -returnCodes error -match glob -result {*transconductance reads*}
+
+# SECOND STAGE
+
+proc stage2_curves {softness vt vx0 source} {
+    set vx [sweep 0.0 0.7 5e-3]
+    set iout {}
+    set isink {}
+    foreach v $vx {
+        lappend iout [expr {$source - [model::m2_current $softness $vt $vx0 $source $v]}]
+        lappend isink [expr {($v - $vx0) / 4e6}]
+    }
+    return [list $vx $iout $isink]
+}
+
+test stage2-known {M2's softness, threshold and load current come back} -body {
+    lassign [stage2_curves 0.075 0.62 0.575 36e-6] vx iout isink
+    set fit [model::fit_stage2 $vx $iout $isink 0.575]
+    list [near [dict get $fit m2_softness] 0.075 0.03] [near [dict get $fit vt2] 0.62 0.02] \
+        [near [dict get $fit isrc] 36e-6 0.01] [near [dict get $fit ro1] 4e6 0.01]
+} -result {1 1 1 1}
+
+test stage2-square-law {a softer M2 is told apart} -body {
+    lassign [stage2_curves 0.04 0.45 0.575 36e-6] vx iout isink
+    set fit [model::fit_stage2 $vx $iout $isink 0.575]
+    list [near [dict get $fit m2_softness] 0.04 0.05] [near [dict get $fit vt2] 0.45 0.02]
+} -result {1 1}
+
+test stage2-no-load {a load current that is not positive fails} -body {
+    lassign [stage2_curves 0.075 0.62 0.575 36e-6] vx iout isink
+    set negative {}
+    foreach i $iout {
+        lappend negative [expr {-$i}]
+    }
+    model::fit_stage2 $vx $negative $isink 0.575
+} -returnCodes error -match glob -result {*not positive*}
+
+# DETECTORS AND BOOST
+
+test detector-known {threshold and OUT-side step of a planted detector} -body {
+    set vd [sweep -0.05 0.45 2e-3]
+    set fire {}
+    set iout {}
+    foreach v $vd {
+        set on [expr {$v > 0.173 ? 1 : 0}]
+        lappend fire [expr {1.8 * $on}]
+        lappend iout [expr {15e-6 + 215e-6 * $on}]
+    }
+    set fit [model::fit_detector $vd $fire $iout 0.9 1]
+    list [near [dict get $fit vsw] 0.173 0.02] [near [dict get $fit out] 215e-6 0.001]
+} -result {1 1}
+
+test detector-falling {the falling detector reads a magnitude, not a sign} -body {
+    set vd [sweep 0.05 -0.45 -2e-3]
+    set fire {}
+    set iout {}
+    foreach v $vd {
+        set on [expr {$v < -0.15 ? 1 : 0}]
+        lappend fire [expr {1.8 * $on}]
+        lappend iout [expr {-244e-6 * $on}]
+    }
+    set fit [model::fit_detector $vd $fire $iout 0.9 -1]
+    list [near [dict get $fit vsw] 0.15 0.02] [near [dict get $fit out] 244e-6 0.001]
+} -result {1 1}
+
+test detector-never-fires {a detector that never fires fails} -body {
+    set vd [sweep -0.05 0.45 2e-3]
+    set zeros [lrepeat [llength $vd] 0.0]
+    model::fit_detector $vd $zeros $zeros 0.9 1
+} -returnCodes error -match glob -result {*never crosses*}
+
+test boost-x-at-rest {X-side current is read where MILLER sits at vx0} -body {
+    # MILLER = X - 80 uA x 5 kOhm; the first stage adds its 16 uA
+    set vx [sweep 0.4 1.2 5e-3]
+    set miller {}
+    set isink {}
+    foreach v $vx {
+        set current [expr {80e-6 * (1.0 + 0.5 * ($v - 0.975))}]
+        lappend miller [expr {$v - $current * 5e3}]
+        lappend isink [expr {$current + 16e-6 * tanh(150e-6 * 0.3 / 16e-6)}]
+    }
+    set fit [dict create gm1 150e-6 vd0 0 itail_sink 16e-6 itail_source 8e-6]
+    near [model::fit_boost_x $vx $miller $isink 0.575 $fit 1e12 1] 80e-6 0.02
+} -result 1
+
+# COMPENSATION
+
+# Admittances at 10 MHz of Rz 5 kOhm with Cc 1.6 pF, Cgd 56 fF and Cx 1 pF
+proc compensation_readings {rz cc cgd cx} {
+    set omega [expr {2.0 * acos(-1.0) * 10e6}]
+    # vm = Zc / (Rz + Zc) = 1 / (1 + j omega Rz Cc)
+    set a [expr {$omega * $rz * $cc}]
+    set vm_re [expr {1.0 / (1.0 + $a * $a)}]
+    set vm_im [expr {-$a / (1.0 + $a * $a)}]
+    # branch current = (1 - vm) / Rz + j omega Cgd
+    set branch_re [expr {(1.0 - $vm_re) / $rz}]
+    set branch_im [expr {-$vm_im / $rz + $omega * $cgd}]
+    set driven_im [expr {$omega * $cx}]
+    return [list [list [expr {$branch_re + 1e-6}] [expr {$branch_im + $driven_im}]] \
+                [list $vm_re $vm_im] [list 1e-6 $driven_im] [list 5e-4 [expr {$omega * 0.2e-12}]]]
+}
+
+test compensation-known {Rz, Cc, Cgd, Cx and Cout come back} -body {
+    lassign [compensation_readings 5e3 1.6e-12 56e-15 1e-12] held vm driven out
+    set fit [model::fit_compensation $held $vm $driven $out 10e6]
+    list [near [dict get $fit rz] 5e3 0.001] [near [dict get $fit cc] 1.6e-12 0.001] \
+        [near [dict get $fit cgd] 56e-15 0.01] [near [dict get $fit cx] 1e-12 0.001] \
+        [near [dict get $fit cout] 0.2e-12 0.001]
+} -result {1 1 1 1 1}
+
+test compensation-doubled {twice the resistor is read as twice} -body {
+    lassign [compensation_readings 10e3 1.6e-12 56e-15 1e-12] held vm driven out
+    near [dict get [model::fit_compensation $held $vm $driven $out 10e6] rz] 10e3 0.001
+} -result 1
+
+test compensation-no-branch {no current in the branch fails} -body {
+    model::fit_compensation {1e-6 6e-5} {1.0 0.0} {1e-6 6e-5} {5e-4 1e-5} 10e6
+} -returnCodes error -match glob -result {*Rz and Cc branch*}
+
+# DELAYS
+
+proc delay_table {armed_at fired_at disarmed_at released_at} {
+    set time [sweep 0 200e-9 0.1e-9]
+    set vin {}
+    set out {}
+    set fire {}
+    foreach t $time {
+        # a 0.2 ns edge that crosses 0.17 V of difference at armed_at
+        set fraction [expr {min(max(($t - $armed_at) / 0.2e-9 + 0.34, 0.0), 1.0)}]
+        lappend vin [expr {0.25 + 0.5 * $fraction}]
+        # OUT ramps from 0.25 at 100 V/us from 100 ns
+        set level [expr {$t < 100e-9 ? 0.25 : min(0.25 + 1e8 * ($t - 100e-9), 0.8)}]
+        lappend out $level
+        lappend fire [expr {($t > $fired_at && $t < $released_at) ? 1.8 : 0.0}]
+    }
+    return [table [list time $time vin $vin out $out up $fire]]
+}
+
+test delays-known {detection and release delays of a planted detector} -body {
+    # the difference crosses 0.17 V at 20 ns and again at 103.3 ns
+    set table [delay_table 20e-9 28e-9 103.3e-9 111.3e-9]
+    set fit [model::fit_delays $table up 0.9 0.17 1 0]
+    list [near [dict get $fit on] 8e-9 0.03] [near [dict get $fit off] 8e-9 0.03] \
+        [near [dict get $fit tau_off] [expr {8e-9 / log(2.0)}] 0.03]
+} -result {1 1 1}
+
+test delays-unequal {a slower release is told from the detection} -body {
+    set fit [model::fit_delays [delay_table 20e-9 25e-9 103.3e-9 115.3e-9] up 0.9 0.17 1 0]
+    list [near [dict get $fit on] 5e-9 0.05] [near [dict get $fit off] 12e-9 0.03]
+} -result {1 1}
+
+test delays-never-fires {a detector that never fires fails} -body {
+    set table [delay_table 20e-9 300e-9 300e-9 300e-9]
+    model::fit_delays $table up 0.9 0.17 1 0
+} -returnCodes error -match glob -result {*no rise crossing*}
+
+# WAKE
+
+# Bias ramps at rate from the PD edge at 100 ns; currents start at on.
+proc wake_table {rate on final} {
+    set time [sweep 0 1e-6 0.5e-9]
+    set pd {}
+    set current {}
+    foreach t $time {
+        lappend pd [expr {$t < 100e-9 ? 1.8 : 0.0}]
+        set level [expr {$t < 100e-9 ? 0.0 : min($rate * ($t - 100e-9), 1.0)}]
+        lappend current [expr {$final * max($level - $on, 0.0) / (1.0 - $on)}]
+    }
+    return [table [list time $time pd $pd iout $current]]
+}
+
+test wake-known {ramp rate and threshold of a planted wake} -body {
+    set fit [model::fit_wake [wake_table 4e6 0.6 36e-6] iout 0 1e-6]
+    list [near [dict get $fit rate] 4e6 0.01] [near [dict get $fit on] 0.6 0.01] \
+        [near [dict get $fit t50] 200e-9 0.01]
+} -result {1 1 1}
+
+test wake-falling {a current that falls on wake is read with sign -1} -body {
+    set table [wake_table 2e6 0.2 36e-6]
+    set negative {}
+    foreach i [dict get $table iout] {
+        lappend negative [expr {-$i}]
+    }
+    dict set table iout $negative
+    set fit [model::fit_wake $table iout 0 1e-6 "" -1]
+    list [near [dict get $fit rate] 2e6 0.01] [near [dict get $fit on] 0.2 0.02]
+} -result {1 1}
+
+test wake-never {a current that never rises fails} -body {
+    model::fit_wake [wake_table 4e6 0.6 -36e-6] iout 0 1e-6
+} -returnCodes error -match glob -result {*does not rise*}
+
+# LOAD LINE
+
+proc kick_table {gain tau step} {
+    set time [sweep 0 400e-9 0.5e-9]
+    set current {}
+    foreach t $time {
+        set kick [expr {$t < 50e-9 ? 0.0 : -36e-6 * $gain * $step * exp(-($t - 50e-9) / $tau)}]
+        lappend current [expr {5e-6 + $kick}]
+    }
+    return [table [list time $time iout $current]]
+}
+
+test load-kick-known {gain and time constant of a planted load kick} -body {
+    set fit [model::fit_load_kick [kick_table 0.4 45e-9 0.55] 50e-9 0.55 90e-9 390e-9 36e-6]
+    list [near [dict get $fit gain] 0.4 0.01] [near [dict get $fit tau] 45e-9 0.01]
+} -result {1 1}
+
+test load-kick-falling {a falling step gives the same positive gain} -body {
+    set fit [model::fit_load_kick [kick_table 0.4 45e-9 -0.55] 50e-9 -0.55 90e-9 390e-9 36e-6]
+    near [dict get $fit gain] 0.4 0.01
+} -result 1
+
+test load-kick-none {a current with no decay fails} -body {
+    model::fit_load_kick [kick_table 0.0 45e-9 0.55] 50e-9 0.55 90e-9 390e-9 36e-6
+} -returnCodes error -match glob -result {*does not decay*}
+
+# DECKS AND OUTPUT
+
+set deck_text {* settle
+.include ../spice/okaslew_core.spice
+.include ../spice/okaslew_buffer.spice
+.include adc_load.spice
+vsrc vsrc 0 0.5
+.control
+save v(vout) v(xdut.x)
+tran 0.1n 2u 0 0.5n
+wrdata settle.dat vout
+.endc
+.end
+}
+
+test deck-parts {includes are replaced or dropped and the tran line is kept} -body {
+    lassign [bench::deck_parts $deck_text {okaslew_core.spice "" okaslew_buffer.spice /m.spice adc_load.spice /a.spice}] netlist tran
+    list [string trim $netlist] $tran
+} -result [list ".include /m.spice\n.include /a.spice\nvsrc vsrc 0 0.5" "tran 0.1n 2u 0 0.5n"]
+
+test deck-unknown-include {an include with no replacement fails} -body {
+    bench::deck_parts $deck_text {okaslew_core.spice "" adc_load.spice /a.spice}
+} -returnCodes error -match glob -result {*no replacement*}
+
+test deck-no-tran {a deck without a tran line fails} -body {
+    bench::deck_parts [string map {{tran 0.1n 2u 0 0.5n} {op}} $deck_text] \
+        {okaslew_core.spice "" okaslew_buffer.spice /m.spice adc_load.spice /a.spice}
+} -returnCodes error -match glob -result {*no tran line*}
+
+test output-error {an ngspice error line fails the run} -body {
+    bench::check_output rest.spice "Note: Compatibility modes selected: hs a\nError: no such vector vx\n"
+} -returnCodes error -match glob -result {*no such vector*}
+
+test output-no-startup {a run without sign-off's start-up file fails} -body {
+    bench::check_output rest.spice "Circuit: rest\nvx0_v = 0.57\n"
+} -returnCodes error -match glob -result {*start-up file*}
+
+test output-clean {a clean run passes} -body {
+    bench::check_output rest.spice "Note: Compatibility modes selected: hs a\nvx0_v = 0.57\n"
+} -result {}
+
+test printed-values {printed figures are read, several numbers to a name} -body {
+    set values [bench::printed "vx0_v = 0.574835\nac_held_yx = 4.1E-05 0.000147\nnote = text\n" {vx0_v ac_held_yx}]
+    list [dict get $values vx0_v] [dict get $values ac_held_yx] [dict exists $values note]
+} -result {0.574835 {4.1E-05 0.000147} 0}
+
+test printed-missing {a figure that was not printed fails} -body {
+    bench::printed "vx0_v = 0.57\n" {vx0_v vos_mv}
+} -returnCodes error -match glob -result {*printed no vos_mv*}
+
+test percent-error-both-orders {the error is the same whichever side is slower} -body {
+    list [bench::percent_error 115.0 100.0] [bench::percent_error 85.0 100.0]
+} -result {15.0 15.0}
+
+test percent-error-no-time {a transistor time that is not positive fails} -body {
+    bench::percent_error 100.0 0.0
+} -returnCodes error -match glob -result {*transistors' time*}
+
+cleanupTests
