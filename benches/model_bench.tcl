@@ -252,6 +252,14 @@ proc bench::extract {directory heads slew_rise slew_fall} {
     set dn [model::fit_detector [measure::column $table vd] [measure::column $table dn] \
                 [measure::column $table iout] $half -1]
     set ro1 [dict get $stage2 ro1]
+    set levels {0.04 0.06 0.08 0.1 0.12 0.15 0.2 0.3}
+    set thresholds {}
+    foreach level $levels {
+        set table [measure::read_table [file join $directory threshold_$level.dat]]
+        lappend thresholds [model::threshold_at [measure::column $table vd] \
+                                [measure::column $table up] $half]
+    }
+    set collapse [model::fit_threshold_collapse $levels $thresholds [dict get $up vsw] -0.3]
     set table [measure::read_table [file join $directory boost_up_x.dat]]
     dict set up x [model::fit_boost_x [measure::column $table vx] [measure::column $table miller] \
                        [measure::column $table isink_x] $vx0 $stage1 $ro1 1]
@@ -308,6 +316,9 @@ proc bench::extract {directory heads slew_rise slew_fall} {
         tau_load [expr {0.5 * ([dict get $kick_rise tau] + [dict get $kick_fall tau])}] \
         vsw_up [dict get $up vsw] \
         vsw_dn [dict get $dn vsw] \
+        vsw_knee [dict get $collapse knee] \
+        vsw_knee_width [dict get $collapse width] \
+        vsw_drop [dict get $collapse drop] \
         tau_up_on [dict get $delays_up tau_on] \
         tau_up_off [dict get $delays_up tau_off] \
         tau_dn_on [dict get $delays_dn tau_on] \
@@ -359,6 +370,7 @@ proc bench::report_parameters {extraction} {
         tau_load_ns tau_load 1e9
         vsw_up_mv vsw_up 1e3
         vsw_dn_mv vsw_dn 1e3
+        vsw_knee_mv vsw_knee 1e3
         boost_up_out_ua iup_out 1e6
         boost_up_x_ua iup_x 1e6
         boost_dn_out_ua idn_out 1e6

@@ -57,6 +57,8 @@ dc vdiff -0.1 0.1 2m
 let vd = v(vin) - v(out)
 let isink_x = -i(vmove_x)
 wrdata stage1.dat vd isink_x
+let out_rest = v(out)[0]
+set out_rest_value = "$&out_rest"
 
 * SECOND STAGE
 * The first stage sits where it does in the closed loop.
@@ -97,6 +99,20 @@ let miller = v(xdut.xcore.miller)
 let isink_x = -i(vmove_x)
 wrdata boost_dn_x.dat vx miller isink_x
 alter vdiff dc = 0
+
+* RISING DETECTOR NEAR VSS
+* Its pair loses headroom as INN, which is OUT, nears VSS, and its
+* threshold falls. Each sweep starts 0.3 V below zero difference.
+foreach level 0.04 0.06 0.08 0.1 0.12 0.15 0.2 0.3
+  alter vsrc dc = $level
+  alter vhold_out dc = $level
+  dc vdiff -0.3 0.45 5m
+  let vd = v(vin) - v(out)
+  let up = v(xdut.xcore.up)
+  wrdata threshold_{$level}.dat vd up
+end
+alter vsrc dc = $out_rest_value
+alter vhold_out dc = $out_rest_value
 
 * COMPENSATION AT 10 MHZ
 * X driven with OUT held, then X, OUT and INP driven together, which

@@ -231,6 +231,37 @@ proc model::fit_boost_x {vx miller isink_x vx0 stage1 ro1 sign} {
     return [expr {abs($current - $stage)}]
 }
 
+# The rising detector's threshold against the level of OUT. A detector
+# already fired at the start of a sweep has its threshold at or below
+# the sweep's start, which is taken as the threshold.
+proc model::threshold_at {vd fire half} {
+    if {[lindex $fire 0] > $half} {
+        return [lindex $vd 0]
+    }
+    return [sweep_crossing $vd $fire $half]
+}
+
+# vsw_eff = vsw - drop / (1 + exp((out - knee) / width)), with drop set
+# so that far below the knee the threshold reaches floor. knee and width
+# are found by least squares on a grid.
+proc model::fit_threshold_collapse {levels thresholds vsw floor} {
+    set drop [expr {$vsw - $floor}]
+    set best ""
+    for {set knee -0.1} {$knee <= 0.3} {set knee [expr {$knee + 1e-3}]} {
+        foreach width {0.005 0.0075 0.01 0.015 0.02 0.03 0.04 0.05} {
+            set sum 0.0
+            foreach level $levels threshold $thresholds {
+                set model [expr {$vsw - $drop / (1.0 + exp(($level - $knee) / $width))}]
+                set sum [expr {$sum + ($model - $threshold) ** 2}]
+            }
+            if {$best eq "" || $sum < [lindex $best 0]} {
+                set best [list $sum $knee $width]
+            }
+        }
+    }
+    return [dict create knee [lindex $best 1] width [lindex $best 2] drop $drop]
+}
+
 # COMPENSATION
 
 # held: X driven with OUT held, so X sees Rz and Cc in series to ground,

@@ -44,6 +44,9 @@ module okaslew_buffer(VDD, VSS, IBIAS, PD, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TR
     parameter real vsw_up = 0.17 from (0:inf);
     parameter real vsw_dn = 0.17 from (0:inf);
     parameter real vsw_width = 5e-3 from (0:inf);
+    parameter real vsw_knee = -0.2;                   // level of a detector's INN where its
+    parameter real vsw_knee_width = 0.01 from (0:inf);  // threshold collapses
+    parameter real vsw_drop = 0.47 from [0:inf);
     parameter real tau_up_on = 10e-9 from (0:inf);    // detection and release lags
     parameter real tau_up_off = 10e-9 from (0:inf);
     parameter real tau_dn_on = 10e-9 from (0:inf);
@@ -78,7 +81,7 @@ module okaslew_buffer(VDD, VSS, IBIAS, PD, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TR
     real vdd, vhalf, pd_level, target, scale;
     real bias, load, up_x, up_out, dn_x, dn_out;
     real code, offset, error, stage1, isink, headroom_top, headroom_bottom;
-    real fire_up, fire_dn, lag_up, lag_dn, gate_up, gate_dn;
+    real fire_up, fire_dn, lag_up, lag_dn, gate_up, gate_dn, collapse_up, collapse_dn;
 
     // Softplus, written so that exp never overflows.
     analog function real softplus;
@@ -186,8 +189,12 @@ module okaslew_buffer(VDD, VSS, IBIAS, PD, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TR
         // The lag runs at tau_on up to half swing and at tau_off down to
         // it, and fast beyond, so a comparator that has fired releases
         // after its own delay whatever the length of the firing.
-        fire_up = bias * 0.5 * (1.0 + tanh((V(VIN, VOUT) - vsw_up) / vsw_width));
-        fire_dn = bias * 0.5 * (1.0 + tanh((V(VOUT, VIN) - vsw_dn) / vsw_width));
+        // Near VSS each pair runs out of headroom and its threshold falls.
+        // The rising detector's INN is OUT and the falling one's is VIN.
+        collapse_up = vsw_drop / (1.0 + exp(min(max((V(VOUT, VSS) - vsw_knee) / vsw_knee_width, -50.0), 50.0)));
+        collapse_dn = vsw_drop / (1.0 + exp(min(max((V(VIN, VSS) - vsw_knee) / vsw_knee_width, -50.0), 50.0)));
+        fire_up = bias * 0.5 * (1.0 + tanh((V(VIN, VOUT) - vsw_up + collapse_up) / vsw_width));
+        fire_dn = bias * 0.5 * (1.0 + tanh((V(VOUT, VIN) - vsw_dn + collapse_dn) / vsw_width));
         lag_up = detector_lag(fire_up, V(up, VSS), tau_up_on, tau_up_off, tau_fast);
         lag_dn = detector_lag(fire_dn, V(dn, VSS), tau_dn_on, tau_dn_off, tau_fast);
         I(up, VSS) <+ (V(up, VSS) - fire_up) * 1e-3;
