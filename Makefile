@@ -67,3 +67,18 @@ clean:
 CROSSINGS_JOBS ?= 2
 crossings: netlist
 	tclsh benches/crossings.tcl -j $(CROSSINGS_JOBS)
+
+# DATASHEET PLOTS
+# Both run by hand for the datasheet, not part of CI. plots runs its own
+# simulations and writes doc/plots/*.png.
+.PHONY: plots area
+PLOTS_JOBS ?= 2
+plots: netlist layout
+	tclsh doc/plots/plots.tcl -j $(PLOTS_JOBS)
+
+# The macro's area, with bias and trim DAC generated as the core's devices
+area: netlist layout
+	rm -rf build/area && mkdir -p build/area
+	cd build/area && $(MAGIC) ../../layout/area_estimate.tcl </dev/null >area.log 2>&1
+	@! grep -E 'Error|error:|area:' build/area/area.log
+	@grep -E '_um2 = |factor = ' build/area/area.log

@@ -35,6 +35,8 @@ xload vddd 0 vout clk_in sample adc_load
 * are named xota_tail and xota_g rather than xota.tail and xota.g.
 save v(vdd) v(vout) v(inn) i(vprobe) v(xdut.xcore.xota_tail) v(xdut.x) v(xdut.xcore.xota_g) v(xdut.sx) v(xdut.sd)
 let pm_worst = 180
+set wr_singlescale
+set wr_vecnames
 
 foreach tag 025 050 075
 
@@ -72,6 +74,7 @@ foreach tag 025 050 075
   let loop = ({$vplot}.tv * ti - 1) / ({$vplot}.tv + ti + 2)
   let loop_db = db(loop)
   let loop_deg = 180 / pi * cph(loop)
+  wrdata loop_cm{$tag}.dat loop_db loop_deg
 
   let ugf = -1
   meas ac ugf when loop_db=0 fall=1

@@ -123,6 +123,14 @@ at the skewed crossings outside CI, through `signoff sim` with the
 configuration `benches/crossings.toml`, and prints a table of every
 figure.
 
+`make plots` runs the settle, loop and trim benches through `signoff sim`
+into `build/plots/` and writes the PNGs of the datasheet
+(`doc/datasheet.rst`) into `doc/plots/`. It renders the drawn core with
+Magic on a virtual X display and needs the Debian packages gnuplot-nox,
+netpbm, xvfb and xauth, which `.ci/run` does not install because CI does
+not make the plots. `make area` prints the estimate of the macro's area
+that the datasheet quotes.
+
 ## CI
 
 `.ci/run` installs its packages, then runs `make test` with an empty
