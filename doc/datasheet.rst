@@ -268,8 +268,8 @@ every supply and temperature. The tester runs these steps:
 3. Starting from code 0, each bit from TRIM5 down to TRIM0 is set in turn
    and kept when the reading is positive, because a higher code lowers
    VOUT - VIN.
-4. The code found and the code above it (where it is below 63) are
-   read again, and the one with the smaller magnitude is kept.
+4. The code found and the next code up (where the code is below 63) are
+   read, and the one whose reading is smaller in magnitude is kept.
 5. A search that ends at code 0 or 63 rejects the part, because its
    offset may lie beyond the trim range.
 6. The code is stored and driven onto TRIM5 to TRIM0 from then on.
