@@ -89,3 +89,11 @@ area: netlist layout
 	cd build/area && $(MAGIC) ../../layout/area_estimate.tcl </dev/null >area.log 2>&1
 	@! grep -E 'Error|error:|area:' build/area/area.log
 	@grep -E '_um2 = |factor = ' build/area/area.log
+
+# FIRMWARE DUTY CYCLE ON THE MODEL
+# 100 conversions with the parameters extracted in the same run; a record
+# too long for CI, printed and kept in the datasheet.
+.PHONY: firmware
+FIRMWARE_CORNER ?= tt
+firmware: netlist layout model
+	signoff sim benches/firmware.toml firmware --corner $(FIRMWARE_CORNER) --out build/firmware/$(FIRMWARE_CORNER)
