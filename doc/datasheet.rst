@@ -101,6 +101,12 @@ The runs are:
        at tt and the trim bench with 20 samples at tt
    * - area
      - ``make area``
+   * - model
+     - ``signoff sim signoff/okaslew.toml model --corner C`` at each of
+       the five corners, commit 5ed944b
+   * - firmware
+     - ``make firmware FIRMWARE_CORNER=C`` at tt, ss_cold and fs_hot,
+       commit 5ed944b
 
 The supply, noise, plots and area runs were made on the sources that
 carry this datasheet, whose circuits are those of dc15f1a. Where a
@@ -312,6 +318,80 @@ load are cut, the boost is held off, and the second stage pulls VOUT
 low. The supply run reads 2.5 nA from VDD at tt and at most 0.56 uA
 (ff_hot) over the five corners. IBIAS keeps flowing (10 uA), because the
 chip's reference owns it.
+
+Behavioural model
+-----------------
+
+``model/okaslew_buffer.va`` is a Verilog-A model of the buffer with the
+macro's pins, for the chip's simulations. It settles as the transistors
+do, sleeps while PD is high and holds VOUT low, wakes with the bias
+lines' own recovery, carries the offset that the trim code leaves, and
+draws the idle and power-down currents from VDD. Its parameters are
+extracted at each corner from block simulations of the extracted core,
+and it is compared with the transistors in the same run (the note on the
+behavioural model gives its equations and the extraction).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 26 14 16
+
+   * - Agreement with the transistors
+     - tt
+     - Worst corner
+     - Limit
+     - Run
+   * - Settling time, worse edge
+     - 7.8%
+     - 21.5% (fs_hot, falling step)
+     - at most 15%
+     - model, missed at fs_hot
+   * - Wake time
+     - 5.9%
+     - 8.9% (ff_hot)
+     - at most 15% (project)
+     - model
+
+At fs_hot the falling step undershoots to about 40 mV, where the rising
+detector's threshold collapses and it fires about 25 ns late on the
+transistors. The model carries the collapse but not the late firing, so
+it settles that edge in 73.7 ns against 93.9 ns. A chip simulation that
+relies on the model's settling at fs_hot should allow for it.
+
+Firmware duty cycle
+-------------------
+
+``make firmware`` runs 100 conversions on the model with the ADC load of
+transistors: PD falls, the ADC tracks for 1.7 us and samples as its
+switch opens, PD rises 0.5 us later, and the multiplexer moves to the
+next channel (a fixed sequence between 0.25 and 0.75 V) while the buffer
+sleeps, 4 us a conversion. It prints the worst error of VOUT just before
+the switch opens and of the held sample 100 ns after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst VOUT - VIN
+     - Worst held sample - VIN
+     - Run
+   * - tt
+     - 0.42 mV
+     - 1.60 mV
+     - firmware
+   * - ss_cold
+     - 0.32 mV
+     - 1.14 mV
+     - firmware
+   * - fs_hot
+     - 0.74 mV
+     - 1.54 mV
+     - firmware
+
+At each corner VOUT's error is the same in all 100 conversions to
+0.1 uV, and equals the model's offset at code 32 at that corner, so
+every conversion had settled when the switch opened. No conversion
+failed. The held sample
+adds the switch's hold kick.
 
 Area
 ----
