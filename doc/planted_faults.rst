@@ -1,0 +1,152 @@
+Planted circuit faults
+======================
+
+Two circuit faults are planted by ``signoff/okaslew.toml``. Each is a
+patch under ``tests/faults/`` that sign-off applies to a copy of the
+project, which is then rebuilt with ``make netlist layout`` before the
+one row named by the fault is rerun at every corner of that row. Both
+slips sit in the core, so each patch changes the layout script and the
+leaf schematic together. The extracted netlist then carries the fault
+and LVS still matches (``signoff run signoff/okaslew_core.toml --only
+lvs`` on each patched copy), so it is the row that has to catch it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Design slip
+     - Figure it moves
+     - Row
+     - Corners where the row fails
+   * - ``rz_tenth_length``
+     - Rz drawn 2 um long instead of 20 um
+     - Rz
+     - phase_margin
+     - tt, ss_cold, ss_hot, ff_hot
+   * - ``detector_lengths_swapped``
+     - the detector's short-L and long-L input devices swapped
+     - Vsw, which changes sign
+     - idle_current
+     - tt (its only corner)
+
+Every figure below is simulated on the extracted core, with the bias
+block and the trim DAC as schematics.
+
+Rz at a tenth of its length
+---------------------------
+
+The res_high_po of the nulling resistor keeps its width of 1.41 um and
+loses one digit of its length. Rz is one of the parameters that the
+Verilog-A model, which is not built yet, is to take from block
+simulations.
+
+We measured Rz with a trial deck through ``signoff sim`` on the clean
+and the patched copy. X is held at 0.58 V by a voltage source and OUT
+is driven at 1 MHz, and Rz is V(MILLER) divided by the current into the
+X source. That current also carries M2's gate-drain capacitance, which
+is the same with and without the fault.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rz clean (kOhm)
+     - Rz with the fault (kOhm)
+     - Phase margin clean (deg)
+     - Phase margin with the fault (deg)
+   * - tt
+     - 4.70
+     - 0.71
+     - 73.3
+     - 51.4
+   * - ss_cold
+     - 5.19
+     - 0.79
+     - 79.3
+     - 54.9
+   * - ss_hot
+     - 5.50
+     - 0.82
+     - 76.0
+     - 53.0
+   * - ff_hot
+     - 4.14
+     - 0.63
+     - 66.7
+     - 48.1
+   * - fs_hot
+     - 5.54
+     - 0.83
+     - 76.9
+     - 55.1
+
+Rz falls to about 0.15 of its value rather than 0.1, because the
+resistance of the contact heads does not scale with the length. The
+phase margins come from the run described at the end of this note. The
+row fails at four corners and is still met, by 0.07 degrees, at fs_hot.
+
+Detector input devices swapped
+------------------------------
+
+The detector's pair is asymmetric. INP drives the short-L device
+(W 30, L 0.35) and INN the long-L one (W 19.5, L 0.52), so FIRE rises
+once INP exceeds INN by Vsw. The patch gives INP the long-L device and
+INN the short-L one, in the leaf schematic and in the layout script,
+which draws both detectors from one procedure.
+
+We swept the open-loop amplifier's differential input from -450 to
+450 mV at a common mode of 0.5 V in a trial deck through
+``signoff sim``, and read where UP and DN cross half the supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - UP crossing clean (mV)
+     - UP crossing with the fault (mV)
+     - DN crossing clean (mV)
+     - DN crossing with the fault (mV)
+   * - tt
+     - 173.5
+     - -168.5
+     - -171.0
+     - 170.5
+   * - ss_cold
+     - 153.5
+     - -143.5
+     - -153.5
+     - 143.5
+   * - ss_hot
+     - 160.5
+     - -153.5
+     - -157.5
+     - 155.5
+   * - ff_hot
+     - 191.2
+     - -188.9
+     - -185.0
+     - 193.8
+   * - fs_hot
+     - 174.5
+     - -167.5
+     - -165.5
+     - 169.5
+
+With the fault both UP and DN sit at the supply at zero input error, so
+both detectors fire at rest and the boost sources stay on. The idle
+current at tt then reads 420.8 uA against 105.3 uA without the fault,
+and the limit is 120 uA.
+
+Running the faults
+------------------
+
+The phase margins and idle currents above come from ``signoff run
+signoff/okaslew.toml --only spec,faults -j 2``. Its faults check reuses
+the clean figures of the spec check in the same run, so it only
+rebuilds two copies and reruns the two rows. It took 29 s and about
+38 core-seconds on top of the spec check, and both faults were caught.
+
+Note that ``--only faults`` by itself reruns the whole clean
+specification in a copy, on one core for each fault. That run reached
+its 60-minute time-out before it finished, so both faults were reported
+as errors although each row had already failed in its patched copy.
