@@ -393,6 +393,34 @@ every conversion had settled when the switch opened. No conversion
 failed. The held sample
 adds the switch's hold kick.
 
+Planted faults
+--------------
+
+Three faults are planted by sign-off in copies of the project, each a
+designer's slip given as a patch under ``tests/faults/``, and each must
+turn a passing row into a failing one (the note on the planted faults
+gives the figures).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 36
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ``rz_tenth_length``
+     - Rz drawn 2 um long instead of 20 um, in the layout and the
+       schematic; the model bench's Rz falls with it
+     - phase_margin, at tt, ss_cold, ss_hot and ff_hot
+   * - ``detector_lengths_swapped``
+     - the detector's long and short input devices swapped, which turns
+       its threshold around
+     - idle_current, at tt (both boost pairs stay on)
+   * - ``mirror_piece_swapped``
+     - one diode-side piece of the first-stage mirror with its drain
+       drawn onto SX, a slip in the interdigitation table
+     - LVS of the core's configuration
+
 Area
 ----
 

@@ -106,14 +106,14 @@ short note in `doc/`.
 
 ## Use
 
-The project needs ngspice, xschem, Magic, Tcl with tcllib, the SKY130 PDK
-under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every
+The project needs ngspice, xschem, Magic, OpenVAF, Tcl with tcllib, the
+SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every
 figure against the specification. Only a last line of `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that all that failed is on the pending
 list.
 
 ```
-make           # netlist the leaves, draw and extract the core
+make           # netlist the leaves, draw and extract the core, compile the model
 make settle    # the settle bench at tt
 make test      # the above, Tcl tests, then signoff run on each configuration
 ```
@@ -122,6 +122,14 @@ make test      # the above, Tcl tests, then signoff run on each configuration
 at the skewed crossings outside CI, through `signoff sim` with the
 configuration `benches/crossings.toml`, and prints a table of every
 figure.
+
+`make firmware` (with `FIRMWARE_CORNER=tt` by default) extracts the
+Verilog-A model's parameters at one corner and runs 100 conversions of
+the firmware's duty cycle on it (wake, track, sample, sleep, with the
+multiplexer moving while the buffer sleeps), through `signoff sim` with
+the configuration `benches/firmware.toml`. It takes about two minutes a
+corner and is kept out of CI, and its results are in the datasheet. The model and its extraction are described in
+`doc/model.rst`.
 
 `make plots` runs the settle, loop and trim benches through `signoff sim`
 into `build/plots/` and writes the PNGs of the datasheet
