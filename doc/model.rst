@@ -155,8 +155,28 @@ past it, made that edge 28.1% slow; timed from the instant the fitted
 threshold is passed, 28.0%. With either, the model's detector fires at
 about the transistors' time but its inner node only just passes half
 swing before the output rises out of the collapse, so it releases at
-once and lifts the output by about 0.1 V. Neither was kept. The row is listed in
-``signoff/pending``.
+once and lifts the output by about 0.1 V. Neither was kept.
+
+A fifth attempt made the detector snap once its inner node passes half
+swing: tau_fast 0.2 ns in place of 1 ns, and the gate of the boost
+currents 10 mV wide in place of 50 mV (both constants of the model, not
+extracted). The five corners' model bench runs with that detector, on
+commit 95a8a41 with the trial model compiled in its place, read 9.0% at
+tt, 3.0% at ss_cold, 8.3% at ss_hot, 8.7% at fs_hot (falling step 85.8
+against 93.9 ns) and 20.7% at ff_hot (falling step 63.7 against
+80.3 ns). At ff_hot the squarer falling pulse holds the falling boost a
+little longer and the output undershoots to about 50 mV, against the
+transistors' 130 mV. At fs_hot the model still fires its rising
+detector about 20 ns before the transistors do, so the row is met
+there by a waveform that differs from the transistors'. Trial
+runs at fs_hot (the settle deck on the model alone, through ``signoff
+sim`` with a scratch command bench) that also slowed the rising
+detector's firing by two to four times below the knee fired it at about
+the transistors' time and lifted the output to about 0.4 V, as the
+transistors do, but the model then returned to 0.25 V more slowly than
+the transistors and the falling step settled in 112 to 124 ns. That
+difference was not traced further. None of these was kept, and the
+row is listed in ``signoff/pending``.
 
 What the model leaves out
 -------------------------

@@ -37,8 +37,12 @@ Rz at a tenth of its length
 
 The res_high_po of the nulling resistor keeps its width of 1.41 um and
 loses one digit of its length. Rz is one of the parameters that the
-Verilog-A model, which is not built yet, is to take from block
-simulations.
+model bench extracts for the Verilog-A model from block simulations.
+At tt the model bench (``signoff sim signoff/okaslew.toml model
+--corner tt``, on a copy of commit 49858e6 with the patch applied, on
+the extracted core) reads rz_kohm = 0.718 with the fault, against
+4.989 from the same bench on commit 95a8a41 without it. The model then follows the faulted circuit: model_settle
+reads 6.8% and model_wake 8.0% in that run, both met.
 
 We measured Rz with a trial deck through ``signoff sim`` on the clean
 and the patched copy. X is held at 0.58 V by a voltage source and OUT
