@@ -78,7 +78,7 @@ for the whole step.
 Trials
 ------
 
-The slew_boost leaf sees only X and OUT. We tried three things in it,
+The slew_boost leaf sees only X and OUT. Three things were tried in it,
 none of which is committed:
 
 - The rising OUT-side source fed from a pfet_01v8 follower of X, so that

@@ -43,7 +43,7 @@ fired twice at tt, and 65 uA fired once. The settle bench in CI's
 The second firing on the falling edge at the slow corners comes after
 the detector has released with the output about 60 mV above its final
 value, and the output then turns back up by about 40 mV before the
-second firing. We read this as X being still below the level at which
+second firing. The likely reading is that X is still below the level at which
 M2 sinks the load current when the X-side source stops. A
 fixed X-side current cannot suit the slow and the fast corner at once,
 so the case stays open in ``signoff/pending``.

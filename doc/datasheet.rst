@@ -75,8 +75,8 @@ Electrical characteristics
 
 Every figure is simulated on transistors. The core (OTA, detectors and
 boost sources) is simulated from its extracted layout, and the bias block
-and trim DAC are schematics with estimated wire loads. We call this
-netlist the extracted core below. The corners are tt (1.8 V, 27 C),
+and trim DAC are schematics with estimated wire loads. This
+netlist is called the extracted core below. The corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C)
 and fs_hot (fs, 1.62 V, 85 C). Mismatch rows use 20 fixed-seed samples.
 The runs are:
@@ -428,7 +428,7 @@ The core measures 35,734 um2 (figure ``okaslew_core.area_um2`` of the
 CI run, 139.1 by 257.0 um in the area run), with zero DRC errors and an
 LVS match. Bias block and trim DAC are not drawn yet.
 
-We estimate the whole macro at about 50,000 um2 (area run, 50,374 um2).
+The whole macro is estimated at about 50,000 um2 (area run, 50,374 um2).
 Each of the 101 schematic devices of the bias block and trim DAC is
 generated with the kit's device generator as the core's devices are,
 each with its own guard ring and a bank as one device of all its

@@ -4,7 +4,7 @@ Mirror ratios and finger width
 SKY130's MOS models are binned on the width of one finger. A mirror
 copy whose fingers are wider or narrower than its diode's lands in
 another bin, and the ratio is off by far more than the area suggests.
-We met this twice in the first cut, both times at tt on the schematic:
+This came up twice in the first cut, both times at tt on the schematic:
 
 - the OTA tail, 53.3 um on 4 fingers against a 3.33 um diode finger,
   gave 11.45 uA where 16 uA was meant;

@@ -7,6 +7,6 @@ pfet_01v8 bin used by the power-down pull-up ``MPARK`` (W 0.42 L 20) and
 ngspice gave up. The locked ss corners, with res and cap high, did not
 show it.
 
-We shortened MPARK to L 15, which uses a bin that passes at every corner
-we run. Its power-down current rises from 0.54 to 0.73 uA at tt (supply
+MPARK was shortened to L 15, which uses a bin that passes at every corner
+that is run. Its power-down current rises from 0.54 to 0.73 uA at tt (supply
 bench, schematic), still under the 1 uA the plan allows.

@@ -13,7 +13,7 @@ step took 457 ns and VOUT sat 31 mV below VIN at 0.25 V. Sizing could not
 recover this, because X must idle at M2's Vgs and the X-side device
 sees the same shortfall as the diode side.
 
-We folded the first stage. The pair's drains now sit on the sources of
+The first stage was folded. The pair's drains now sit on the sources of
 two nfet_01v8 cascodes (SX and SD), which are also the drains of a
 wide-swing nfet_01v8 mirror whose gates hang on the diode side's cascode
 drain G. Two matched pfet_01v8 fold sources of 8 uA feed G and X from

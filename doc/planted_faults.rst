@@ -44,7 +44,7 @@ the extracted core) reads rz_kohm = 0.718 with the fault, against
 4.989 from the same bench on commit 95a8a41 without it. The model then follows the faulted circuit: model_settle
 reads 6.8% and model_wake 8.0% in that run, both met.
 
-We measured Rz with a trial deck through ``signoff sim`` on the clean
+Rz was measured with a trial deck through ``signoff sim`` on the clean
 and the patched copy. X is held at 0.58 V by a voltage source and OUT
 is driven at 1 MHz, and Rz is V(MILLER) divided by the current into the
 X source. That current also carries M2's gate-drain capacitance, which
@@ -98,9 +98,9 @@ once INP exceeds INN by Vsw. The patch gives INP the long-L device and
 INN the short-L one, in the leaf schematic and in the layout script,
 which draws both detectors from one procedure.
 
-We swept the open-loop amplifier's differential input from -450 to
+The open-loop amplifier's differential input was swept from -450 to
 450 mV at a common mode of 0.5 V in a trial deck through
-``signoff sim``, and read where UP and DN cross half the supply.
+``signoff sim``, reading where UP and DN cross half the supply.
 
 .. list-table::
    :header-rows: 1
