@@ -9,8 +9,13 @@ part is not built yet.
 
 Figures quoted here come from CI's ``signoff run signoff/okaslew.toml``
 or from ``signoff sim signoff/okaslew.toml BENCH`` and ``make crossings``
-on the same sources, all on the schematic netlists (first-cut
-transistors, no extraction), at the corner named.
+on the same sources, on the schematic netlists (first-cut
+transistors, no extraction), at the corner named. Where a later figure
+comes from the extracted core (the core's layout extracted, with the
+bias block and trim DAC as schematics), it says so and names its run:
+CI is ``.ci/run`` on a clean clone of commit dc15f1a, and the model
+bench is ``signoff sim signoff/okaslew.toml model`` at each corner on
+commit 5ed944b.
 
 Plan review
 -----------
@@ -70,8 +75,14 @@ Plan review
      - medium
      - A first-order lag on the boost control, delays extracted at each
        corner, X limited to the rails.
-     - Not built yet. The model, its bench and the model_settle row are
-       listed in ``signoff/pending``.
+     - The Verilog-A model (note on the behavioural model): each
+       detector has its own detection and release lags, extracted at the
+       corner, and X is clamped to the rails. The model bench compares
+       its settling with the transistors' (model_settle row, extracted
+       core): at most 8.3% at tt, ss_cold, ss_hot and ff_hot, and 21.5%
+       at fs_hot, where the falling step undershoots into the rising
+       detector's collapse near VSS. That corner is listed in
+       ``signoff/pending`` with five attempts.
    * - R6
      - Open loop at 10 mV the output rails, so the boost source currents
        read zero whatever the detectors do.
@@ -86,7 +97,8 @@ Plan review
        at most 0.1 V, NMOS load sized for at least 0.12 V across the pair
        at the fast-PMOS hot corners.
      - Loop bench prints the margins at CM 0.25 and 0.75 V. The bottom
-       end is still short: 47 mV at ff_hot against 120 mV (listed). The
+       end was short in the first cut, 47 mV at ff_hot against 120 mV,
+       and was mended by the folded first stage (R14, R18). The
        crossings are run by ``make crossings``, outside CI, with the
        results in the note on crossings. See also the note on bottom-end
        headroom and the second review below.
@@ -95,7 +107,9 @@ Plan review
        and draws hundreds of uA.
      - high
      - X pulled up by a long-L device of at most 1 uA.
-     - Supply bench prints pd_ua: 0.73 uA at tt besides IBIAS.
+     - Supply bench prints pd_ua: 0.73 uA at tt besides IBIAS on the
+       first cut; on the extracted core, from VDD with IBIAS excluded,
+       2.5 nA at tt and 0.56 uA at ff_hot (the datasheet's supply run).
    * - R9
      - Boost sources switched at the gate recover in tens of ns from a
        2 uA leg and kick the lines that share it.
@@ -111,8 +125,9 @@ Plan review
      - Each detector device at least 10 um2, nominal set for the lowest
        Vsw over corners and 3 sigma.
      - Idle bench prints vsw_rise_mv and vsw_fall_mv for 20 samples at
-       every corner. At tt they span 157 to 191 mV. No project row holds
-       their minimum yet.
+       every corner. At tt they span 157 to 191 mV on the schematic. The
+       project row vsw_min holds the lower one at 100 mV or more: at
+       worst 129.4 mV at ss_cold (CI, extracted core).
    * - R11
      - A 20 um pair's offset exceeds a 10 mV trim range, and a wider
        range fails over temperature.
@@ -121,15 +136,18 @@ Plan review
        step at most 0.35 mV.
      - Trim bench, 20 samples at every corner. The step is about
        0.355 mV at tt and the range about 11 mV each way. The untrimmed
-       offset has a sigma of 3.3 mV at tt, above the plan's 2.5 mV, and
-       is listed. The trimmed rows are met at every corner.
+       offset has a sigma of 2.88 mV at tt (CI, extracted core), above
+       the plan's 2.5 mV, and is listed. The trimmed rows are met at
+       every corner.
    * - R12
      - A wide pair in weak inversion at Cc 1.2 pF leaves about 50 degrees
        at ss_cold.
      - high
      - Cc about 1.5 pF, Rz placing a left-half-plane zero at 1.5 to 2
        times the GBW.
-     - Loop bench at every corner: 79.9 to 89.7 degrees.
+     - Loop bench at every corner: 79.9 to 89.7 degrees on the first
+       cut, and 66.7 (ff_hot) to 79.3 degrees (ss_cold) on the extracted
+       core (CI).
    * - R13
      - A trim search that starts ngspice for every step costs more CPU
        time than CI has.
@@ -177,8 +195,13 @@ specification. Both held for the plan.
      - PD cuts the model's currents and pulls VOUT low, a continuous wake
        lag is extracted at each corner, the trim code adds its offset,
        and a project row compares model and transistor wake times.
-     - Not built yet. The rule stands in the model's row of
-       ``signoff/pending``.
+     - The model cuts its currents in power-down, parks X and pulls
+       VOUT low, wakes through lags extracted at the corner, and adds the
+       trim code's offset. The project row model_wake compares the
+       model's wake time with the transistors': 0.2 to 8.9% over the five
+       corners (model bench, extracted core). ``make firmware`` runs 100
+       conversions on the model, sampling 1.7 us after each PD release
+       (the datasheet's section on the firmware duty cycle).
 
 Third review
 ------------
@@ -242,7 +265,8 @@ schematic unless they say the extracted core.
      - Two matched pfet_01v8 fold sources of 8 uA into G and X, paid for
        by a 36 uA second stage and 6 uA detector tails.
      - Loop bench: pair, cascode and mirror margins at both input ends.
-       Supply bench: 110 uA at tt against 120 uA.
+       Supply bench: 110 uA at tt on the schematic and 105.3 uA on the
+       extracted core (CI), against 120 uA.
    * - R19
      - An early release of the rising edge's OUT-side source alone lets
        its X-side sink pull X to VSS.
