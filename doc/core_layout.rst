@@ -15,11 +15,24 @@ ports and the right edge for the supplies. The passives (Rz beside Cc,
 and the four kick-cancel capacitors) lie above the last channel, with
 Rz's head joined to Cc's top plate on metal4.
 
+Each detector has a row of its own: its tail source and power-down
+switch, its input pair, its loads and its inverters, nfets and pfets
+side by side, in the order that keeps the terminals of each inner net
+together. The six inner nets that move on a few microamps (the two load
+diodes' nets MIRP and MIRN, the turn-round diode's PM, the comparison
+node Z and the inverter nets N1 and N2) stay off the channels. Each is
+a metal3 strap in a band just above the row, reached by a metal2 riser
+from each terminal, and straps that overlap take different levels of
+the band. The tail source and the power-down switch take TAIL on their
+even columns, so that TAIL lies in the one channel below the row with
+the pair's sources.
+
 Matching is by placement. The input pair is A B B A with a dummy at each
 end, each half of a device seven fingers of 7.14 um. The mirror, the
 cascodes and the fold sources are split in halves and interleaved the
 same way, and each detector's short-L and long-L devices sit A B B A
-about one centre, so that the threshold comes from the lengths.
+about one centre, folded into four and three fingers, so that the
+threshold comes from the lengths.
 
 ``make layout`` builds ``build/layout/okaslew_core.mag`` and the netlist
 that the runs simulate. ``signoff run signoff/okaslew_core.toml`` gives

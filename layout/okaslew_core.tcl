@@ -310,42 +310,48 @@ proc pieces {base count kind w l nf gate odd even body} {
     return $result
 }
 
-proc detector_n {side z mirp mirn pm n1 n2 fire fire_b tail} {
-    list \
-        [list mdiodep_$side nfet_01v8_lvt 1.5 0.5 1 $mirp $mirp VSS VSS] \
-        [list msink_$side nfet_01v8_lvt 1.5 0.5 2 $mirp $z VSS VSS] \
-        [list mturn_$side nfet_01v8_lvt 2 0.5 1 $mirn $pm VSS VSS] \
-        [list mdioden_$side nfet_01v8_lvt 2 0.5 1 $mirn $mirn VSS VSS] \
-        [list mpdtail_$side nfet_01v8 0.42 0.15 1 PD $tail VSS VSS] \
-        [list mpdz_$side nfet_01v8 0.42 0.15 1 PD $z VSS VSS] \
-        [list minv1n_$side nfet_01v8 0.42 0.15 1 $z $n1 VSS VSS] \
-        [list mfiren_$side nfet_01v8 2 0.15 1 $n1 $fire VSS VSS] \
-        [list minv2n_$side nfet_01v8 0.42 0.15 1 $n1 $n2 VSS VSS] \
-        [list mfirebn_$side nfet_01v8 2 0.15 1 $n2 $fire_b VSS VSS]
-}
-
-proc detector_p {side z pm n1 n2 fire fire_b} {
-    list \
-        [list mpdiode_$side pfet_01v8 2 0.5 1 $pm $pm VDD VDD] \
-        [list mpull_$side pfet_01v8 2 0.5 2 $pm $z VDD VDD] \
-        [list minv1p_$side pfet_01v8 1.68 0.15 1 $z $n1 VDD VDD] \
-        [list mfirep_$side pfet_01v8 4 0.15 1 $n1 $fire VDD VDD] \
-        [list minv2p_$side pfet_01v8 0.84 0.15 1 $n1 $n2 VDD VDD] \
-        [list mfirebp_$side pfet_01v8 4 0.15 1 $n2 $fire_b VDD VDD]
-}
-
 # The rising detector compares INP against INN, the falling one INN
-# against INP. Its short-L device (_a) and long-L device (_b) sit A B B A.
+# against INP. Its short-L device (_a) and long-L device (_b) sit A B B A,
+# each folded into fingers so that the detector's row stays low.
 proc detector_pair {side plus minus mirp mirn tail} {
     list \
-        [list mina1_$side pfet_01v8_lvt 15 0.35 1 $plus $mirp $tail VDD] \
-        [list minb1_$side pfet_01v8_lvt 9.75 0.52 1 $minus $mirn $tail VDD] \
-        [list minb2_$side pfet_01v8_lvt 9.75 0.52 1 $minus $mirn $tail VDD] \
-        [list mina2_$side pfet_01v8_lvt 15 0.35 1 $plus $mirp $tail VDD]
+        [list mina1_$side pfet_01v8_lvt 3.75 0.35 4 $plus $mirp $tail VDD] \
+        [list minb1_$side pfet_01v8_lvt 3.25 0.52 3 $minus $mirn $tail VDD] \
+        [list minb2_$side pfet_01v8_lvt 3.25 0.52 3 $minus $mirn $tail VDD] \
+        [list mina2_$side pfet_01v8_lvt 3.75 0.35 4 $plus $mirp $tail VDD]
 }
 
 set up {Z_U MIRP_U MIRN_U PM_U N1_U N2_U UP UP_B TAIL_U}
 set dn {Z_D MIRP_D MIRN_D PM_D N1_D N2_D DN DN_B TAIL_D}
+
+# Each detector is one row: its tail source and power-down switch, its
+# pair, then its loads and inverters in the order that keeps each slow
+# inner net's terminals together. Those nets move on 1 to 3 uA, so they
+# are local nets (below) rather than channel tracks. The tail source and
+# the power-down switch take TAIL on their even columns, so that all of
+# TAIL lies in the channel below the row with the pair's sources.
+proc detector_row {side plus minus z mirp mirn pm n1 n2 fire fire_b tail} {
+    concat \
+        [list [list mpdtail_$side nfet_01v8 0.42 0.15 1 PD VSS $tail VSS] \
+              [list mtail_$side pfet_01v8 3.33 1 6 PDET VDD $tail VDD]] \
+        [detector_pair $side $plus $minus $mirp $mirn $tail] \
+        [list \
+            [list mdiodep_$side nfet_01v8_lvt 1.5 0.5 1 $mirp $mirp VSS VSS] \
+            [list mdioden_$side nfet_01v8_lvt 2 0.5 1 $mirn $mirn VSS VSS] \
+            [list mturn_$side nfet_01v8_lvt 2 0.5 1 $mirn $pm VSS VSS] \
+            [list msink_$side nfet_01v8_lvt 1.5 0.5 2 $mirp $z VSS VSS] \
+            [list mpdiode_$side pfet_01v8 2 0.5 1 $pm $pm VDD VDD] \
+            [list mpull_$side pfet_01v8 2 0.5 2 $pm $z VDD VDD] \
+            [list mpdz_$side nfet_01v8 0.42 0.15 1 PD $z VSS VSS] \
+            [list minv1n_$side nfet_01v8 0.42 0.15 1 $z $n1 VSS VSS] \
+            [list minv1p_$side pfet_01v8 1.68 0.15 1 $z $n1 VDD VDD] \
+            [list mfiren_$side nfet_01v8 2 0.15 1 $n1 $fire VSS VSS] \
+            [list mfirep_$side pfet_01v8 4 0.15 1 $n1 $fire VDD VDD] \
+            [list minv2n_$side nfet_01v8 0.42 0.15 1 $n1 $n2 VSS VSS] \
+            [list minv2p_$side pfet_01v8 0.84 0.15 1 $n1 $n2 VDD VDD] \
+            [list mfirebn_$side nfet_01v8 2 0.15 1 $n2 $fire_b VSS VSS] \
+            [list mfirebp_$side pfet_01v8 4 0.15 1 $n2 $fire_b VDD VDD]]
+}
 
 set rows [list \
     [concat \
@@ -366,19 +372,16 @@ set rows [list \
         [pieces msink_dn_d 1 nfet_01v8 0.5 0.5 50 NBD SINK_DN VSS VSS] \
         [pieces msink_up 2 nfet_01v8 0.5 0.5 40 NBU SINK_UP VSS VSS]] \
     [list {mdecap_nbu nfet_01v8_lvt 8 2 5 NBU VSS VSS VSS} {mdecap_nbd nfet_01v8_lvt 8 2 5 NBD VSS VSS VSS}] \
-    [concat [detector_n u {*}$up] [detector_n d {*}$dn]] \
-    [concat [detector_p u Z_U PM_U N1_U N2_U UP UP_B] [detector_p d Z_D PM_D N1_D N2_D DN DN_B]] \
+    [detector_row u INP INN {*}$up] \
+    [detector_row d INN INP {*}$dn] \
     [concat \
         [list {pair_dl pfet_01v8_lvt 7.14 0.35 1 VDD VDD VDD VDD} \
               {pair_a1 pfet_01v8_lvt 7.14 0.35 7 INP SX TAIL VDD} {pair_b1 pfet_01v8_lvt 7.14 0.35 7 INN SD TAIL VDD} \
               {pair_b2 pfet_01v8_lvt 7.14 0.35 7 INN SD TAIL VDD} {pair_a2 pfet_01v8_lvt 7.14 0.35 7 INP SX TAIL VDD} \
-              {pair_dr pfet_01v8_lvt 7.14 0.35 1 VDD VDD VDD VDD}] \
-        [detector_pair u INP INN MIRP_U MIRN_U TAIL_U] \
-        [detector_pair d INN INP MIRP_D MIRN_D TAIL_D]] \
+              {pair_dr pfet_01v8_lvt 7.14 0.35 1 VDD VDD VDD VDD}]] \
     [list {mtail pfet_01v8 3.33 1 16 PTAIL TAIL VDD VDD} \
           {mfoldx_1 pfet_01v8 1 2 4 PFOLD X VDD VDD} {mfoldd_1 pfet_01v8 1 2 4 PFOLD G VDD VDD} \
-          {mfoldd_2 pfet_01v8 1 2 4 PFOLD G VDD VDD} {mfoldx_2 pfet_01v8 1 2 4 PFOLD X VDD VDD} \
-          {mtail_u pfet_01v8 3.33 1 6 PDET TAIL_U VDD VDD} {mtail_d pfet_01v8 3.33 1 6 PDET TAIL_D VDD VDD}] \
+          {mfoldd_2 pfet_01v8 1 2 4 PFOLD G VDD VDD} {mfoldx_2 pfet_01v8 1 2 4 PFOLD X VDD VDD}] \
     [list {mload2 pfet_01v8 3.33 1 36 PLOAD2 OUT VDD VDD} {mpark pfet_01v8 0.42 15 1 PDB X VDD VDD} \
           {mswitch_source_up pfet_01v8 5 0.15 2 UP_B OUT SOURCE_UP VDD} \
           {mswitch_source_dn pfet_01v8 4 0.15 1 DN_B MILLER SOURCE_DN VDD}] \
@@ -395,6 +398,15 @@ set passive_nets {X VSS OUT MILLER UP DN UP_B DN_B PBU PBD NBU NBD}
 
 set ports {VDD VSS INP INN OUT X SX SD PD PDB PTAIL PFOLD NCAS PLOAD2 PDET PBU PBD NBU NBD}
 
+# LOCAL NETS
+# A local net is a metal3 strap in a band just above its row, reached by
+# a metal2 riser from each terminal (a gate through a via1 on its bar).
+# Straps whose spans overlap take different levels of the band. Its
+# terminals must be gates or odd columns of one row.
+set local_nets {Z_U MIRP_U MIRN_U PM_U N1_U N2_U Z_D MIRP_D MIRN_D PM_D N1_D N2_D}
+set band_gap 0.9
+set level_pitch 1.0
+
 # CHANNEL NETS
 # A row's gates and odd columns go up to the channel above it, its even
 # columns and bodies down to the channel below. In each channel the nets
@@ -408,8 +420,13 @@ for {set i 0} {$i <= $count} {incr i} {
 for {set i 0} {$i < $count} {incr i} {
     foreach item [lindex $rows $i] {
         lassign $item name kind w l nf gate odd even body
-        lappend from_above($i) $even $body
-        lappend from_below([expr {$i+1}]) $gate $odd
+        foreach net [list $even $body] {
+            if {$net in $local_nets} { error "layout: local net $net on a lower terminal of $name" }
+            lappend from_above($i) $net
+        }
+        foreach net [list $gate $odd] {
+            if {$net ni $local_nets} { lappend from_below([expr {$i+1}]) $net }
+        }
     }
 }
 lappend from_below($count) {*}$passive_nets
@@ -420,6 +437,43 @@ for {set i 0} {$i <= $count} {incr i} {
     foreach net $below { if {$net ni $above} { lappend channel_nets($i) $net } }
     foreach net $below { if {$net in $above} { lappend channel_nets($i) $net } }
     foreach net $above { if {$net ni $below} { lappend channel_nets($i) $net } }
+}
+
+# Levels for the row's local nets, greedily from the lowest, with 1.5 um
+# kept between straps on one level. Returns the row's new top.
+proc local_band {row row_top} {
+    global rows devices local_nets local_terminals strap_y band_gap level_pitch
+    set spans {}
+    set tallest -1e9
+    foreach item [lindex $rows $row] {
+        lassign $item name kind w l nf gate odd
+        set tallest [expr {max($tallest, [dict get $devices($name) y2])}]
+        foreach terminal {gate odd} net [list $gate $odd] {
+            if {$net ni $local_nets} { continue }
+            lassign [dict get $devices($name) $terminal] layer places y
+            lappend local_terminals($net) [list $name $terminal]
+            set x [lindex $places 0]
+            if {[dict exists $spans $net]} {
+                lassign [dict get $spans $net] low high
+                dict set spans $net [list [expr {min($low,$x)}] [expr {max($high,$x)}]]
+            } else {
+                dict set spans $net [list $x $x]
+            }
+        }
+    }
+    if {[dict size $spans] == 0} { return $row_top }
+    set base [expr {$tallest + 0.4 + $band_gap}]
+    set ends {}
+    set order [lsort -real -index 1 [lmap net [dict keys $spans] {list $net [lindex [dict get $spans $net] 0]}]]
+    foreach pair $order {
+        set net [lindex $pair 0]
+        lassign [dict get $spans $net] low high
+        set level 0
+        while {$level < [llength $ends] && [lindex $ends $level] > $low - 1.5} { incr level }
+        if {$level == [llength $ends]} { lappend ends $high } else { lset ends $level $high }
+        set strap_y($net) [expr {$base + $level*$level_pitch}]
+    }
+    return [expr {max($row_top, $base + ([llength $ends]-1)*$level_pitch + 0.8)}]
 }
 
 # PLACEMENT
@@ -441,6 +495,7 @@ for {set i 0} {$i < $count} {incr i} {
         set x [expr {[dict get $d x2] + $device_gap}]
         set row_top [expr {max($row_top, [dict get $d y2] + 1.01)}]
     }
+    set row_top [local_band $i $row_top]
     set top [channel ch[expr {$i+1}] $row_top $channel_nets([expr {$i+1}])]
 }
 
@@ -474,9 +529,27 @@ for {set i 0} {$i < $count} {incr i} {
         lassign $item name kind w l nf gate odd even body
         connect $name even $even ch$i
         connect $name body $body ch$i
-        connect $name gate $gate ch[expr {$i+1}]
-        connect $name odd $odd ch[expr {$i+1}]
+        if {$gate ni $local_nets} { connect $name gate $gate ch[expr {$i+1}] }
+        if {$odd ni $local_nets} { connect $name odd $odd ch[expr {$i+1}] }
     }
+}
+
+foreach net $local_nets {
+    set xs {}
+    foreach pair $local_terminals($net) {
+        lassign $pair name terminal
+        lassign [dict get $devices($name) $terminal] layer places y
+        set x [lindex $places 0]
+        if {$layer eq "metal1"} { via via1 $x $y }
+        vwire metal2 $x $y $strap_y($net) 0.14
+        set top $strap_y($net)
+        rect metal2 [expr {$x-0.2}] [expr {$top-0.31}] [expr {$x+0.2}] [expr {$top+0.31}]
+        rect metal3 [expr {$x-0.2}] [expr {$top-0.31}] [expr {$x+0.2}] [expr {$top+0.31}]
+        rect via2 [expr {$x-0.14}] [expr {$top-0.14}] [expr {$x+0.14}] [expr {$top+0.14}]
+        lappend xs $x
+    }
+    hwire metal3 $strap_y($net) [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] 0.3
 }
 
 # SPINES

@@ -361,6 +361,51 @@ proc model::fit_load_kick {table step_end step from to source} {
 # the earlier lines awake; the levels are then fractions of the swing
 # from base.
 # sign -1 reads a current that falls on wake as one that rises.
+# The held source's current rings at the simulator's step, so it is
+# averaged over a window of 10 ns before its levels are timed; the
+# levels themselves come from the samples as they are.
+proc model::running_mean {times values half_width} {
+    # Integral of the samples from the first, by trapezoids
+    set count [llength $times]
+    set integral [list 0.0]
+    set sum 0.0
+    for {set i 1} {$i < $count} {incr i} {
+        set dt [expr {[lindex $times $i] - [lindex $times $i-1]}]
+        set sum [expr {$sum + 0.5 * $dt * ([lindex $values $i] + [lindex $values $i-1])}]
+        lappend integral $sum
+    }
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    set result {}
+    # low and high index the samples at or just past each window's ends
+    set low 0
+    set high 0
+    foreach t $times value $values {
+        set a [expr {max($first, $t - $half_width)}]
+        set b [expr {min($last, $t + $half_width)}]
+        if {$b <= $a} {
+            lappend result $value
+            continue
+        }
+        while {$low < $count - 1 && [lindex $times $low] < $a} { incr low }
+        while {$high < $count - 1 && [lindex $times $high] < $b} { incr high }
+        set area [expr {[integral_at $times $integral $high $b] - [integral_at $times $integral $low $a]}]
+        lappend result [expr {$area / ($b - $a)}]
+    }
+    return $result
+}
+
+# The integral at time t, where sample index is the first at or past t
+proc model::integral_at {times integral index t} {
+    if {$index == 0} { return [lindex $integral 0] }
+    set t0 [lindex $times $index-1]
+    set t1 [lindex $times $index]
+    set i0 [lindex $integral $index-1]
+    set i1 [lindex $integral $index]
+    if {$t1 == $t0} { return $i1 }
+    return [expr {$i0 + ($i1 - $i0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
 proc model::fit_wake {table column from to {base ""} {sign 1}} {
     set time [measure::column $table time]
     set pd [measure::column $table pd]
@@ -368,6 +413,7 @@ proc model::fit_wake {table column from to {base ""} {sign 1}} {
     foreach value [measure::column $table $column] {
         lappend current [expr {$sign * $value}]
     }
+    set smooth [running_mean $time $current 5e-9]
     lassign [measure::extremes $time $pd $from $to] pd_low pd_high
     set release [measure::first_crossing $time $pd [expr {0.5 * ($pd_low + $pd_high)}] fall $from]
     set asleep [expr {$base eq "" ? [measure::value_at $time $current $release] : $sign * $base}]
@@ -380,7 +426,7 @@ proc model::fit_wake {table column from to {base ""} {sign 1}} {
     # briefly, so each level is timed at its last upward crossing.
     foreach fraction {0.1 0.5 0.9} {
         set level [expr {$asleep + $fraction * $swing}]
-        set found [measure::crossings $time $current $level rise $release $to]
+        set found [measure::crossings $time $smooth $level rise $release $to]
         if {[llength $found] == 0} {
             error "model: $column never crosses $fraction of its swing on wake"
         }
@@ -388,5 +434,12 @@ proc model::fit_wake {table column from to {base ""} {sign 1}} {
     }
     set rise [expr {($at(0.9) - $at(0.1)) / 0.8}]
     set full [expr {$at(0.5) + 0.5 * $rise}]
-    return [dict create rate [expr {1.0 / $full}] on [expr {1.0 - $rise / $full}] t50 $at(0.5)]
+    set on [expr {1.0 - $rise / $full}]
+    # A current that starts at the PD edge and rises more slowly than the
+    # ramp gives a threshold below zero, which the model cannot hold: the
+    # threshold is then zero and the rate keeps the half-way time.
+    if {$on < 0.0} {
+        return [dict create rate [expr {0.5 / $at(0.5)}] on 0.0 t50 $at(0.5)]
+    }
+    return [dict create rate [expr {1.0 / $full}] on $on t50 $at(0.5)]
 }

@@ -261,6 +261,26 @@ test wake-falling {a current that falls on wake is read with sign -1} -body {
     list [near [dict get $fit rate] 2e6 0.01] [near [dict get $fit on] 0.2 0.02]
 } -result {1 1}
 
+# A current that rises from the PD edge like 1 - exp(-t / tau): its 10 to
+# 90% time against its half-way time would put the threshold below zero.
+proc wake_exponential_table {tau final} {
+    set time [sweep 0 1e-6 0.5e-9]
+    set pd {}
+    set current {}
+    foreach t $time {
+        lappend pd [expr {$t < 100e-9 ? 1.8 : 0.0}]
+        lappend current [expr {$t < 100e-9 ? 0.0 : $final * (1.0 - exp(-($t - 100e-9) / $tau))}]
+    }
+    return [table [list time $time pd $pd iout $current]]
+}
+
+test wake-from-edge {a current rising from the PD edge gets a zero threshold and keeps its half-way time} -body {
+    set fit [model::fit_wake [wake_exponential_table 100e-9 36e-6] iout 0 1e-6]
+    set t50 [expr {100e-9 * log(2.0)}]
+    list [dict get $fit on] [near [dict get $fit t50] $t50 0.02] \
+        [near [expr {0.5 / [dict get $fit rate]}] $t50 0.02]
+} -result {0.0 1 1}
+
 test wake-never {a current that never rises fails} -body {
     model::fit_wake [wake_table 4e6 0.6 -36e-6] iout 0 1e-6
 } -returnCodes error -match glob -result {*does not rise*}
