@@ -37,9 +37,10 @@ threshold comes from the lengths.
 ``make layout`` builds ``build/layout/okaslew_core.mag`` and the netlist
 that the runs simulate. ``signoff run signoff/okaslew_core.toml`` gives
 zero DRC errors in both decks, an LVS match, the planted layout fault
-caught, and an area of 35,734 um2. Its phase margin row on the extracted
-core reads 66.7 (ff_hot) to 79.3 degrees (ss_cold), against 71.9 to 84.7
-on the schematic.
+caught, and an area of 32,659 um2 (run on commit cefe6cf). Its phase
+margin row on the extracted core reads 66.9 (ff_hot) to 79.4 degrees
+(ss_cold) in ``signoff run signoff/okaslew.toml`` on the same sources,
+against 71.9 to 84.7 on the schematic.
 
 Failures met on the way
 -----------------------
@@ -55,8 +56,20 @@ Failures met on the way
   rising detector fired 13 ns late and released late: the settle bench
   at tt overshot by 620 mV on the extracted core. With the pfets in the
   row next to the nfets and spines placed near their terminals, the
-  comparison node carries 26 fF and the overshoot is 218 mV. It is still
-  far from the schematic's 1 mV and is listed in ``signoff/pending``.
+  comparison node carried 26 fF and the overshoot was 218 mV.
+  Trial netlists with the extracted capacitance of one group of inner
+  nets taken out at a time (through ``signoff sim`` with a scratch
+  configuration) showed that every inner net counts: at fs_hot, with the
+  comparison node's wiring alone taken out, the settle bench overshot by
+  18 and 34 mV and the model bench met model_settle (7.5%). Each detector
+  now has a row of its own with its inner nets on local straps, and its
+  pair folded into fingers so that the straps' risers are short. The
+  comparison node carries 11 fF, the load diodes' nets about 15 fF and
+  PM, N1 and N2 7 to 11 fF. The settle bench then overshoots by 79 to
+  146 mV on the rising step and 40 to 182 mV on the falling one, against
+  130 to 244 and 70 to 211 mV before (full runs on commit 7a49e57 and on
+  cefe6cf's sources), still far from the schematic's 5 mV, and is listed
+  in ``signoff/pending``.
 - Magic's own extraction keeps every finger of the boost banks apart
   (882 devices), and the settle bench then took 75 s against 5 s on the
   schematic. ``layout/extract.tcl`` extracts the same layout with

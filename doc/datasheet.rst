@@ -8,8 +8,8 @@ capacitor from a source of up to 1 kOhm and settles a 0.5 V step to
 pfet_01v8_lvt input pair folded into nfet_01v8 cascodes, an nfet_01v8
 common-source second stage, a 1.5 pF cap_mim_m3_1 Miller capacitor and a
 5 kOhm res_high_po nulling resistor. Two asymmetric comparators watch
-VIN against VOUT. When the error exceeds their threshold (about 130 to
-210 mV), one of them switches a pair of boost current sources into the
+VIN against VOUT. When the error exceeds their threshold (about 120 to
+210 mV over corners and mismatch), one of them switches a pair of boost current sources into the
 Miller node and the output, and the pair is released once the error has
 fallen below the threshold again. In the linear region the boost is
 idle, so offset, noise and idle current are those of the plain op-amp.
@@ -88,7 +88,7 @@ The runs are:
    * - Run
      - What was run
    * - CI
-     - ``.ci/run`` from a clean clone of commit dc15f1a, which runs
+     - ``.ci/run`` from a clean clone of commit @CI@, which runs
        ``signoff run`` on ``signoff/okaslew.toml`` and
        ``signoff/okaslew_core.toml`` (the results table of the README)
    * - supply
@@ -103,13 +103,13 @@ The runs are:
      - ``make area``
    * - model
      - ``signoff sim signoff/okaslew.toml model --corner C`` at each of
-       the five corners, commit 5ed944b
+       the five corners, on the sources of commit cefe6cf
    * - firmware
      - ``make firmware FIRMWARE_CORNER=C`` at tt, ss_cold and fs_hot,
-       commit 5ed944b
+       on the sources of commit cefe6cf
 
-The supply, noise, plots and area runs were made on the sources that
-carry this datasheet, whose circuits are those of dc15f1a. Where a
+The supply, noise, plots and area runs were made on the sources of
+commit cefe6cf, whose circuits and layout are those of @CI@. Where a
 figure of the plots run repeats one of CI's, the two agree.
 
 .. list-table::
@@ -124,32 +124,32 @@ figure of the plots run repeats one of CI's, the two agree.
      - Run
    * - Settling to 1 mV, rising
      - 0.25 to 0.75 V at the start of a track phase
-     - 89.7 ns
-     - 116.1 ns (fs_hot)
+     - 86.2 ns
+     - 121.6 ns (fs_hot)
      - at most 200 ns
      - CI
    * - Settling to 1 mV, falling
      - 0.75 to 0.25 V at the start of a track phase
-     - 90.7 ns
-     - 113.4 ns (ss_hot)
+     - 85.5 ns
+     - 122.1 ns (fs_hot)
      - at most 200 ns
      - CI
    * - Slew rate, rising
      - 20 to 80% of the same step
-     - 79.1 V/us
-     - 54.7 V/us (ss_cold)
+     - 80.0 V/us
+     - 58.2 V/us (ss_cold)
      - at least 40 V/us (stretch)
      - CI
    * - Slew rate, falling
      - 20 to 80% of the same step
-     - 65.2 V/us
-     - 44.4 V/us (ss_cold)
+     - 61.7 V/us
+     - 43.3 V/us (ss_cold)
      - at least 40 V/us (stretch)
      - CI
    * - Phase margin
      - boost idle, switch closed on 2 pF, worst of CM 0.25, 0.5, 0.75 V
-     - 73.3 deg
-     - 66.7 deg (ff_hot)
+     - 73.4 deg
+     - 66.9 deg (ff_hot)
      - at least 55 deg
      - CI
    * - Unity-gain frequency
@@ -172,63 +172,63 @@ figure of the plots run repeats one of CI's, the two agree.
      - CI
    * - Lower detector threshold
      - mid-scale, 20 samples
-     - 147.5 mV
-     - 129.4 mV (ss_cold)
+     - 136.5 mV
+     - 120.5 mV (ss_cold)
      - at least 100 mV
      - CI
    * - Wake time
      - PD edge to VOUT within 1 mV, 0.5 V input, switch closed
-     - 431 ns
-     - 549 ns (ss_cold)
+     - 415 ns
+     - 531 ns (ss_cold)
      - at most 1500 ns
      - CI
    * - Offset, untrimmed
      - code 32, 20 samples
-     - -6.65 to 5.67 mV (sigma 2.88 mV)
+     - -6.84 to 4.31 mV (sigma 3.00 mV)
      -
      - printed
      - CI
    * - Offset, trimmed
      - code from the tester search, 20 samples
-     - 0.17 mV
-     - 1.04 mV (ff_hot)
+     - 0.19 mV
+     - 0.90 mV (ff_hot)
      - at most 1 mV at tt, 3 mV
      - CI
    * - Static error
      - VOUT - VIN at 0.25, 0.5 and 0.75 V, code held, 20 samples
-     - 0.32 mV
-     - 1.22 mV (fs_hot)
+     - 0.37 mV
+     - 1.40 mV (fs_hot)
      - at most 1 mV at tt, 3 mV (project)
      - CI
    * - Supply current, awake
      - boost idle, IBIAS included
-     - 105.3 uA
-     - 113.7 uA (ff_hot)
+     - 105.7 uA
+     - 114.5 uA (ff_hot)
      - at most 120 uA at tt
      - CI, supply
    * - Supply current, power-down
      - PD high, from VDD, IBIAS excluded
-     - 2.5 nA
+     - 2.6 nA
      - 0.56 uA (ff_hot)
      - printed
      - supply
    * - Output noise
      - in track, 1 Hz to 344 MHz, estimate from ``.noise``
-     - 201 uV rms
+     - 200 uV rms
      -
      - printed
      - noise
    * - Steps, settling to 1 mV
      - steps from just above the threshold to 0.5 V, switch closed and in
        hold, and a wake into an open switch
-     - 129.0 ns
-     - 259.2 ns (ss_cold)
+     - 122.1 ns
+     - 233.8 ns (ss_cold)
      - at most 200 ns (project)
      - CI, missed
    * - Steps, other detector firings
      - the switch-closed steps above
      - 0
-     - 1 (fs_hot)
+     - 2 (fs_hot)
      - 0 (project)
      - CI, missed
 
@@ -245,8 +245,9 @@ Step response
 The settle bench at tt and at its slowest corner, fs_hot (plots run,
 extracted core). The lower panels show VOUT against its final value with
 the 1 mV band. On the extracted core the detectors release the boost
-late, so the edges overshoot by 70 to 244 mV over the five corners
-before they settle (plots run), against at most 5 mV on the schematic
+late, so the rising edge overshoots by 79 to 146 mV and the falling
+one by 40 to 182 mV over the five corners before they settle (plots
+run), against at most 5 mV on the schematic
 (README, Results). Settling still meets its rows, and the overshoot is
 listed in ``signoff/pending``.
 
@@ -282,7 +283,7 @@ every supply and temperature. The tester runs these steps:
 
 A search takes 8 readings. The step is about 0.355 mV and the range about
 11 mV each way at tt (note "Trim step", schematic). In the plots
-run the codes at tt span 12 to 49 over the 20 samples.
+run the codes at tt span 11 to 45 over the 20 samples.
 
 .. image:: plots/offset_trim.png
    :alt: offset at code 32 and after trim for 20 samples at tt
@@ -304,8 +305,8 @@ That network is a single pole, the switch's on-resistance with the 2 pF.
 The bench reads the pole as the -3 dB point of v(sample) / v(vout) in an
 AC run, 219 MHz at tt, which is 363 Ohm with 2 pF. Its noise bandwidth
 is pi/2 times the pole, 344 MHz. The integrated output noise is then
-201 uV rms at tt (noise run, extracted core). The res_high_po nulling
-resistor contributes 54.6 uV rms of it, which a project row holds
+200 uV rms at tt (noise run, extracted core). The res_high_po nulling
+resistor contributes 54.4 uV rms of it, which a project row holds
 present, so that the poly resistor model is known to make noise. The
 switch's own kT/C noise on the 2 pF belongs to the ADC and is not
 included.
@@ -315,7 +316,7 @@ Power-down
 
 With PD high every mirror leg, the fold sources and the second-stage
 load are cut, the boost is held off, and the second stage pulls VOUT
-low. The supply run reads 2.5 nA from VDD at tt and at most 0.56 uA
+low. The supply run reads 2.6 nA from VDD at tt and at most 0.56 uA
 (ff_hot) over the five corners. IBIAS keeps flowing (10 uA), because the
 chip's reference owns it.
 
@@ -341,21 +342,20 @@ behavioural model gives its equations and the extraction).
      - Limit
      - Run
    * - Settling time, worse edge
-     - 7.8%
-     - 21.5% (fs_hot, falling step)
+     - 6.0%
+     - 11.2% (fs_hot)
      - at most 15%
-     - model, missed at fs_hot
+     - model
    * - Wake time
-     - 5.9%
-     - 8.9% (ff_hot)
+     - 6.4%
+     - 9.8% (ff_hot)
      - at most 15% (project)
      - model
 
-At fs_hot the falling step undershoots to about 40 mV, where the rising
-detector's threshold collapses and it fires about 25 ns late on the
-transistors. The model carries the collapse but not the late firing, so
-it settles that edge in 73.7 ns against 93.9 ns. A chip simulation that
-relies on the model's settling at fs_hot should allow for it.
+At fs_hot the falling step undershoots to 67 mV, where the rising
+detector's threshold falls, and the transistors' rising detector fires
+14 ns after the model's, so the model settles that edge 11% sooner
+(the note on the behavioural model).
 
 Firmware duty cycle
 -------------------
@@ -411,7 +411,7 @@ gives the figures).
    * - ``rz_tenth_length``
      - Rz drawn 2 um long instead of 20 um, in the layout and the
        schematic; the model bench's Rz falls with it
-     - phase_margin, at tt, ss_cold, ss_hot and ff_hot
+     - phase_margin, at tt, ss_hot and ff_hot
    * - ``detector_lengths_swapped``
      - the detector's long and short input devices swapped, which turns
        its threshold around
@@ -424,17 +424,17 @@ gives the figures).
 Area
 ----
 
-The core measures 35,734 um2 (figure ``okaslew_core.area_um2`` of the
-CI run, 139.1 by 257.0 um in the area run), with zero DRC errors and an
+The core measures 32,659 um2 (figure ``okaslew_core.area_um2`` of the
+CI run, 139.3 by 234.4 um in the area run), with zero DRC errors and an
 LVS match. Bias block and trim DAC are not drawn yet.
 
-The whole macro is estimated at about 50,000 um2 (area run, 50,374 um2).
+The whole macro is estimated at about 46,000 um2 (area run, 46,278 um2).
 Each of the 101 schematic devices of the bias block and trim DAC is
 generated with the kit's device generator as the core's devices are,
 each with its own guard ring and a bank as one device of all its
 fingers. Their cells add up to 2,053 um2 (bias 1,155 um2, trim DAC
-898 um2). The drawn core is 7.13 times the sum of its 92 device cells
-(5,012 um2), which covers its channel routing, and the same factor is
+898 um2). The drawn core is 6.63 times the sum of its 92 device cells
+(4,925 um2), which covers its channel routing, and the same factor is
 applied to the bias block and trim DAC. The estimate assumes that they
 are routed in the same style as the core.
 
@@ -455,11 +455,11 @@ Integration
   of a track phase, which is the case that the settle rows sign off. A
   step made during the hold phase lands on a bare output node. On the
   extracted core such a step overshoots, and the worst one settles
-  259 ns after its track phase starts (ss_cold, steps row, open). Until
+  233.8 ns after its track phase starts (ss_cold, steps row, open). Until
   the steps rows are met, a change during the hold phase must not be
   used.
 - Settle window. VOUT is within 1 mV of its final value within 200 ns of
-  a step at the start of the track phase, 116.1 ns at the worst corner.
+  a step at the start of the track phase, 122.1 ns at the worst corner.
   The final value is the mean over the last 20 ns before the switch
   opens. The window ends where the clock at the input of the switch's
   inverters leaves its track level by 2% of its swing.
@@ -470,7 +470,7 @@ Integration
   measured up to the start of the switch-opening edge, not its midpoint.
   The buffer recovers from the kick during the hold phase.
 - Power-down timing. After PD falls, VOUT holds within 1 mV of its final
-  value within 549 ns at the worst corner (ss_cold) and 431 ns at tt,
+  value within 531 ns at the worst corner (ss_cold) and 415 ns at tt,
   against the specification's 1.5 us. The switch may be opened for the
   first sample no earlier than 1.5 us after PD falls. IBIAS must be
   present before PD falls, and the trim code must be static.

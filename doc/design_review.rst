@@ -13,9 +13,9 @@ on the same sources, on the schematic netlists (first-cut
 transistors, no extraction), at the corner named. Where a later figure
 comes from the extracted core (the core's layout extracted, with the
 bias block and trim DAC as schematics), it says so and names its run:
-CI is ``.ci/run`` on a clean clone of commit dc15f1a, and the model
+CI is ``.ci/run`` on a clean clone of commit @CI@, and the model
 bench is ``signoff sim signoff/okaslew.toml model`` at each corner on
-commit 5ed944b.
+the sources of commit cefe6cf.
 
 Plan review
 -----------
@@ -41,8 +41,8 @@ Plan review
        slew). Settle and wake benches print firings per edge. On the
        schematic every edge fires its own detector once at the five
        corners and never the other. On the extracted core the detectors
-       release late and both edges overshoot by 70 to 240 mV, which is
-       listed in ``signoff/pending``. See the notes on the turn-back and
+       release late and the edges overshoot by 40 to 182 mV (CI), which
+       is listed in ``signoff/pending``. See the notes on the turn-back and
        on the drawn core.
    * - R2
      - Equal boost currents on the X and OUT sides pull X to VSS, M2
@@ -79,10 +79,11 @@ Plan review
        detector has its own detection and release lags, extracted at the
        corner, and X is clamped to the rails. The model bench compares
        its settling with the transistors' (model_settle row, extracted
-       core): at most 8.3% at tt, ss_cold, ss_hot and ff_hot, and 21.5%
-       at fs_hot, where the falling step undershoots into the rising
-       detector's collapse near VSS. That corner is listed in
-       ``signoff/pending`` with five attempts.
+       core): at most 11.2% (fs_hot) over the five corners. With the
+       earlier drawing of the detectors fs_hot read 21.5%, as the falling
+       step undershot into the rising detector's collapse near VSS; the
+       note on the behavioural model records the attempts and the
+       redrawing that met it.
    * - R6
      - Open loop at 10 mV the output rails, so the boost source currents
        read zero whatever the detectors do.
@@ -109,7 +110,7 @@ Plan review
      - X pulled up by a long-L device of at most 1 uA.
      - Supply bench prints pd_ua: 0.73 uA at tt besides IBIAS on the
        first cut; on the extracted core, from VDD with IBIAS excluded,
-       2.5 nA at tt and 0.56 uA at ff_hot (the datasheet's supply run).
+       2.6 nA at tt and 0.56 uA at ff_hot (the datasheet's supply run).
    * - R9
      - Boost sources switched at the gate recover in tens of ns from a
        2 uA leg and kick the lines that share it.
@@ -127,7 +128,7 @@ Plan review
      - Idle bench prints vsw_rise_mv and vsw_fall_mv for 20 samples at
        every corner. At tt they span 157 to 191 mV on the schematic. The
        project row vsw_min holds the lower one at 100 mV or more: at
-       worst 129.4 mV at ss_cold (CI, extracted core).
+       worst 120.5 mV at ss_cold (CI, extracted core).
    * - R11
      - A 20 um pair's offset exceeds a 10 mV trim range, and a wider
        range fails over temperature.
@@ -136,7 +137,7 @@ Plan review
        step at most 0.35 mV.
      - Trim bench, 20 samples at every corner. The step is about
        0.355 mV at tt and the range about 11 mV each way. The untrimmed
-       offset has a sigma of 2.88 mV at tt (CI, extracted core), above
+       offset has a sigma of 3.00 mV at tt (CI, extracted core), above
        the plan's 2.5 mV, and is listed. The trimmed rows are met at
        every corner.
    * - R12
@@ -146,7 +147,7 @@ Plan review
      - Cc about 1.5 pF, Rz placing a left-half-plane zero at 1.5 to 2
        times the GBW.
      - Loop bench at every corner: 79.9 to 89.7 degrees on the first
-       cut, and 66.7 (ff_hot) to 79.3 degrees (ss_cold) on the extracted
+       cut, and 66.9 (ff_hot) to 79.4 degrees (ss_cold) on the extracted
        core (CI).
    * - R13
      - A trim search that starts ngspice for every step costs more CPU
@@ -198,7 +199,7 @@ specification. Both held for the plan.
      - The model cuts its currents in power-down, parks X and pulls
        VOUT low, wakes through lags extracted at the corner, and adds the
        trim code's offset. The project row model_wake compares the
-       model's wake time with the transistors': 0.2 to 8.9% over the five
+       model's wake time with the transistors': 2.5 to 9.8% over the five
        corners (model bench, extracted core). ``make firmware`` runs 100
        conversions on the model, sampling 1.7 us after each PD release
        (the datasheet's section on the firmware duty cycle).
@@ -231,7 +232,7 @@ schematic unless they say the extracted core.
        165 mV at fs_hot (note on the bottom-end headroom). The trim bench
        prints the static error at three levels, 20 samples, every corner
        (static_error rows). The falling step at fs_hot settles in 82 ns
-       on the schematic and in the extracted run of the settle bench.
+       on the schematic and in 122.1 ns on the extracted core (CI).
    * - R15
      - ``make crossings`` ran ngspice without sign-off's start-up file,
        so its gain-dependent figures were off by up to 2x.
@@ -265,7 +266,7 @@ schematic unless they say the extracted core.
      - Two matched pfet_01v8 fold sources of 8 uA into G and X, paid for
        by a 36 uA second stage and 6 uA detector tails.
      - Loop bench: pair, cascode and mirror margins at both input ends.
-       Supply bench: 110 uA at tt on the schematic and 105.3 uA on the
+       Supply bench: 110 uA at tt on the schematic and 105.7 uA on the
        extracted core (CI), against 120 uA.
    * - R19
      - An early release of the rising edge's OUT-side source alone lets

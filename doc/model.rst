@@ -89,7 +89,12 @@ in its own run:
    * - the six wake rates and thresholds
      - PD released four times with X and OUT held: the load current with
        M2 off, the first stage's current at 0.1 V, and the currents at
-       0.3 V and -0.3 V of input difference for the boost sources
+       0.3 V and -0.3 V of input difference for the boost sources. Each
+       current is averaged over 10 ns, because the held source's current
+       rings at the simulator's step, and the times at which it passes
+       10, 50 and 90% of its rise give the rate and the threshold. A
+       current that rises from the PD edge more slowly than the ramp gets
+       a threshold of zero and the rate that keeps its half-way time
 
 The bench then runs the settle deck (``benches/settle.spice``) and the
 wake deck (``benches/wake.spice``) once around the transistors and once
@@ -102,7 +107,7 @@ Agreement
 ---------
 
 Model bench at each corner (``signoff sim signoff/okaslew.toml model
---corner C``, commit 5ed944b, extracted core):
+--corner C`` on the sources of commit cefe6cf, extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -114,69 +119,78 @@ Model bench at each corner (``signoff sim signoff/okaslew.toml model
      - Wake, transistors / model (ns)
      - wake_error_pct
    * - tt
-     - 89.7 / 93.7
-     - 90.7 / 83.6
-     - 7.8
-     - 431 / 406
-     - 5.9
+     - 86.2 / 91.4
+     - 85.5 / 88.3
+     - 6.0
+     - 415 / 389
+     - 6.4
    * - ss_cold
-     - 114.9 / 113.5
-     - 100.9 / 97.0
-     - 3.9
-     - 549 / 536
-     - 2.3
+     - 109.5 / 105.0
+     - 90.8 / 90.3
+     - 4.1
+     - 531 / 518
+     - 2.5
    * - ss_hot
-     - 108.6 / 105.8
-     - 113.4 / 103.9
-     - 8.3
-     - 467 / 435
-     - 6.8
+     - 113.7 / 103.1
+     - 107.9 / 100.9
+     - 9.3
+     - 447 / 425
+     - 5.0
    * - ff_hot
-     - 80.3 / 83.1
-     - 80.3 / 77.1
-     - 4.0
-     - 353 / 321
-     - 8.9
+     - 81.7 / 79.3
+     - 79.0 / 74.4
+     - 5.9
+     - 340 / 306
+     - 9.8
    * - fs_hot
-     - 116.1 / 108.0
-     - 93.9 / 73.7
-     - 21.5
-     - 474 / 473
-     - 0.2
+     - 121.6 / 112.0
+     - 122.1 / 108.4
+     - 11.2
+     - 462 / 481
+     - 4.1
 
-model_settle (at most 15%) is met at four corners and missed at fs_hot,
-and model_wake (at most 15%, a project row) at all five. At fs_hot the
-falling step undershoots to about 40 mV, where the rising detector's
-threshold collapses (see the note on the rising detector below 0.12 V).
-The transistors' detector then fires about 25 ns late and its boost
-lifts the output by about 0.38 V, while the model's fires after its
-normal lag. A lag that lengthens near the knee, timed from a ramp of OUT
-past it, made that edge 28.1% slow; timed from the instant the fitted
-threshold is passed, 28.0%. With either, the model's detector fires at
-about the transistors' time but its inner node only just passes half
-swing before the output rises out of the collapse, so it releases at
-once and lifts the output by about 0.1 V. Neither was kept.
+model_settle (at most 15%) and model_wake (at most 15%, a project row)
+are met at all five corners.
 
-A fifth attempt made the detector snap once its inner node passes half
-swing: tau_fast 0.2 ns in place of 1 ns, and the gate of the boost
-currents 10 mV wide in place of 50 mV (both constants of the model, not
-extracted). The five corners' model bench runs with that detector, on
-commit 95a8a41 with the trial model compiled in its place, read 9.0% at
-tt, 3.0% at ss_cold, 8.3% at ss_hot, 8.7% at fs_hot (falling step 85.8
-against 93.9 ns) and 20.7% at ff_hot (falling step 63.7 against
-80.3 ns). At ff_hot the squarer falling pulse holds the falling boost a
-little longer and the output undershoots to about 50 mV, against the
-transistors' 130 mV. At fs_hot the model still fires its rising
-detector about 20 ns before the transistors do, so the row is met
-there by a waveform that differs from the transistors'. Trial
-runs at fs_hot (the settle deck on the model alone, through ``signoff
-sim`` with a scratch command bench) that also slowed the rising
-detector's firing by two to four times below the knee fired it at about
-the transistors' time and lifted the output to about 0.4 V, as the
-transistors do, but the model then returned to 0.25 V more slowly than
-the transistors and the falling step settled in 112 to 124 ns. That
-difference was not traced further. None of these was kept, and the
-row is listed in ``signoff/pending``.
+At fs_hot the falling step still undershoots, to 67 mV on the
+transistors and 55 mV on the model, where the rising detector's
+threshold falls (see the note on the rising detector below 0.12 V), and
+the transistors' rising detector fires 14 ns after the model's. The
+model then settles that edge 11% sooner.
+
+Before the detectors were redrawn
+---------------------------------
+
+With the earlier drawing of the detectors (commit 5ed944b), whose inner
+nets carried about twice the wiring, the falling step at fs_hot
+undershot to about 40 mV and the transistors' rising detector fired
+about 25 ns late there, lifting the output by about 0.38 V. The model
+then settled that edge in 73.7 ns against 93.9 ns (21.5%), and
+model_settle was missed at fs_hot while met at the other four corners
+(at most 8.3%). Five changes to the model were tried first, none kept:
+
+- the model as first extracted: 24.3% (model slower);
+- the threshold's collapse near VSS fitted from eight held levels:
+  21.5%;
+- a lag that lengthens near the knee, timed from a ramp of OUT past it
+  (28.1%) or from the instant the fitted threshold is passed (28.0%).
+  The model's detector then fired at about the transistors' time but
+  its inner node only just passed half swing before the output rose out
+  of the collapse, so it released at once and lifted the output by
+  about 0.1 V;
+- a detector that snaps once its inner node passes half swing (tau_fast
+  0.2 ns in place of 1 ns and the boost's gate 10 mV wide in place of
+  50 mV, both constants of the model). The model bench, on commit
+  95a8a41 with that model compiled in its place, read 8.7% at fs_hot
+  but 20.7% at ff_hot, where the squarer falling pulse let the output
+  undershoot to about 50 mV against the transistors' 130 mV.
+
+Trial netlists of the core with the extracted capacitance of the
+detectors' comparison node taken out (through ``signoff sim`` with a
+scratch configuration) gave 7.5% at fs_hot and 3.8% at ff_hot, so the
+miss came from the detectors' wiring rather than from the model. The
+detectors were then redrawn (the note on the drawn core), which is the
+run above. The threshold's collapse is kept in the model.
 
 What the model leaves out
 -------------------------

@@ -22,7 +22,7 @@ lvs`` on each patched copy), so it is the row that has to catch it.
      - Rz drawn 2 um long instead of 20 um
      - Rz
      - phase_margin
-     - tt, ss_cold, ss_hot, ff_hot
+     - tt, ss_hot, ff_hot
    * - ``detector_lengths_swapped``
      - the detector's short-L and long-L input devices swapped
      - Vsw, which changes sign
@@ -30,7 +30,11 @@ lvs`` on each patched copy), so it is the row that has to catch it.
      - tt (its only corner)
 
 Every figure below is simulated on the extracted core, with the bias
-block and the trim DAC as schematics.
+block and the trim DAC as schematics. The Rz and threshold tables come
+from trial decks on the sources where the faults were first planted
+(commit 614e6b3), before the detectors were redrawn; Rz has not changed
+since. The phase margins and idle currents come from the sources of
+commit cefe6cf, with the detectors redrawn.
 
 Rz at a tenth of its length
 ---------------------------
@@ -61,33 +65,36 @@ is the same with and without the fault.
    * - tt
      - 4.70
      - 0.71
-     - 73.3
-     - 51.4
+     - 73.4
+     - 51.7
    * - ss_cold
      - 5.19
      - 0.79
-     - 79.3
-     - 54.9
+     - 79.4
+     - 55.1
    * - ss_hot
      - 5.50
      - 0.82
-     - 76.0
-     - 53.0
+     - 76.1
+     - 53.2
    * - ff_hot
      - 4.14
      - 0.63
-     - 66.7
-     - 48.1
+     - 66.9
+     - 48.3
    * - fs_hot
      - 5.54
      - 0.83
-     - 76.9
-     - 55.1
+     - 77.0
+     - 55.3
 
 Rz falls to about 0.15 of its value rather than 0.1, because the
 resistance of the contact heads does not scale with the length. The
-phase margins come from the run described at the end of this note. The
-row fails at four corners and is still met, by 0.07 degrees, at fs_hot.
+clean phase margins come from ``signoff run signoff/okaslew.toml`` and
+those with the fault from ``signoff sim signoff/okaslew.toml loop`` on a
+copy with the patch applied, both on the sources of commit cefe6cf. The
+row fails at three corners and is still met, by 0.1 and 0.3 degrees, at
+ss_cold and fs_hot.
 
 Detector input devices swapped
 ------------------------------
@@ -138,17 +145,20 @@ The open-loop amplifier's differential input was swept from -450 to
 
 With the fault both UP and DN sit at the supply at zero input error, so
 both detectors fire at rest and the boost sources stay on. The idle
-current at tt then reads 420.8 uA against 105.3 uA without the fault,
-and the limit is 120 uA.
+current at tt then reads 421.1 uA against 105.7 uA without the fault,
+and the limit is 120 uA (the faults check of ``signoff run
+signoff/okaslew.toml`` on the sources of commit cefe6cf).
 
 Running the faults
 ------------------
 
-The phase margins and idle currents above come from ``signoff run
-signoff/okaslew.toml --only spec,faults -j 2``. Its faults check reuses
-the clean figures of the spec check in the same run, so it only
-rebuilds two copies and reruns the two rows. It took 29 s and about
-38 core-seconds on top of the spec check, and both faults were caught.
+A whole ``signoff run signoff/okaslew.toml`` runs the faults check
+after the spec check and reuses the clean figures of that check, so it
+only rebuilds two copies and reruns the two rows. On the sources of
+commit cefe6cf it took 20 s on top of the spec check, and both faults
+were caught. The first run of the faults, on commit 614e6b3, used
+``--only spec,faults -j 2`` and took 29 s and about 38 core-seconds on
+top of the spec check.
 
 Note that ``--only faults`` by itself reruns the whole clean
 specification in a copy, on one core for each fault. That run reached

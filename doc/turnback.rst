@@ -131,6 +131,7 @@ the bare output to VIN within a few nanoseconds, the detector releases,
 and the 2 pF behind the switch pulls the output back by about 100 mV,
 which the first stage then recovers in 30 to 40 ns.
 
-On the extracted core the detectors fire and release later, and both
-edges overshoot by 70 to 240 mV (see the note on the drawn core). That
-case is open in ``signoff/pending``.
+On the extracted core the detectors fire and release later, and the
+rising edge overshoots by 79 to 146 mV and the falling one by 40 to
+182 mV in CI's run of commit @CI@ (see the note on the drawn core).
+That case is open in ``signoff/pending``.

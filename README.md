@@ -9,10 +9,10 @@ bottom of the input range. The second stage is an nfet_01v8 common
 source, compensated by a cap_mim_m3_1 Miller capacitor with a
 res_high_po nulling resistor. Two asymmetric comparators, whose input
 devices have unequal channel lengths, watch the error between VIN and
-VOUT. When it exceeds their switching threshold (the lower of the two lies between 129 and
-208 mV over the five corners and 20 samples, idle bench in the run below) one of them
+VOUT. When it exceeds their switching threshold (the lower of the two lies between 120 and
+188 mV over the five corners and 20 samples, idle bench in the run below) one of them
 gates a pair of boost current sources into the Miller node and the
-output, so a 0.5 V step slews at 44 to 115 V/us instead of about
+output, so a 0.5 V step slews at 43 to 114 V/us instead of about
 10 V/us unboosted. In the linear region the boost is idle. A bias mirror
 fed by a 10 uA reference powers everything and takes the PD pin, and a
 6-bit current DAC steering into the cascode sources trims the offset
@@ -57,47 +57,52 @@ once on the tester.
 
 ## Results
 
-The core (OTA, detectors, boost) is drawn, and every figure below is
+The datasheet, `doc/datasheet.rst`, gives every figure with its
+condition, source and run, and its plots. The short form is here. The
+core (OTA, detectors, boost) is drawn, and every figure below is
 simulated on its extracted netlist, with the bias block and trim DAC as
-schematics. The figures come from `signoff run signoff/okaslew.toml` on
-the committed sources (CI's run from a clean clone, its
-`spec/values.csv`), and the core's own rows from `signoff run
-signoff/okaslew_core.toml` in the same run. The
-corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
-85 C), ff_hot (1.98 V, 85 C) and fs_hot (fs, 1.62 V, 85 C). Rows with a
-tt figure only run at tt.
+schematics. The figures come from `signoff run signoff/okaslew.toml` in
+CI's run of commit @CI@ from a clean clone (its `spec/values.csv`), and
+the core's own rows from `signoff run signoff/okaslew_core.toml` in the
+same run. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
+ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and fs_hot (fs, 1.62 V,
+85 C). Rows with a tt figure only run at tt.
 
 | Row | Limit | tt | Worst of the five corners | Status |
 |---|---|---|---|---|
-| settle_typ, both steps to 1 mV | at most 200 ns | 90.7 ns | | met |
-| settle_rise, 0.25 to 0.75 V | at most 200 ns | 89.7 ns | 116.1 ns (fs_hot) | met |
-| settle_fall, 0.75 to 0.25 V | at most 200 ns | 90.7 ns | 113.4 ns (ss_hot) | met |
-| phase_margin, boost idle | at least 55 deg | 73.3 deg | 66.7 deg (ff_hot) | met |
+| settle_typ, both steps to 1 mV | at most 200 ns | 86.2 ns | | met |
+| settle_rise, 0.25 to 0.75 V | at most 200 ns | 86.2 ns | 121.6 ns (fs_hot) | met |
+| settle_fall, 0.75 to 0.25 V | at most 200 ns | 85.5 ns | 122.1 ns (fs_hot) | met |
+| phase_margin, boost idle | at least 55 deg | 73.4 deg | 66.9 deg (ff_hot) | met |
 | boost_idle at 10 mV, 20 samples | 0 firings | 0 | 0 (100 runs) | met |
-| wake, PD edge to 1 mV | at most 1500 ns | 431 ns | 549 ns (ss_cold) | met |
-| vos_trimmed_typ, 20 samples | at most 1 mV | 0.17 mV | | met |
-| vos_trimmed, code held, 20 samples | at most 3 mV | 0.17 mV | 1.04 mV (ff_hot) | met |
-| vos_untrimmed, 20 samples | printed | -6.65 to 5.67 mV | | printed |
-| idle_current, reference included | at most 120 uA | 105.3 uA | | met |
-| model_settle, model against transistors | at most 15% | | | pending, the model is not built |
-| settle_fast (stretch) | at most 120 ns | 90.7 ns | | met |
-| slew_rise (stretch) | at least 40 V/us | 79.1 V/us | 54.7 V/us (ss_cold) | met |
-| slew_fall (stretch) | at least 40 V/us | 65.2 V/us | 44.4 V/us (ss_cold) | met |
-| static_error_typ, project, 20 samples | at most 1 mV | 0.32 mV | | met |
-| static_error, project, 20 samples | at most 3 mV | 0.32 mV | 1.22 mV (fs_hot) | met |
-| vsw_min, project, 20 samples | at least 100 mV | 147.5 mV | 129.4 mV (ss_cold) | met |
-| steps, project | at most 200 ns | 129.0 ns | 259.2 ns (ss_cold) | missed, pending |
-| steps_firings, project | 0 | 0 | 1 (fs_hot) | missed, pending |
-| core_phase_margin, core configuration | at least 55 deg | 73.3 deg | 66.7 deg (ff_hot) | met |
+| wake, PD edge to 1 mV | at most 1500 ns | 415 ns | 531 ns (ss_cold) | met |
+| vos_trimmed_typ, 20 samples | at most 1 mV | 0.19 mV | | met |
+| vos_trimmed, code held, 20 samples | at most 3 mV | 0.19 mV | 0.90 mV (ff_hot) | met |
+| vos_untrimmed, 20 samples | printed | -6.84 to 4.31 mV | | printed |
+| idle_current, reference included | at most 120 uA | 105.7 uA | | met |
+| model_settle, model against transistors | at most 15% | 6.0% | 11.2% (fs_hot) | met |
+| model_wake, project | at most 15% | 6.4% | 9.8% (ff_hot) | met |
+| settle_fast (stretch) | at most 120 ns | 86.2 ns | | met |
+| slew_rise (stretch) | at least 40 V/us | 80.0 V/us | 58.2 V/us (ss_cold) | met |
+| slew_fall (stretch) | at least 40 V/us | 61.7 V/us | 43.3 V/us (ss_cold) | met |
+| static_error_typ, project, 20 samples | at most 1 mV | 0.37 mV | | met |
+| static_error, project, 20 samples | at most 3 mV | 0.37 mV | 1.40 mV (fs_hot) | met |
+| vsw_min, project, 20 samples | at least 100 mV | 136.5 mV | 120.5 mV (ss_cold) | met |
+| steps, project | at most 200 ns | 122.1 ns | 233.8 ns (ss_cold) | missed, pending |
+| steps_firings, project | 0 | 0 | 2 (fs_hot) | missed, pending |
+| noise_poly_present, project | 1 | 1 | | met |
+| noise_integrated (estimate from `.noise`) | printed | 200.4 uV | | printed |
+| core_phase_margin, core configuration | at least 55 deg | 73.4 deg | 66.9 deg (ff_hot) | met |
 
-The core measures 35,734 um2 (`okaslew_core.area_um2`), with zero DRC
+The core measures 32,659 um2 (`okaslew_core.area_um2`), with zero DRC
 errors in both decks and an LVS match. On the schematic, in a
 `signoff sim` run of the settle and steps benches at the five corners
 made before the core was drawn, the edges overshoot by at most 5 mV and
-the steps rows are met. After extraction the detectors fire and release later, the edges overshoot by
-70 to 240 mV and the two steps rows miss (see the note on the drawn
+the steps rows are met. After extraction the detectors fire and release
+later: the rising edge overshoots by 79 to 146 mV and the falling one by
+40 to 182 mV, and the two steps rows miss (see the note on the drawn
 core). The crossings outside the locked corners, run through sign-off
-on the same sources, are in `doc/crossings.rst`.
+on earlier sources, are in `doc/crossings.rst`.
 
 Items that are not met or not built yet are listed in `signoff/pending`,
 which CI prints. The design review and its coverage are in
