@@ -88,7 +88,7 @@ The runs are:
    * - Run
      - What was run
    * - CI
-     - ``.ci/run`` from a clean clone of commit @CI@, which runs
+     - ``.ci/run`` from a clean clone of commit 26e732f, which runs
        ``signoff run`` on ``signoff/okaslew.toml`` and
        ``signoff/okaslew_core.toml`` (the results table of the README)
    * - supply
@@ -109,7 +109,7 @@ The runs are:
        on the sources of commit cefe6cf
 
 The supply, noise, plots and area runs were made on the sources of
-commit cefe6cf, whose circuits and layout are those of @CI@. Where a
+commit cefe6cf, whose circuits and layout are those of 26e732f. Where a
 figure of the plots run repeats one of CI's, the two agree.
 
 .. list-table::

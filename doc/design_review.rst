@@ -13,7 +13,7 @@ on the same sources, on the schematic netlists (first-cut
 transistors, no extraction), at the corner named. Where a later figure
 comes from the extracted core (the core's layout extracted, with the
 bias block and trim DAC as schematics), it says so and names its run:
-CI is ``.ci/run`` on a clean clone of commit @CI@, and the model
+CI is ``.ci/run`` on a clean clone of commit 26e732f, and the model
 bench is ``signoff sim signoff/okaslew.toml model`` at each corner on
 the sources of commit cefe6cf.
 

@@ -133,5 +133,5 @@ which the first stage then recovers in 30 to 40 ns.
 
 On the extracted core the detectors fire and release later, and the
 rising edge overshoots by 79 to 146 mV and the falling one by 40 to
-182 mV in CI's run of commit @CI@ (see the note on the drawn core).
+182 mV in CI's run of commit 26e732f (see the note on the drawn core).
 That case is open in ``signoff/pending``.

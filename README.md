@@ -62,7 +62,7 @@ condition, source and run, and its plots. The short form is here. The
 core (OTA, detectors, boost) is drawn, and every figure below is
 simulated on its extracted netlist, with the bias block and trim DAC as
 schematics. The figures come from `signoff run signoff/okaslew.toml` in
-CI's run of commit @CI@ from a clean clone (its `spec/values.csv`), and
+CI's run of commit 26e732f from a clean clone (its `spec/values.csv`), and
 the core's own rows from `signoff run signoff/okaslew_core.toml` in the
 same run. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
 ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and fs_hot (fs, 1.62 V,
@@ -148,8 +148,8 @@ that the datasheet quotes.
 
 `.ci/run` installs its packages, then runs `make test` with an empty
 HOME and prints the CPU time (user plus system, core-seconds) of
-`make test` and everything it starts. Its run of these sources from a clean
-clone on 8 cores used 4,000 core-seconds (3,964 s user, 36 s system) in
-537 s, against the plan's budget of 8,000 core-seconds. It ends with
-`SIGNOFF OPEN` for `okaslew` (model_settle, steps and steps_firings
-open, all listed) and `SIGNOFF PASS` for `okaslew_core`.
+`make test` and everything it starts. Its run of commit 26e732f from a
+clean clone on 8 cores used 4,710 core-seconds (4,661 s user, 49 s
+system) in 657 s, against the plan's budget of 8,000 core-seconds. It
+ends with `SIGNOFF OPEN` for `okaslew` (steps and steps_firings open,
+both listed) and `SIGNOFF PASS` for `okaslew_core`.
