@@ -12,9 +12,11 @@ mismatch samples. It prints a table for each bench with every figure
 the bench printed, and fails when a run gives no figures or a required
 one is missing.
 
-The table is from ``make crossings CROSSINGS_JOBS=3`` on the committed
-sources. The core is its extracted layout; bias, trim DAC and the
-detector bench's lone detector are schematic.
+The table is from ``make crossings CROSSINGS_JOBS=3`` on the sources of
+commit 72d2b0e. The core is its extracted layout; bias, trim DAC and the
+detector bench's lone detector are schematic. The detectors have been
+redrawn since (commit cefe6cf, the note on the drawn core), and the
+crossings have not been run again on that drawing.
 
 .. list-table::
    :header-rows: 1
