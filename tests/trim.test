@@ -117,17 +117,71 @@ test output-failed {a failed step fails} -body {
 } -returnCodes error -match glob -result {*failed*code 40}
 
 # PROCEDURE ON NGSPICE
+# The case decks run through one signoff sim, each as a command bench of
+# a configuration written here, so that ngspice starts with sign-off's
+# start-up file. A case whose procedure fails exits 1 on purpose, so the
+# run exits non-zero; each case's log is read instead.
+set folder [file join $root build tests trim]
+file delete -force $folder
+file mkdir $folder
+set config [file join $folder cases.toml]
+set channel [open $config w]
+puts $channel {kind = "models"
+kit = "sky130"
+name = "trim_cases"
+
+[models]
+no_liberty = "planted buffers for the trim procedure's tests"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[spice]
+init = ["set num_threads=1"]}
+set cases {planted beyond_top beyond_bottom no_output}
+foreach name $cases {
+    puts $channel "\n\[\[bench\]\]\nname = \"$name\""
+    puts $channel "command = \"tclsh tests/trim_case.tcl tests/cases/trim_$name.spice\""
+}
+close $channel
+
+set here [pwd]
+cd $root
+catch {exec signoff sim $config {*}$cases --corner tt --samples 0 \
+           --out [file join $folder out] -j 2 2>@1} summary
+cd $here
+
+# Lines 'name = value' that the harness printed for one case
+proc case_output {name} {
+    global folder
+    set log [file join $folder out spec $name tt command.log]
+    if {![file exists $log]} {
+        error "trim test: no log for $name"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    set output [dict create]
+    foreach {-> key value} [regexp -all -inline -line {^(\w+(?:\.\d+)?) = (.*)$} $text] {
+        dict set output $key $value
+    }
+    return $output
+}
 
 test procedure-planted {the planted offset of the case deck trims to code 45} -body {
-    set result [trim::run [file join $root tests cases trim_planted.spice] 1.8 27]
+    set result [case_output planted]
     list [dict get $result code] \
         [expr {abs([dict get $result untrimmed] - 4e-3) < 2e-5}] \
         [expr {abs([dict get $result trimmed] - 0.1e-3) < 2e-5}]
 } -result {45 1 1}
 
 test procedure-static {the planted level error reads -0.4, 0.1 and 0.6 mV at 0.25, 0.5 and 0.75 V} -body {
-    set result [trim::run [file join $root tests cases trim_planted.spice] 1.8 27]
-    set static [dict get $result static]
+    set result [case_output planted]
+    set static [dict create 0.25 [dict get $result static_0.25] 0.5 [dict get $result static_0.5] \
+                    0.75 [dict get $result static_0.75]]
     list [expr {abs([dict get $static 0.25] + 0.4e-3) < 2e-5}] \
         [expr {abs([dict get $static 0.5] - 0.1e-3) < 2e-5}] \
         [expr {abs([dict get $static 0.75] - 0.6e-3) < 2e-5}] \
@@ -135,15 +189,25 @@ test procedure-static {the planted level error reads -0.4, 0.1 and 0.6 mV at 0.2
 } -result {1 1 1 1}
 
 test procedure-beyond-top {15 mV at mid-scale is beyond the range and the part is rejected} -body {
-    trim::run [file join $root tests cases trim_beyond_top.spice] 1.8 27
-} -returnCodes error -match glob -result {*rejected*code 63*}
+    dict get [case_output beyond_top] error
+} -match glob -result {*rejected*code 63*}
 
 test procedure-beyond-bottom {-15 mV at mid-scale ends the search at code 0 and the part is rejected} -body {
-    trim::run [file join $root tests cases trim_beyond_bottom.spice] 1.8 27
-} -returnCodes error -match glob -result {*rejected*code 0*}
+    dict get [case_output beyond_bottom] error
+} -match glob -result {*rejected*code 0*}
 
 test procedure-no-output {a deck without VOUT fails rather than reading zero} -body {
-    trim::run [file join $root tests cases trim_no_output.spice] 1.8 27
-} -returnCodes error -match glob -result {trim:*}
+    dict get [case_output no_output] error
+} -match glob -result {trim:*}
+
+# START-UP FILE
+
+test startup-missing {an ngspice session without sign-off's start-up file fails} -body {
+    trim::check_startup trim.spice "Circuit: * okaslew trim at the tester\n"
+} -returnCodes error -match glob -result {*without sign-off's start-up file*}
+
+test startup-present {the kit's compatibility mode reported by ngspice passes} -body {
+    trim::check_startup trim.spice "Note: Compatibility modes selected: hs a\n\nCircuit: * okaslew trim at the tester\n"
+} -result {}
 
 cleanupTests

@@ -81,10 +81,23 @@ proc trim::search {measure} {
 
 # ngspice resolves the deck's relative paths from the current folder, so
 # the session is opened from the deck's own folder.
+# ngspice must start the way sign-off starts it: its start-up file sets
+# the kit's compatibility mode, which ngspice reports as it reads the deck.
 proc trim::open_session {deck} {
     set channel [open [list | ngspice -p $deck 2>@1] r+]
     fconfigure $channel -buffering line
-    return [dict create channel $channel count 0]
+    set session [dict create channel $channel count 0]
+    if {[catch {check_startup $deck [send $session {}]} message]} {
+        close_session $session
+        error $message
+    }
+    return $session
+}
+
+proc trim::check_startup {deck output} {
+    if {![string match "*Compatibility modes selected: hs*" $output]} {
+        error "trim: ngspice read $deck without sign-off's start-up file\n$output"
+    }
 }
 
 proc trim::close_session {session} {
