@@ -93,18 +93,8 @@ proc firmware::main {} {
     set cells [file join [bench::required PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     set heads [list $header $netlist $cells]
 
-    # The model's parameters come from this run's own block simulations,
-    # with the release ramps at the transistors' slew rates.
-    set settle_deck [bench::read_file [file join $bench::root benches settle.spice]]
-    bench::ngspice $directory settle_transistors.spice \
-        [bench::transient_deck "okaslew settle, transistors" $heads $settle_deck \
-             [file join $bench::root spice okaslew_buffer.spice] \
-             {vsrc v(vsrc) vout v(vout) clk v(clk_in)} settle_transistors.dat]
-    set transistors [settle_times [measure::read_table [file join $directory settle_transistors.dat]]]
-    set extraction [bench::extract $directory $heads \
-                        [dict get $transistors rise slew] [dict get $transistors fall slew]]
-    set card [file join $directory model_card.spice]
-    bench::write_file $card [bench::model_card [dict get $extraction model]]
+    # The model's parameters come from this run's own block simulations.
+    set card [dict get [bench::fit_model $directory $heads {}] card]
 
     set levels [channels $conversions $seed]
     set output [bench::ngspice $directory firmware.spice \

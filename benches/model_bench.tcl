@@ -5,6 +5,8 @@ source [file join $bench_dir wake.tcl]
 
 namespace eval bench {
     variable root [file dirname $bench_dir]
+    # What the settle deck writes for the settling measurements
+    variable settle_vectors {vsrc v(vsrc) vout v(vout) clk v(clk_in)}
 }
 
 proc bench::required {name} {
@@ -407,6 +409,26 @@ proc bench::percent_error {model transistors} {
     return [expr {100.0 * abs($model - $transistors) / $transistors}]
 }
 
+# Runs the settle deck around the transistors with probes besides the
+# settle vectors, extracts the model's parameters with the release ramps
+# at the transistors' slew rates, and writes the model card. Returns the
+# transistors' settle times, the extraction and the card's path.
+proc bench::fit_model {directory heads probes} {
+    variable root
+    variable settle_vectors
+    set settle_deck [read_file [file join $root benches settle.spice]]
+    ngspice $directory settle_transistors.spice \
+        [transient_deck "okaslew settle, transistors" $heads $settle_deck \
+             [file join $root spice okaslew_buffer.spice] \
+             [concat $settle_vectors $probes] settle_transistors.dat]
+    set transistors [settle_times [measure::read_table [file join $directory settle_transistors.dat]]]
+    set extraction [extract $directory $heads \
+                        [dict get $transistors rise slew] [dict get $transistors fall slew]]
+    set card [file join $directory model_card.spice]
+    write_file $card [model_card [dict get $extraction model]]
+    return [dict create transistors $transistors extraction $extraction card $card]
+}
+
 proc bench::main {} {
     variable root
     set directory [file normalize [required SIGNOFF_DIR]]
@@ -416,7 +438,6 @@ proc bench::main {} {
     set cells [file join [required PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     set transistor_heads [list $header $netlist $cells]
     set buffer [file join $root spice okaslew_buffer.spice]
-    set model_card [file join $directory model_card.spice]
 
     set settle_deck [read_file [file join $root benches settle.spice]]
     set wake_deck [read_file [file join $root benches wake.spice]]
@@ -424,23 +445,18 @@ proc bench::main {} {
     # supply like the detectors' outputs.
     set transistor_probes {vx v(xdut.x) miller v(xdut.xamp.xcore.miller) up v(xdut.xamp.xcore.up) dn v(xdut.xamp.xcore.dn)}
     set model_probes {vx v(n.xdut.nbuffer#x) miller v(n.xdut.nbuffer#miller) up v(vdd)*v(n.xdut.nbuffer#up) dn v(vdd)*v(n.xdut.nbuffer#dn)}
-    set settle_vectors {vsrc v(vsrc) vout v(vout) clk v(clk_in)}
+    variable settle_vectors
     set wake_vectors {pd v(pd) vout v(vout)}
 
-    # TRANSISTORS
-    ngspice $directory settle_transistors.spice \
-        [transient_deck "okaslew settle, transistors" $transistor_heads $settle_deck \
-             $buffer [concat $settle_vectors $transistor_probes] settle_transistors.dat]
-    set transistors [settle_times [measure::read_table [file join $directory settle_transistors.dat]]]
+    # TRANSISTORS AND EXTRACTION
+    set fit [fit_model $directory $transistor_heads $transistor_probes]
+    set transistors [dict get $fit transistors]
+    set extraction [dict get $fit extraction]
+    set model_card [dict get $fit card]
     ngspice $directory wake_transistors.spice \
         [transient_deck "okaslew wake, transistors" $transistor_heads $wake_deck \
              $buffer [concat $wake_vectors $transistor_probes] wake_transistors.dat]
     set transistor_wake [wake_time [measure::read_table [file join $directory wake_transistors.dat]]]
-
-    # EXTRACTION
-    set extraction [extract $directory $transistor_heads \
-                        [dict get $transistors rise slew] [dict get $transistors fall slew]]
-    write_file $model_card [model_card [dict get $extraction model]]
     report_parameters $extraction
 
     # MODEL
