@@ -52,7 +52,8 @@ build/model/okaslew_buffer.osdi: model/okaslew_buffer.va
 	openvaf -o $@ $<
 
 # MAIN JOB
-settle: netlist
+# The configuration names the extracted core and the model, so both are built first.
+settle: netlist layout model
 	signoff sim signoff/okaslew.toml settle --corner tt
 
 # CHECKS

@@ -1,9 +1,9 @@
-* okaslew loop: unity-gain loop gain by Tian's method, switch closed on 2 pF
+* okaslew loop: unity-gain loop gain by Tian's method, switch closed on 2 pF and open
 .include ../spice/okaslew_core.spice
 .include ../spice/okaslew_amp.spice
 .include adc_load.spice
 
-.param vmode=1 imode=0 vcm=0.5
+.param vmode=1 imode=0 vcm=0.5 closed=1
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
@@ -26,7 +26,8 @@ vprobe inn vout dc 0 ac {vmode}
 iprobe 0 vout dc 0 ac {imode}
 
 * ADC LOAD
-vclk clk_src 0 {vdd}
+* closed=0 opens the switch, as in the hold phase
+vclk clk_src 0 {vdd * closed}
 rclk clk_src clk_in 1k
 xload vddd 0 vout clk_in sample adc_load
 
@@ -35,6 +36,7 @@ xload vddd 0 vout clk_in sample adc_load
 * are named xota_tail and xota_g rather than xota.tail and xota.g.
 save v(vdd) v(vout) v(inn) i(vprobe) v(xdut.xcore.xota_tail) v(x) v(xdut.xcore.xota_g) v(xdut.sx) v(xdut.sd)
 let pm_worst = 180
+let gm_worst = 1000
 set wr_singlescale
 set wr_vecnames
 
@@ -101,6 +103,9 @@ foreach tag 025 050 075
     meas ac gain_at_180 find loop_db at=f180
     let margin = -gain_at_180
     echo "gain_margin_cm{$tag}_db = $&margin"
+    if margin < gm_worst
+      let gm_worst = margin
+    end
   else
     echo "note: phase stays above -180 degrees up to 2 GHz at CM 0.$tag V"
   end
@@ -109,6 +114,48 @@ end
 * A missing crossing leaves no phase margin to print
 if pm_worst > -1000
   echo "pm_deg = $&pm_worst"
+end
+
+* SWITCH OPEN
+* The input can step in hold, so the loop must also be stable on OUT
+* with the 2 pF cut off. Phase margin is not the concern there, gain
+* margin is.
+alterparam closed=0
+foreach tag 025 050 075
+  alterparam vcm={$tag}e-2
+  alterparam vmode=1
+  alterparam imode=0
+  reset
+  ac dec 40 1k 2g
+  let tv = -v(vout) / v(inn)
+  set vplot = $curplot
+  alterparam vmode=0
+  alterparam imode=1
+  reset
+  ac dec 40 1k 2g
+  let ib = -i(vprobe)
+  let ti = (1 - ib) / ib
+  let loop = ({$vplot}.tv * ti - 1) / ({$vplot}.tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_deg = 180 / pi * cph(loop)
+  wrdata loop_open_cm{$tag}.dat loop_db loop_deg
+  let lowest_deg = vecmin(loop_deg)
+  if lowest_deg < -180
+    meas ac f180 when loop_deg=-180 fall=1
+    meas ac gain_at_180 find loop_db at=f180
+    let margin = -gain_at_180
+    echo "gain_margin_open_cm{$tag}_db = $&margin"
+    if margin < gm_worst
+      let gm_worst = margin
+    end
+  else
+    echo "note: phase stays above -180 degrees up to 2 GHz at CM 0.$tag V, switch open"
+  end
+end
+
+* Worst of both switch states; none found leaves the figure out
+if gm_worst < 1000
+  echo "gain_margin_db = $&gm_worst"
 end
 .endc
 .end

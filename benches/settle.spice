@@ -25,18 +25,20 @@ rclk clk_src clk_in 1k
 xload vddd 0 vout clk_in sample adc_load
 
 .control
-save v(vsrc) v(vout) v(clk_in) v(xdut.xamp.xcore.up) v(xdut.xamp.xcore.dn) v(xdut.x) v(xdut.xamp.ptail)
+save v(vsrc) v(vin) v(vout) v(clk_in) v(xdut.xamp.xcore.up) v(xdut.xamp.xcore.dn) v(xdut.x) v(xdut.xamp.ptail) v(xdut.xamp.pload2)
 tran 0.1n 2.52u 0 0.5n
 let vsrc = v(vsrc)
+let vin = v(vin)
 let vout = v(vout)
 let clk = v(clk_in)
 let up = v(xdut.xamp.xcore.up)
 let dn = v(xdut.xamp.xcore.dn)
 let vx = v(xdut.x)
 let ptail = v(xdut.xamp.ptail)
+let pload2 = v(xdut.xamp.pload2)
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-wrdata settle.dat vsrc vout clk up dn vx ptail
+wrdata settle.dat vsrc vin vout clk up dn vx ptail pload2
 .endc
 .end

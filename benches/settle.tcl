@@ -21,7 +21,6 @@ proc settle_edge {table name start} {
     set up [measure::column $table up]
     set dn [measure::column $table dn]
     set vx [measure::column $table vx]
-    set ptail [measure::column $table ptail]
 
     lassign [measure::extremes $time $clk 0 [lindex $time end]] clk_low clk_high
     set half [expr {0.5 * ($clk_low + $clk_high)}]
@@ -41,12 +40,35 @@ proc settle_edge {table name start} {
     measure::report vx_min_${name}_v $vx_min
     measure::report vx_max_${name}_v $vx_max
 
-    set ptail_rest [measure::value_at $time $ptail $start]
-    lassign [measure::extremes $time $ptail $start $end] ptail_min ptail_max
-    set kick [expr {max($ptail_max - $ptail_rest, $ptail_rest - $ptail_min)}]
-    measure::report ptail_kick_${name}_mv [expr {$kick * 1e3}]
+    foreach line {ptail pload2} {
+        measure::report ${line}_kick_${name}_mv [expr {[line_kick $table $line $start $end] * 1e3}]
+    }
 
-    return [dict get $result settle]
+    # Own detector: fire and release, and the error left at release
+    # (negative once the output has run past the input)
+    set own [expr {$name eq "rise" ? $up : $dn}]
+    set fire [measure::first_crossing $time $own $half rise $start $end]
+    set release [measure::first_crossing $time $own $half fall $fire $end]
+    set vin [measure::column $table vin]
+    set sign [expr {$name eq "rise" ? 1.0 : -1.0}]
+    set error [expr {$sign * ([measure::value_at $time $vin $release] - [measure::value_at $time $vout $release])}]
+    measure::report fire_${name}_ns [expr {($fire - $start) * 1e9}]
+    measure::report release_${name}_ns [expr {($release - $start) * 1e9}]
+    measure::report release_error_${name}_mv [expr {$error * 1e3}]
+
+    set other [expr {$name eq "rise" ? $dn : $up}]
+    dict set result overshoot [measure::overshoot $time $vout $start $end $final]
+    dict set result other_firings [measure::count_rises $time $other $half $start $end]
+    return $result
+}
+
+# Largest move of a bias line away from its level at the edge's start
+proc line_kick {table name start end} {
+    set time [measure::column $table time]
+    set values [measure::column $table $name]
+    set rest [measure::value_at $time $values $start]
+    lassign [measure::extremes $time $values $start $end] low high
+    return [expr {max($high - $rest, $rest - $low)}]
 }
 
 # Each edge starts where the input leaves its level, found back from the
@@ -75,7 +97,9 @@ proc settle_report {path} {
     lassign [settle_starts $table] rise_start fall_start
     set rise [settle_edge $table rise $rise_start]
     set fall [settle_edge $table fall $fall_start]
-    measure::report settle_ns [expr {[measure::worst [list $rise $fall]] * 1e9}]
+    measure::report settle_ns [expr {[measure::worst [list [dict get $rise settle] [dict get $fall settle]]] * 1e9}]
+    measure::report overshoot_mv [expr {[measure::worst [list [dict get $rise overshoot] [dict get $fall overshoot]]] * 1e3}]
+    measure::report settle_firings [expr {[dict get $rise other_firings] + [dict get $fall other_firings]}] %d
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

@@ -390,6 +390,7 @@ set rows [list \
     [concat \
         [pieces msource_dn 2 pfet_01v8 1 0.5 45 PBD SOURCE_DN VDD VDD] \
         [list {mdecap_pbu pfet_01v8_lvt 8 2 4 PBU VDD VDD VDD} {mdecap_pbd pfet_01v8_lvt 8 2 4 PBD VDD VDD VDD}]] \
+    [list {mdecap_pload2 pfet_01v8_lvt 8 2 15 PLOAD2 VDD VDD VDD} {mdecap_ptail pfet_01v8_lvt 8 2 6 PTAIL VDD VDD VDD}] \
 ]
 
 
@@ -503,7 +504,7 @@ for {set i 0} {$i < $count} {incr i} {
 # Rz and Cc beside each other, Rz's top head joined to Cc's top plate
 # (MILLER) on metal4, then the four kick-cancel caps.
 set base [expr {$top + 1.0}]
-resistor rz 1.41 20 2 [expr {$base + 13.2}]
+resistor rz 1.41 13 2 [expr {$base + 13.2}]
 mim cc 27.25 27.25 22 [expr {$base + 14}]
 foreach {name w x} {cc_pbu 2.75 42 cc_pbd 2 48 cc_nbu 2 54 cc_nbd 2 60} {
     mim $name $w $w $x [expr {$base + 2.5}]

@@ -180,7 +180,9 @@ test table-column {a missing column fails} -body {
 
 # Builds a settle table: steps at 1 us and 2 us, switch opening 500 ns
 # after each, a first-order output and a hold kick after each opening.
-proc settle_table {path tau_rise tau_fall {kick 5e-3} {kick_delay 2e-9}} {
+# bumps puts a bump past final on each edge (rise, fall), 20 to 40 ns in;
+# stray fires the falling detector 30 ns into the rise.
+proc settle_table {path tau_rise tau_fall {kick 5e-3} {kick_delay 2e-9} {bumps {0 0}} {stray 0}} {
     set rows {}
     for {set step 0} {$step <= 25200} {incr step} {
         set time [expr {$step * 0.1e-9}]
@@ -204,9 +206,20 @@ proc settle_table {path tau_rise tau_fall {kick 5e-3} {kick_delay 2e-9}} {
         if {$phase >= 0.5e-6 + $kick_delay && $phase < 0.52e-6} {
             set vout [expr {$vout + $kick}]
         }
-        lappend rows [list $time $vsrc $vout $clk 0 0 0.6 1.0]
+        # Each edge's own detector fires 2.05 ns into it and releases 12.05 ns in
+        set edge_time [expr {$time < 2e-6 ? $time - 1e-6 : $time - 2e-6}]
+        set firing [expr {$time > 1e-6 && $edge_time > 2.05e-9 && $edge_time < 12.05e-9}]
+        set up [expr {$firing && $time < 2e-6 ? 1.8 : 0.0}]
+        set dn [expr {$firing && $time > 2e-6 ? 1.8 : 0.0}]
+        if {$time > 1e-6 && $edge_time > 20e-9 && $edge_time < 40e-9} {
+            set vout [expr {$time < 2e-6 ? $vout + [lindex $bumps 0] : $vout - [lindex $bumps 1]}]
+        }
+        if {$stray && $time > 1e-6 && $time < 2e-6 && $edge_time > 30e-9 && $edge_time < 32e-9} {
+            set dn 1.8
+        }
+        lappend rows [list $time $vsrc $vsrc $vout $clk $up $dn 0.6 1.0 0.9]
     }
-    write_table $path {time vsrc vout clk up dn vx ptail} $rows
+    write_table $path {time vsrc vin vout clk up dn vx ptail pload2} $rows
 }
 
 proc settle_figures {path} {
@@ -248,6 +261,44 @@ test settle-report-worst-rise {settle_ns is the slower edge when it is the rise}
     set figures [settle_figures [file join $directory settle.dat]]
     list [near [dict get $figures settle_ns] [expr {20 * log(500.0)}] 0.4] \
         [near [dict get $figures settle_fall_ns] [expr {10 * log(500.0)}] 0.2]
+} -result {1 1}
+
+test settle-report-fire-release {fire and release times and the error left at release, both edges} -body {
+    set directory [makeDirectory settle_fire]
+    settle_table [file join $directory settle.dat] 10e-9 20e-9
+    set figures [settle_figures [file join $directory settle.dat]]
+    list [near [dict get $figures fire_rise_ns] 2.05 0.05] \
+        [near [dict get $figures release_rise_ns] 12.05 0.05] \
+        [near [dict get $figures release_error_rise_mv] [expr {500 * exp(-1.205)}] 1] \
+        [near [dict get $figures fire_fall_ns] 2.05 0.05] \
+        [near [dict get $figures release_error_fall_mv] [expr {500 * exp(-12.05 / 20.0)}] 1]
+} -result {1 1 1 1 1}
+
+test settle-report-overshoot-rise-worse {overshoot_mv is the larger edge when it is the rise} -body {
+    set directory [makeDirectory settle_bump_rise]
+    settle_table [file join $directory settle.dat] 2e-9 2e-9 5e-3 2e-9 {10e-3 4e-3}
+    set figures [settle_figures [file join $directory settle.dat]]
+    list [near [dict get $figures overshoot_mv] 10 0.1] [near [dict get $figures overshoot_fall_mv] 4 0.1]
+} -result {1 1}
+
+test settle-report-overshoot-fall-worse {overshoot_mv is the larger edge when it is the fall} -body {
+    set directory [makeDirectory settle_bump_fall]
+    settle_table [file join $directory settle.dat] 2e-9 2e-9 5e-3 2e-9 {4e-3 10e-3}
+    set figures [settle_figures [file join $directory settle.dat]]
+    list [near [dict get $figures overshoot_mv] 10 0.1] [near [dict get $figures overshoot_rise_mv] 4 0.1]
+} -result {1 1}
+
+test settle-report-no-other-firing {each detector firing on its own edge is no other firing} -body {
+    set directory [makeDirectory settle_no_stray]
+    settle_table [file join $directory settle.dat] 10e-9 10e-9
+    dict get [settle_figures [file join $directory settle.dat]] settle_firings
+} -result 0
+
+test settle-report-other-firing {the falling detector firing during the rise counts once} -body {
+    set directory [makeDirectory settle_stray]
+    settle_table [file join $directory settle.dat] 10e-9 10e-9 5e-3 2e-9 {0 0} 1
+    set figures [settle_figures [file join $directory settle.dat]]
+    list [dict get $figures settle_firings] [dict get $figures dn_firings_rise]
 } -result {1 1}
 
 test settle-report-missing {no table makes the report fail} -body {

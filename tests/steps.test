@@ -90,9 +90,12 @@ proc settle_turnback_table {path past_rise past_fall} {
         }
         set phase [expr {fmod($time, 1e-6)}]
         set clk [expr {$phase < 0.5e-6 ? 1.8 : ($phase < 0.501e-6 ? 1.8 * (0.501e-6 - $phase) / 1e-9 : 0.0)}]
-        lappend rows [list $time $vsrc $vout $clk 0 0 0.6 1.0]
+        # Each edge's own detector fires for the first 10 ns of its ramp
+        set up [expr {$time > 1e-6 && $time < 1.01e-6 ? 1.8 : 0.0}]
+        set dn [expr {$time > 2e-6 && $time < 2.01e-6 ? 1.8 : 0.0}]
+        lappend rows [list $time $vsrc $vsrc $vout $clk $up $dn 0.6 1.0 0.9]
     }
-    write_table $path {time vsrc vout clk up dn vx ptail} $rows
+    write_table $path {time vsrc vin vout clk up dn vx ptail pload2} $rows
 }
 
 test settle-turnback-per-edge {the settle report gives each edge its own turn-back} -body {

@@ -235,14 +235,14 @@ T {4 um fingers keep its row short, X idles near 0.55 V} 460 -340 0 0 0.2 0.2 {}
 T {COMPENSATION} 760 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 760 -480 0 0 {name=RZ
 W=1.41
-L=20
+L=13
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 760 -510 0 0 {name=l45 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 760 -450 0 0 {name=l46 sig_type=std_logic lab=MILLER}
 C {devices/lab_pin.sym} 740 -480 2 0 {name=l47 sig_type=std_logic lab=VSS}
-T {5 kOhm, zero near twice the GBW. W 1.41 is a drawn width of the kit} 800 -460 0 0 0.2 0.2 {}
+T {about 3.3 kOhm: zero far enough out for 10 dB of gain margin with the switch open. W 1.41 is a drawn width of the kit} 800 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -360 0 0 {name=CC model=cap_mim_m3_1 W=27.25 L=27.25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 760 -390 0 0 {name=l48 sig_type=std_logic lab=MILLER}
 C {devices/lab_pin.sym} 760 -330 0 0 {name=l49 sig_type=std_logic lab=OUT}
@@ -286,3 +286,42 @@ C {devices/lab_pin.sym} 400 180 2 0 {name=l55 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 440 210 0 0 {name=l56 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 180 0 0 {name=l57 sig_type=std_logic lab=VSS}
 T {holds the mirror off} 460 200 0 0 0.2 0.2 {}
+T {LINE DECOUPLING} 1100 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -480 0 0 {name=MDECAP_PLOAD2
+W=120
+L=2
+nf=15
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1140 -510 0 0 {name=l100 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1100 -480 2 0 {name=l101 sig_type=std_logic lab=PLOAD2}
+C {devices/lab_pin.sym} 1140 -450 0 0 {name=l102 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1140 -480 0 0 {name=l103 sig_type=std_logic lab=VDD}
+T {about 2 pF at the load's gate: OUT's swing through the load's Cgd moved PLOAD2 15 mV and left a 40 ns tail in VOUT} 1160 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -360 0 0 {name=MDECAP_PTAIL
+W=48
+L=2
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1140 -390 0 0 {name=l104 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1100 -360 2 0 {name=l105 sig_type=std_logic lab=PTAIL}
+C {devices/lab_pin.sym} 1140 -330 0 0 {name=l106 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1140 -360 0 0 {name=l107 sig_type=std_logic lab=VDD}
+T {about 0.8 pF at the tail's gate, which TAIL's swing kicked 11 mV} 1160 -340 0 0 0.2 0.2 {}
