@@ -390,7 +390,7 @@ set rows [list \
     [concat \
         [pieces msource_dn 2 pfet_01v8 1 0.5 45 PBD SOURCE_DN VDD VDD] \
         [list {mdecap_pbu pfet_01v8_lvt 8 2 4 PBU VDD VDD VDD} {mdecap_pbd pfet_01v8_lvt 8 2 4 PBD VDD VDD VDD}]] \
-    [list {mdecap_pload2 pfet_01v8_lvt 8 2 15 PLOAD2 VDD VDD VDD} {mdecap_ptail pfet_01v8_lvt 8 2 6 PTAIL VDD VDD VDD}] \
+    [list {mdecap_pload2 pfet_01v8_lvt 8 2 8 PLOAD2 VDD VDD VDD}] \
 ]
 
 
