@@ -57,17 +57,19 @@ proc nearest_first {places x} {
     set sorted [lsort -real -index 1 [lmap place $places {list $place [expr {abs($place - $x)}]}]]
     return [lmap pair $sorted {lindex $pair 0}]
 }
-# Each device is one of the kit's generated cells with its own guard
-# ring. The straps join its gate pads on metal1 and bring its even
-# diffusion columns (the outer ones) down to a metal2 bar below it and
-# its odd columns up to a bar above it. The gate is reached on the right
-# of the device and the guard ring (the body) on the left.
-proc device {name kind w l nf x bottom args} {
+
+# Each piece is one of the kit's generated cells without a guard ring,
+# its left edge at left and its bottom at bottom. The straps join its
+# gate pads on metal1 and bring its even diffusion columns (the outer
+# ones) down to a metal2 bar below it and its odd columns up to a bar
+# above it. The gate is reached on the right of the piece.
+proc device {name kind w l nf left bottom} {
     global devices
     box 0 0 0 0
-    magic::gencell sky130::$kind $name w $w l $l nf $nf guard 1 viagb 100 {*}$args
+    magic::gencell sky130::$kind $name w $w l $l nf $nf guard 0
     select cell $name
     lassign [box values] x1 y1 x2 y2
+    set x [expr {$left + ($x2-$x1)*0.0025}]
     set y [expr {$bottom + ($y2-$y1)*0.0025}]
     move [coord [expr {$x - ($x1+$x2)*0.0025}]] [coord [expr {$y - ($y1+$y2)*0.0025}]]
     lassign [box values] x1 y1 x2 y2
@@ -78,11 +80,9 @@ proc device {name kind w l nf x bottom args} {
     set pitch [expr {$l + 0.29}]
     set half_w [expr {$w/2.0}]
     set left [expr {$x - $nf/2.0*$pitch}]
-    set right [expr {$x + $nf/2.0*$pitch}]
     set gate_y [expr {$y + $half_w + 0.275}]
     set odd_y [expr {$y2 + 0.4}]
     set even_y [expr {$y1 - 0.4}]
-    set body_y [expr {$y1 + 0.265}]
 
     rect metal1 [expr {$left+0.2}] [expr {$gate_y-0.115}] [expr {$x2+0.65}] [expr {$gate_y+0.115}]
     # Short gates take their poly contacts at the top and the bottom in
@@ -99,13 +99,14 @@ proc device {name kind w l nf x bottom args} {
             vwire metal2 $column $y $odd_y 0.14
         }
     }
-    hwire metal2 $even_y [expr {$x1+0.3}] [expr {$x2-0.3}] 0.26
-    hwire metal2 $odd_y [expr {$x1+0.3}] [expr {$x2-0.3}] 0.26
-    rect metal1 [expr {$x1-0.65}] [expr {$body_y-0.115}] [expr {$x1+0.4}] [expr {$body_y+0.115}]
+    set last_even [expr {$left + ($nf - $nf%2)*$pitch}]
+    set last_odd [expr {$left + ($nf - 1 + $nf%2)*$pitch}]
+    hwire metal2 $even_y [expr {min($x-0.3, $left-0.07)}] [expr {max($x+0.3, $last_even+0.07)}] 0.26
+    hwire metal2 $odd_y [expr {min($x-0.3, $left+$pitch-0.07)}] [expr {max($x+0.3, $last_odd+0.07)}] 0.26
 
     # Each terminal lists the places where it can be reached, best
     # first: the bars on a column of their own parity nearest the middle,
-    # the gate further right along its bar and the body further left.
+    # then past the end, and the gate further right along its bar.
     set odd_columns {}
     set even_columns {}
     for {set i 0} {$i <= $nf} {incr i} {
@@ -116,17 +117,42 @@ proc device {name kind w l nf x bottom args} {
     set even_columns [nearest_first $even_columns $x]
     lappend odd_columns [expr {$x1-0.45}]
     lappend even_columns [expr {$x2+0.45}]
-    set gate_places {}
-    set body_places {}
-    foreach step {0 0.8} {
-        lappend gate_places [expr {$x2+0.45+$step}]
-        lappend body_places [expr {$x1-0.45-$step}]
-    }
+    set gate_places [list [expr {$x2+0.45}] [expr {$x2+1.25}]]
     set devices($name) [dict create x $x y $y x1 $x1 y1 $y1 x2 $x2 y2 $y2 pitch $pitch \
         gate [list metal1 $gate_places $gate_y] \
         odd [list metal2 $odd_columns $odd_y] \
-        even [list metal2 $even_columns $even_y] \
-        body [list metal1 $body_places $body_y]]
+        even [list metal2 $even_columns $even_y]]
+    return $devices($name)
+}
+
+# GUARD RINGS
+# Neighbouring pieces of one well and one body share a ring of tap
+# drawn on the box x1 y1 x2 y2, with metal1 along its bottom edge where
+# the body is reached. A pfet ring sits in one nwell that covers all its
+# pieces.
+proc ring {name well x1 y1 x2 y2} {
+    global devices
+    if {$well eq "p"} {
+        set contact nsc
+        set diffusion nsd
+    } else {
+        set contact psc
+        set diffusion psd
+    }
+    tech unlock *
+    box [coord $x1] [coord $y1] [coord $x2] [coord $y2]
+    sky130::guard_ring_draw $contact $diffusion
+    box [coord [expr {$x1+0.3}]] [coord [expr {$y1-0.085}]] [coord [expr {$x2-0.3}]] [coord [expr {$y1+0.085}]]
+    sky130::mcon_draw horz
+    tech revert
+    if {$well eq "p"} {
+        rect nwell [expr {$x1-0.36}] [expr {$y1-0.36}] [expr {$x2+0.36}] [expr {$y2+0.36}]
+    }
+    set places {}
+    for {set x [expr {$x1+0.6}]} {$x < $x2-0.5} {set x [expr {$x+0.8}]} { lappend places $x }
+    lappend places [expr {$x1-0.5}] [expr {$x2+0.5}]
+    set devices($name) [dict create x1 $x1 y1 $y1 x2 $x2 y2 $y2 \
+        body [list metal1 $places $y1]]
     return $devices($name)
 }
 
@@ -259,159 +285,212 @@ proc port_label {net channel x} {
 }
 
 # PASSIVES
-# Cc: the top plate is the metal4 over the cap, the bottom plate comes
-# up on a metal4 strip at the right edge.
-# A generated cell centred on x y; returns its box in um
-proc centred {name kind x y args} {
+# A generated cell with its lower left corner at left bottom; returns
+# its box in um
+proc placed {name kind left bottom args} {
     box 0 0 0 0
     magic::gencell sky130::$kind $name {*}$args
     select cell $name
     lassign [box values] x1 y1 x2 y2
-    move [coord [expr {$x - ($x1+$x2)*0.0025}]] [coord [expr {$y - ($y1+$y2)*0.0025}]]
+    move [coord [expr {$left - $x1*0.005}]] [coord [expr {$bottom - $y1*0.005}]]
     set result [lmap value [box values] {expr {$value*0.005}}]
     select clear
     return $result
 }
 
-proc mim {name w l x y} {
+# A MIM cap: the top plate is the metal4 over it, the bottom plate
+# comes up on a metal4 strip at its right edge.
+proc mim {name w l left bottom} {
     global devices
-    lassign [centred $name sky130_fd_pr__cap_mim_m3_1 $x $y w $w l $l] x1 y1 x2 y2
+    lassign [placed $name sky130_fd_pr__cap_mim_m3_1 $left $bottom w $w l $l] x1 y1 x2 y2
     set devices($name) [dict create x1 $x1 y1 $y1 x2 $x2 y2 $y2 \
         top [list metal4 [list [expr {$x1+1.0}]] [expr {($y1+$y2)/2.0}]] \
         bottom [list metal4 [list [expr {$x2-0.36}]] [expr {$y1+0.3}]]]
     return $devices($name)
 }
 
-# Rz: a straight res_high_po with a contact head at each end
-proc resistor {name w l x y} {
+# A straight res_high_po in its own guard ring, a contact head at each
+# end. Its two ends are reached at either side of the head's middle.
+proc resistor {name w l left bottom} {
     global devices
-    lassign [centred $name sky130_fd_pr__res_high_po_1p41 $x $y w $w l $l guard 1 viagb 100] x1 y1 x2 y2
+    lassign [placed $name sky130_fd_pr__res_high_po_1p41 $left $bottom w $w l $l guard 1 viagb 100] x1 y1 x2 y2
+    set x [expr {($x1+$x2)/2.0}]
+    set y [expr {($y1+$y2)/2.0}]
     set head [expr {$l/2.0 + 1.0}]
     set body_y [expr {$y1 + 0.265}]
     rect metal1 [expr {$x1-0.65}] [expr {$body_y-0.115}] [expr {$x1+0.4}] [expr {$body_y+0.115}]
+    set ends [list [expr {$x-0.4}] [expr {$x+0.4}]]
     set devices($name) [dict create x1 $x1 y1 $y1 x2 $x2 y2 $y2 \
-        end_top [list metal1 [list $x] [expr {$y + $head}]] \
-        end_bottom [list metal1 [list $x] [expr {$y - $head}]] \
+        end_top [list metal1 $ends [expr {$y + $head}]] \
+        end_bottom [list metal1 [lreverse $ends] [expr {$y - $head}]] \
         body [list metal1 [list [expr {$x1-0.45}] [expr {$x1-1.25}]] $body_y]]
     return $devices($name)
 }
 
+# SCHEMATIC TABLES
+# One table a leaf schematic, one line a drawn piece. The pieces of one
+# schematic device sum to its width, and LVS merges them. Columns: the
+# row the piece is placed on (in table order along it), the schematic
+# device, the kit device, finger width, length, fingers, then the nets
+# of drain, gate, source and body as the schematic names them. The
+# drain is drawn on the upper diffusion columns and the source on the
+# lower ones, or the other way round where the line ends in "swap". A
+# capacitor takes its top plate as drain and bottom plate as source, a
+# resistor its two ends. DUMMY pieces are not in the schematic.
+set ports(ota) {VDD VSS INP INN OUT X SX SD MILLER PTAIL PFOLD NCAS PLOAD2 PD PDB}
+set tables(ota) {
+    n_out     M2       nfet_01v8        4     1     45  OUT    X      VSS    VSS
+    n_out     MGOFF    nfet_01v8        0.42  0.15  1   G      PD     VSS    VSS
+    n_mirror  MMIRX    nfet_01v8        2     2     2   SX     G      VSS    VSS
+    n_mirror  MMIRD    nfet_01v8        2     2     2   SD     G      VSS    VSS
+    n_mirror  MMIRD    nfet_01v8        2     2     2   SD     G      VSS    VSS
+    n_mirror  MMIRX    nfet_01v8        2     2     2   SX     G      VSS    VSS
+    n_mirror  MCASX    nfet_01v8        2     0.5   1   X      NCAS   SX     VSS
+    n_mirror  MCASD    nfet_01v8        2     0.5   1   G      NCAS   SD     VSS
+    n_mirror  MCASD    nfet_01v8        2     0.5   1   G      NCAS   SD     VSS
+    n_mirror  MCASX    nfet_01v8        2     0.5   1   X      NCAS   SX     VSS
+    pair_lo   DUMMY    pfet_01v8_lvt    7.14  0.35  1   VDD    VDD    VDD    VDD
+    pair_lo   MINP     pfet_01v8_lvt    7.14  0.35  4   SX     INP    TAIL   VDD
+    pair_lo   MINN     pfet_01v8_lvt    7.14  0.35  4   SD     INN    TAIL   VDD
+    pair_lo   MINN     pfet_01v8_lvt    7.14  0.35  4   SD     INN    TAIL   VDD
+    pair_lo   MINP     pfet_01v8_lvt    7.14  0.35  4   SX     INP    TAIL   VDD
+    pair_lo   DUMMY    pfet_01v8_lvt    7.14  0.35  1   VDD    VDD    VDD    VDD
+    pair_lo   MTAIL    pfet_01v8        3.33  1     8   TAIL   PTAIL  VDD    VDD    swap
+    pair_lo   MTAIL    pfet_01v8        3.33  1     8   TAIL   PTAIL  VDD    VDD    swap
+    pair_hi   DUMMY    pfet_01v8_lvt    7.14  0.35  3   VDD    VDD    VDD    VDD
+    pair_hi   MINN     pfet_01v8_lvt    7.14  0.35  3   SD     INN    TAIL   VDD
+    pair_hi   MINP     pfet_01v8_lvt    7.14  0.35  3   SX     INP    TAIL   VDD
+    pair_hi   MINP     pfet_01v8_lvt    7.14  0.35  3   SX     INP    TAIL   VDD
+    pair_hi   MINN     pfet_01v8_lvt    7.14  0.35  3   SD     INN    TAIL   VDD
+    pair_hi   DUMMY    pfet_01v8_lvt    7.14  0.35  3   VDD    VDD    VDD    VDD
+    pair_hi   MFOLDX   pfet_01v8        1     2     4   X      PFOLD  VDD    VDD
+    pair_hi   MFOLDD   pfet_01v8        1     2     4   G      PFOLD  VDD    VDD
+    pair_hi   MFOLDD   pfet_01v8        1     2     4   G      PFOLD  VDD    VDD
+    pair_hi   MFOLDX   pfet_01v8        1     2     4   X      PFOLD  VDD    VDD
+    p_load    MLOAD2   pfet_01v8        3.33  1     36  OUT    PLOAD2 VDD    VDD
+    p_load    MPARK    pfet_01v8        0.42  15    1   X      PDB    VDD    VDD
+    passives  RZ       res_high_po_1p41 1.41  20    -   MILLER -      X      VSS
+    passives  CC       cap_mim_m3_1     27.25 27.25 -   MILLER -      OUT    -
+}
 
-# FLOORPLAN
-# Rows from the bottom. Each device is name, kind, w (a finger), l, nf,
-# then the nets of its gate, odd columns, even columns and body. A
-# device split into pieces sums to the schematic's width in LVS. Pieces
-# named _a and _b of one pair sit as A B B A about a common centre.
-proc pieces {base count kind w l nf gate odd even body} {
-    set result {}
-    for {set i 1} {$i <= $count} {incr i} {
-        lappend result [list ${base}_$i $kind $w $l $nf $gate $odd $even $body]
+set ports(slew_detector) {VDD VSS INP INN PDET PD FIRE FIRE_B}
+set tables(slew_detector) {
+    det       MPDTAIL  nfet_01v8        0.42  0.15  1   TAIL   PD     VSS    VSS    swap
+    det       MTAIL    pfet_01v8        3.33  1     6   TAIL   PDET   VDD    VDD    swap
+    det       MINP     pfet_01v8_lvt    3.75  0.35  4   MIRP   INP    TAIL   VDD
+    det       MINN     pfet_01v8_lvt    3.25  0.52  3   MIRN   INN    TAIL   VDD
+    det       MINN     pfet_01v8_lvt    3.25  0.52  3   MIRN   INN    TAIL   VDD
+    det       MINP     pfet_01v8_lvt    3.75  0.35  4   MIRP   INP    TAIL   VDD
+    det       MDIODEP  nfet_01v8_lvt    1.5   0.5   1   MIRP   MIRP   VSS    VSS
+    det       MSINK    nfet_01v8_lvt    1.5   0.5   2   Z      MIRP   VSS    VSS
+    det       MDIODEN  nfet_01v8_lvt    2     0.5   1   MIRN   MIRN   VSS    VSS
+    det       MTURN    nfet_01v8_lvt    2     0.5   1   PM     MIRN   VSS    VSS
+    det       MPDIODE  pfet_01v8        2     0.5   1   PM     PM     VDD    VDD
+    det       MPULL    pfet_01v8        2     0.5   2   Z      PM     VDD    VDD
+    det       MINV1P   pfet_01v8        1.68  0.15  1   N1     Z      VDD    VDD
+    det       MFIREP   pfet_01v8        4     0.15  1   FIRE   N1     VDD    VDD
+    det       MINV2P   pfet_01v8        0.84  0.15  1   N2     N1     VDD    VDD
+    det       MFIREBP  pfet_01v8        4     0.15  1   FIRE_B N2     VDD    VDD
+    det       MPDZ     nfet_01v8        0.42  0.15  1   Z      PD     VSS    VSS
+    det       MINV1N   nfet_01v8        0.42  0.15  1   N1     Z      VSS    VSS
+    det       MFIREN   nfet_01v8        2     0.15  1   FIRE   N1     VSS    VSS
+    det       MINV2N   nfet_01v8        0.42  0.15  1   N2     N1     VSS    VSS
+    det       MFIREBN  nfet_01v8        2     0.15  1   FIRE_B N2     VSS    VSS
+}
+
+set ports(slew_boost) {VDD VSS MILLER OUT UP UP_B DN DN_B PBU PBD NBU NBD}
+set tables(slew_boost) {
+    n_out     MSINK_UP nfet_01v8        0.5   0.5   40  SINK_UP NBU   VSS    VSS
+    n_mirror  MSWITCH_SINK_UP nfet_01v8 2     0.15  1   MILLER UP     SINK_UP VSS
+    n_mirror  MSWITCH_SINK_DN nfet_01v8 4     0.15  1   OUT    DN     SINK_DN VSS
+    n_mirror  MSINK_UP nfet_01v8        0.5   0.5   40  SINK_UP NBU   VSS    VSS
+    n_boost_1 MSINK_DN nfet_01v8        0.5   0.5   125 SINK_DN NBD   VSS    VSS
+    n_boost_2 MSINK_DN nfet_01v8        0.5   0.5   125 SINK_DN NBD   VSS    VSS
+    n_out     MDECAP_NBU nfet_01v8_lvt  8     2     5   VSS    NBU    VSS    VSS
+    n_mirror  MDECAP_NBD nfet_01v8_lvt  8     2     5   VSS    NBD    VSS    VSS
+    p_load    MSWITCH_SOURCE_UP pfet_01v8 5   0.15  2   OUT    UP_B   SOURCE_UP VDD
+    p_load    MSWITCH_SOURCE_DN pfet_01v8 4   0.15  1   MILLER DN_B   SOURCE_DN VDD
+    p_load    MDECAP_PBU pfet_01v8_lvt  8     2     4   VDD    PBU    VDD    VDD
+    p_load    MDECAP_PBD pfet_01v8_lvt  8     2     4   VDD    PBD    VDD    VDD
+    p_boost_1 MSOURCE_UP pfet_01v8      1     0.5   110 SOURCE_UP PBU VDD    VDD
+    p_boost_2 MSOURCE_UP pfet_01v8      1     0.5   110 SOURCE_UP PBU VDD    VDD
+    p_boost_3 MSOURCE_DN pfet_01v8      1     0.5   90  SOURCE_DN PBD VDD    VDD
+    passives  CCANCEL_PBU cap_mim_m3_1  2.75  2.75  -   UP     -      PBU    -
+    passives  CCANCEL_PBD cap_mim_m3_1  2     2     -   DN     -      PBD    -
+    passives  CCANCEL_NBU cap_mim_m3_1  2     2     -   UP_B   -      NBU    -
+    passives  CCANCEL_NBD cap_mim_m3_1  2     2     -   DN_B   -      NBD    -
+}
+
+# Inner nets of a leaf that move on a few microamps. Each is a local
+# strap over its row rather than a channel track.
+set slow_nets(ota) {}
+set slow_nets(slew_detector) {MIRP MIRN PM Z N1 N2}
+set slow_nets(slew_boost) {}
+
+# INSTANCES
+# As in spice/okaslew_core.spice. A leaf's inner net takes the name
+# INSTANCE_net in the layout and so in the extracted netlist. A leaf's
+# row may be renamed for the instance.
+set core_ports {VDD VSS INP INN OUT X SX SD PD PDB PTAIL PFOLD NCAS PLOAD2 PDET PBU PBD NBU NBD}
+set core_rows {n_out n_mirror n_boost_1 n_boost_2 det_dn det_up pair_lo pair_hi p_load \
+    p_boost_1 p_boost_2 p_boost_3 passives}
+set pieces {}
+set local_nets {}
+
+proc instance {leaf name nets {row_names {}}} {
+    global ports tables slow_nets pieces local_nets
+    set map [dict create]
+    foreach port $ports($leaf) net $nets { dict set map $port $net }
+    set count [dict create]
+    foreach line [split $tables($leaf) "\n"] {
+        if {[llength $line] == 0} { continue }
+        lassign $line row device kind w l nf drain gate source body swap
+        if {[dict exists $row_names $row]} { set row [dict get $row_names $row] }
+        set terminals {}
+        foreach net [list $drain $gate $source $body] {
+            if {$net eq "-" || [dict exists $map $net]} {
+                lappend terminals [expr {$net eq "-" ? "-" : [dict get $map $net]}]
+            } else {
+                lappend terminals ${name}_[string tolower $net]
+            }
+        }
+        lassign $terminals drain gate source body
+        if {$swap eq "swap"} { lassign [list $source $drain] drain source }
+        dict incr count $device
+        set piece ${name}_[string tolower $device]_[dict get $count $device]
+        lappend pieces [list $row $piece $kind $w $l $nf $gate $drain $source $body]
     }
-    return $result
+    foreach net $slow_nets($leaf) { lappend local_nets ${name}_[string tolower $net] }
 }
 
-# The rising detector compares INP against INN, the falling one INN
-# against INP. Its short-L device (_a) and long-L device (_b) sit A B B A,
-# each folded into fingers so that the detector's row stays low.
-proc detector_pair {side plus minus mirp mirn tail} {
-    list \
-        [list mina1_$side pfet_01v8_lvt 3.75 0.35 4 $plus $mirp $tail VDD] \
-        [list minb1_$side pfet_01v8_lvt 3.25 0.52 3 $minus $mirn $tail VDD] \
-        [list minb2_$side pfet_01v8_lvt 3.25 0.52 3 $minus $mirn $tail VDD] \
-        [list mina2_$side pfet_01v8_lvt 3.75 0.35 4 $plus $mirp $tail VDD]
+instance ota xota {VDD VSS INP INN OUT X SX SD MILLER PTAIL PFOLD NCAS PLOAD2 PD PDB}
+instance slew_detector xdetup {VDD VSS INP INN PDET PD UP UP_B} {det det_up}
+instance slew_detector xdetdn {VDD VSS INN INP PDET PD DN DN_B} {det det_dn}
+instance slew_boost xboost {VDD VSS MILLER OUT UP UP_B DN DN_B PBU PBD NBU NBD}
+
+# Pieces by row, in table order; the passives go on the last row
+set rows {}
+foreach row $core_rows {
+    set members {}
+    foreach piece $pieces {
+        if {[lindex $piece 0] eq $row} { lappend members [lrange $piece 1 end] }
+    }
+    lappend rows $members
 }
-
-set up {Z_U MIRP_U MIRN_U PM_U N1_U N2_U UP UP_B TAIL_U}
-set dn {Z_D MIRP_D MIRN_D PM_D N1_D N2_D DN DN_B TAIL_D}
-
-# Each detector is one row: its tail source and power-down switch, its
-# pair, then its loads and inverters in the order that keeps each slow
-# inner net's terminals together. Those nets move on 1 to 3 uA, so they
-# are local nets (below) rather than channel tracks. The tail source and
-# the power-down switch take TAIL on their even columns, so that all of
-# TAIL lies in the channel below the row with the pair's sources.
-proc detector_row {side plus minus z mirp mirn pm n1 n2 fire fire_b tail} {
-    concat \
-        [list [list mpdtail_$side nfet_01v8 0.42 0.15 1 PD VSS $tail VSS] \
-              [list mtail_$side pfet_01v8 3.33 1 6 PDET VDD $tail VDD]] \
-        [detector_pair $side $plus $minus $mirp $mirn $tail] \
-        [list \
-            [list mdiodep_$side nfet_01v8_lvt 1.5 0.5 1 $mirp $mirp VSS VSS] \
-            [list mdioden_$side nfet_01v8_lvt 2 0.5 1 $mirn $mirn VSS VSS] \
-            [list mturn_$side nfet_01v8_lvt 2 0.5 1 $mirn $pm VSS VSS] \
-            [list msink_$side nfet_01v8_lvt 1.5 0.5 2 $mirp $z VSS VSS] \
-            [list mpdiode_$side pfet_01v8 2 0.5 1 $pm $pm VDD VDD] \
-            [list mpull_$side pfet_01v8 2 0.5 2 $pm $z VDD VDD] \
-            [list mpdz_$side nfet_01v8 0.42 0.15 1 PD $z VSS VSS] \
-            [list minv1n_$side nfet_01v8 0.42 0.15 1 $z $n1 VSS VSS] \
-            [list minv1p_$side pfet_01v8 1.68 0.15 1 $z $n1 VDD VDD] \
-            [list mfiren_$side nfet_01v8 2 0.15 1 $n1 $fire VSS VSS] \
-            [list mfirep_$side pfet_01v8 4 0.15 1 $n1 $fire VDD VDD] \
-            [list minv2n_$side nfet_01v8 0.42 0.15 1 $n1 $n2 VSS VSS] \
-            [list minv2p_$side pfet_01v8 0.84 0.15 1 $n1 $n2 VDD VDD] \
-            [list mfirebn_$side nfet_01v8 2 0.15 1 $n2 $fire_b VSS VSS] \
-            [list mfirebp_$side pfet_01v8 4 0.15 1 $n2 $fire_b VDD VDD]]
+foreach piece $pieces {
+    if {[lindex $piece 0] ni $core_rows} { error "layout: [lindex $piece 1] is on unknown row [lindex $piece 0]" }
 }
+set passive_row [lindex $rows end]
+set rows [lrange $rows 0 end-1]
 
-set rows [list \
-    [concat \
-        [list {m2 nfet_01v8 4 1 45 X OUT VSS VSS}] \
-        [pieces msink_dn_a 1 nfet_01v8 0.5 0.5 50 NBD SINK_DN VSS VSS]] \
-    [concat \
-        [list {mmirx_1 nfet_01v8 2 2 2 G SX VSS VSS} {mmird_1 nfet_01v8 2 2 2 G SD VSS VSS} \
-              {mmird_2 nfet_01v8 2 2 2 G SD VSS VSS} {mmirx_2 nfet_01v8 2 2 2 G SX VSS VSS} \
-              {mcasx_1 nfet_01v8 2 0.5 1 NCAS X SX VSS} {mcasd_1 nfet_01v8 2 0.5 1 NCAS G SD VSS} \
-              {mcasd_2 nfet_01v8 2 0.5 1 NCAS G SD VSS} {mcasx_2 nfet_01v8 2 0.5 1 NCAS X SX VSS} \
-              {mgoff nfet_01v8 0.42 0.15 1 PD G VSS VSS}] \
-        [pieces msink_dn_b 1 nfet_01v8 0.5 0.5 50 NBD SINK_DN VSS VSS]] \
-    [concat \
-        [pieces msink_dn_c 2 nfet_01v8 0.5 0.5 50 NBD SINK_DN VSS VSS] \
-        [list {mswitch_sink_up nfet_01v8 2 0.15 1 UP MILLER SINK_UP VSS} \
-              {mswitch_sink_dn nfet_01v8 4 0.15 1 DN OUT SINK_DN VSS}]] \
-    [concat \
-        [pieces msink_dn_d 1 nfet_01v8 0.5 0.5 50 NBD SINK_DN VSS VSS] \
-        [pieces msink_up 2 nfet_01v8 0.5 0.5 40 NBU SINK_UP VSS VSS]] \
-    [list {mdecap_nbu nfet_01v8_lvt 8 2 5 NBU VSS VSS VSS} {mdecap_nbd nfet_01v8_lvt 8 2 5 NBD VSS VSS VSS}] \
-    [detector_row u INP INN {*}$up] \
-    [detector_row d INN INP {*}$dn] \
-    [concat \
-        [list {pair_dl pfet_01v8_lvt 7.14 0.35 1 VDD VDD VDD VDD} \
-              {pair_a1 pfet_01v8_lvt 7.14 0.35 7 INP SX TAIL VDD} {pair_b1 pfet_01v8_lvt 7.14 0.35 7 INN SD TAIL VDD} \
-              {pair_b2 pfet_01v8_lvt 7.14 0.35 7 INN SD TAIL VDD} {pair_a2 pfet_01v8_lvt 7.14 0.35 7 INP SX TAIL VDD} \
-              {pair_dr pfet_01v8_lvt 7.14 0.35 1 VDD VDD VDD VDD}]] \
-    [list {mtail pfet_01v8 3.33 1 16 PTAIL TAIL VDD VDD} \
-          {mfoldx_1 pfet_01v8 1 2 4 PFOLD X VDD VDD} {mfoldd_1 pfet_01v8 1 2 4 PFOLD G VDD VDD} \
-          {mfoldd_2 pfet_01v8 1 2 4 PFOLD G VDD VDD} {mfoldx_2 pfet_01v8 1 2 4 PFOLD X VDD VDD}] \
-    [list {mload2 pfet_01v8 3.33 1 36 PLOAD2 OUT VDD VDD} {mpark pfet_01v8 0.42 15 1 PDB X VDD VDD} \
-          {mswitch_source_up pfet_01v8 5 0.15 2 UP_B OUT SOURCE_UP VDD} \
-          {mswitch_source_dn pfet_01v8 4 0.15 1 DN_B MILLER SOURCE_DN VDD}] \
-    [pieces msource_up_a 2 pfet_01v8 1 0.5 55 PBU SOURCE_UP VDD VDD] \
-    [pieces msource_up_b 2 pfet_01v8 1 0.5 55 PBU SOURCE_UP VDD VDD] \
-    [concat \
-        [pieces msource_dn 2 pfet_01v8 1 0.5 45 PBD SOURCE_DN VDD VDD] \
-        [list {mdecap_pbu pfet_01v8_lvt 8 2 4 PBU VDD VDD VDD} {mdecap_pbd pfet_01v8_lvt 8 2 4 PBD VDD VDD VDD}]] \
-]
-
-
-# Terminals of the passives and the channel below them that they use
-set passive_nets {X VSS OUT MILLER UP DN UP_B DN_B PBU PBD NBU NBD}
-
-set ports {VDD VSS INP INN OUT X SX SD PD PDB PTAIL PFOLD NCAS PLOAD2 PDET PBU PBD NBU NBD}
-
-# LOCAL NETS
-# A local net is a metal3 strap in a band just above its row, reached by
-# a metal2 riser from each terminal (a gate through a via1 on its bar).
-# Straps whose spans overlap take different levels of the band. Its
-# terminals must be gates or odd columns of one row.
-set local_nets {Z_U MIRP_U MIRN_U PM_U N1_U N2_U Z_D MIRP_D MIRN_D PM_D N1_D N2_D}
-set band_gap 0.9
-set level_pitch 1.0
+proc is_passive {kind} { return [expr {[string match cap_* $kind] || [string match res_* $kind]}] }
+proc well_of {kind} { return [expr {[string match pfet* $kind] ? "p" : "n"}] }
 
 # CHANNEL NETS
 # A row's gates and odd columns go up to the channel above it, its even
-# columns and bodies down to the channel below. In each channel the nets
-# of the row below take the lower tracks and those of the row above the
-# upper ones, so that jogs from the two sides seldom overlap.
+# columns and ring bodies down to the channel below. In each channel the
+# nets of the row below take the lower tracks and those of the row above
+# the upper ones, so that jogs from the two sides seldom overlap.
 set count [llength $rows]
 for {set i 0} {$i <= $count} {incr i} {
     set from_below($i) {}
@@ -429,7 +508,12 @@ for {set i 0} {$i < $count} {incr i} {
         }
     }
 }
-lappend from_below($count) {*}$passive_nets
+foreach item $passive_row {
+    lassign $item name kind w l nf gate odd even body
+    foreach net [list $odd $even $body] {
+        if {$net ne "-"} { lappend from_below($count) $net }
+    }
+}
 for {set i 0} {$i <= $count} {incr i} {
     set below [lsort -unique $from_below($i)]
     set above [lsort -unique $from_above($i)]
@@ -439,8 +523,14 @@ for {set i 0} {$i <= $count} {incr i} {
     foreach net $above { if {$net ni $below} { lappend channel_nets($i) $net } }
 }
 
-# Levels for the row's local nets, greedily from the lowest, with 1.5 um
-# kept between straps on one level. Returns the row's new top.
+# LOCAL NETS
+# A local net is a metal3 strap in a band just above its row, reached by
+# a metal2 riser from each terminal (a gate through a via1 on its bar).
+# Straps whose spans overlap take different levels of the band, with
+# 1.5 um kept between straps on one level. Returns the row's new top.
+set band_gap 0.9
+set level_pitch 1.0
+
 proc local_band {row row_top} {
     global rows devices local_nets local_terminals strap_y band_gap level_pitch
     set spans {}
@@ -477,50 +567,82 @@ proc local_band {row row_top} {
 }
 
 # PLACEMENT
+# Neighbouring pieces of one well and body share a ring. Inside a ring
+# pieces are device_gap apart, which leaves room for the gate jogs.
 drc off
 cellname rename (UNNAMED) okaslew_core
 load okaslew_core
 set channels [dict create]
-set device_gap 2.8
+set device_gap 2.0
+set ring_gap 1.6
+set rings {}
 
 set top [channel ch0 0 $channel_nets(0)]
 for {set i 0} {$i < $count} {incr i} {
-    set x 0
-    set base [expr {$top + 0.75}]
+    set base [expr {$top + 1.6}]
     set row_top $top
+    set runs {}
     foreach item [lindex $rows $i] {
-        lassign $item name kind w l nf
-        set estimate [expr {$nf*($l + 0.29) + 1.6}]
-        set d [device $name sky130_fd_pr__$kind $w $l $nf [expr {$x + $estimate/2.0}] $base]
-        set x [expr {[dict get $d x2] + $device_gap}]
-        set row_top [expr {max($row_top, [dict get $d y2] + 1.01)}]
+        lassign $item name kind w l nf gate odd even body
+        set key [list [well_of $kind] $body]
+        if {[llength $runs] && [lindex $runs end 0] eq $key} {
+            lset runs end 1 [concat [lindex $runs end 1] [list $item]]
+        } else {
+            lappend runs [list $key [list $item]]
+        }
     }
+    set x 0
+    set index 0
+    foreach run $runs {
+        lassign $run key members
+        lassign $key well body
+        set ring_left $x
+        set x [expr {$x + 0.7}]
+        set low 1e9
+        set high -1e9
+        foreach item $members {
+            lassign $item name kind w l nf
+            set d [device $name sky130_fd_pr__$kind $w $l $nf $x $base]
+            set x [expr {[dict get $d x2] + $device_gap}]
+            set last [dict get $d x2]
+            set low [expr {min($low, [dict get $d y1])}]
+            set high [expr {max($high, [dict get $d y2])}]
+            set row_top [expr {max($row_top, [dict get $d y2] + 1.01)}]
+        }
+        set name ring_${i}_[incr index]
+        ring $name $well $ring_left [expr {$low - 1.2}] [expr {$last + 0.9}] [expr {$high + 0.6}]
+        lappend rings [list $i $name $body]
+        set x [expr {$last + 0.9 + $ring_gap}]
+    }
+    set width($i) $x
     set row_top [local_band $i $row_top]
     set top [channel ch[expr {$i+1}] $row_top $channel_nets([expr {$i+1}])]
 }
 
 # PASSIVES
-# Rz and Cc beside each other, Rz's top head joined to Cc's top plate
-# (MILLER) on metal4, then the four kick-cancel caps.
 set base [expr {$top + 1.0}]
-resistor rz 1.41 20 2 [expr {$base + 13.2}]
-mim cc 27.25 27.25 22 [expr {$base + 14}]
-foreach {name w x} {cc_pbu 2.75 42 cc_pbd 2 48 cc_nbu 2 54 cc_nbd 2 60} {
-    mim $name $w $w $x [expr {$base + 2.5}]
+set x 2.0
+foreach item $passive_row {
+    lassign $item name kind w l nf gate odd even body
+    if {[string match res_* $kind]} {
+        set d [resistor $name $w $l $x $base]
+    } else {
+        set d [mim $name $w $l $x $base]
+    }
+    set x [expr {[dict get $d x2] + 2.0}]
 }
+set width($count) $x
 set last ch$count
-lassign [dict get $devices(rz) end_top] layer places ry
-set rx [lindex $places 0]
-stack metal1 $rx $ry
-lassign [dict get $devices(cc) top] layer places cy
-hwire metal4 $ry $rx [lindex $places 0] 0.6
-connect rz end_bottom X $last
-connect rz body VSS $last
-connect cc bottom OUT $last
-connect cc top MILLER $last
-foreach {name top_net bottom_net} {cc_pbu UP PBU cc_pbd DN PBD cc_nbu UP_B NBU cc_nbd DN_B NBD} {
-    connect $name top $top_net $last
-    connect $name bottom $bottom_net $last
+foreach item $passive_row {
+    lassign $item name kind w l nf gate odd even body
+    if {[string match res_* $kind]} {
+        connect $name end_top $odd $last
+        connect $name end_bottom $even $last
+        connect $name body $body $last
+    } else {
+        connect $name top $odd $last
+        connect $name bottom $even $last
+    }
 }
 
 # CONNECTIONS
@@ -528,10 +650,13 @@ for {set i 0} {$i < $count} {incr i} {
     foreach item [lindex $rows $i] {
         lassign $item name kind w l nf gate odd even body
         connect $name even $even ch$i
-        connect $name body $body ch$i
         if {$gate ni $local_nets} { connect $name gate $gate ch[expr {$i+1}] }
         if {$odd ni $local_nets} { connect $name odd $odd ch[expr {$i+1}] }
     }
+}
+foreach ring $rings {
+    lassign $ring i name body
+    connect $name body $body ch$i
 }
 
 foreach net $local_nets {
@@ -548,14 +673,17 @@ foreach net $local_nets {
         rect via2 [expr {$x-0.14}] [expr {$top-0.14}] [expr {$x+0.14}] [expr {$top+0.14}]
         lappend xs $x
     }
-    hwire metal3 $strap_y($net) [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] 0.3
+    set low [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+    set high [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+    hwire metal3 $strap_y($net) $low $high 0.3
+    box [coord $low] [coord [expr {$strap_y($net)-0.1}]] [coord [expr {$low+0.2}]] [coord [expr {$strap_y($net)+0.1}]]
+    label $net FreeSans 0.2um 0 0 0 c metal3
 }
 
 # SPINES
 # A net in several channels is joined near its own terminals where a
-# clear place can be found, which keeps slow inner nets short; ports and
-# the rest go to the left edge, supplies to the right.
+# clear place can be found, which keeps inner nets short; the rest go to
+# the left edge, the supplies to the right.
 proc local_spine {net used} {
     global spans
     set xs {}
@@ -567,7 +695,7 @@ proc local_spine {net used} {
     set centre [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
     set low [tcl::mathfunc::min {*}$ys]
     set high [tcl::mathfunc::max {*}$ys]
-    for {set step 0} {$step < 40} {incr step} {
+    for {set step 0} {$step < 60} {incr step} {
         foreach sign {1 -1} {
             set x [expr {round(($centre + $sign*$step*0.8)*100)/100.0}]
             if {$x > 0 && [clear_of_jogs $x $low $high]} {
@@ -592,47 +720,39 @@ foreach net [lsort $nets] {
     dict for {channel members} $channels {
         if {[dict exists $members $net]} { lappend used $channel }
     }
-    if {[llength $used] < 2 && $net ni $ports} { continue }
+    if {[llength $used] < 2} { continue }
     if {$net in {VDD VSS}} {
         spine $net $right $used
         set right [expr {$right + 1.0}]
-    } elseif {$net ni $ports && [local_spine $net $used]} {
-        continue
-    } else {
+    } elseif {![local_spine $net $used]} {
         spine $net $left $used
         set left [expr {$left - 1.0}]
     }
 }
 
-# PORTS
+# LABELS
 # Each port is labelled on its track in the lowest channel that has it,
-# at the left end.
-foreach net $ports {
+# at the left end, and so is every inner net on a track, which names it
+# in the extracted netlist (the benches probe xota_tail and xota_g).
+foreach net [concat $core_ports [lsort [lmap net $nets {expr {$net in $core_ports ? [continue] : $net}}]]] {
     set found 0
     for {set i 0} {$i <= $count && !$found} {incr i} {
-        if {[dict exists $channels ch$i $net]} {
-            port_label $net ch$i [lindex $spans([list ch$i $net]) 0]
-            set found 1
+        if {![dict exists $channels ch$i $net]} { continue }
+        set x [lindex $spans([list ch$i $net]) 0]
+        if {$net in $core_ports} {
+            port_label $net ch$i $x
+        } else {
+            set y [track_y ch$i $net]
+            box [coord [expr {$x-0.1}]] [coord [expr {$y-0.1}]] [coord [expr {$x+0.1}]] [coord [expr {$y+0.1}]]
+            label $net FreeSans 0.2um 0 0 0 c metal3
         }
+        set found 1
     }
     if {!$found} { error "layout: port $net has no track" }
 }
-# PROBED NETS
-# Inner nets that the benches probe carry their names into the netlist
-# extracted from this layout.
-foreach {net name} {TAIL xota_tail G xota_g UP UP UP_B UP_B DN DN DN_B DN_B MILLER MILLER} {
-    for {set i 0} {$i <= $count} {incr i} {
-        if {[dict exists $channels ch$i $net]} {
-            set y [track_y ch$i $net]
-            set x [lindex $spans([list ch$i $net]) 0]
-            box [coord [expr {$x-0.1}]] [coord [expr {$y-0.1}]] [coord [expr {$x+0.1}]] [coord [expr {$y+0.1}]]
-            label $name FreeSans 0.2um 0 0 0 c metal3
-            break
-        }
-    }
-}
 draw_tracks
 
+for {set i 0} {$i <= $count} {incr i} { puts "row $i width [format %.1f $width($i)]" }
 save okaslew_core
 writeall force
 quit -noprompt
