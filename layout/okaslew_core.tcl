@@ -673,6 +673,13 @@ foreach net $local_nets {
         rect via2 [expr {$x-0.14}] [expr {$top-0.14}] [expr {$x+0.14}] [expr {$top+0.14}]
         lappend xs $x
     }
+    # Pads closer than a metal3 space are filled between, to avoid a notch
+    set xs [lsort -real $xs]
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        if {$b - $a < 0.8} {
+            rect metal3 [expr {$a-0.2}] [expr {$top-0.31}] [expr {$b+0.2}] [expr {$top+0.31}]
+        }
+    }
     set low [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
     set high [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
     hwire metal3 $strap_y($net) $low $high 0.3
