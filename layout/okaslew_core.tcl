@@ -63,10 +63,13 @@ proc nearest_first {places x} {
 # gate pads on metal1 and bring its even diffusion columns (the outer
 # ones) down to a metal2 bar below it and its odd columns up to a bar
 # above it. The gate is reached on the right of the piece.
-proc device {name kind w l nf left bottom} {
+# The diffusion columns are left without the kit's metal1 strips and
+# taken up through one contact at their middle: the strips of drain and
+# source side by side gave 0.5 fF a finger of 3.75 um.
+proc device {name kind w l nf left bottom {extra {}}} {
     global devices
     box 0 0 0 0
-    magic::gencell sky130::$kind $name w $w l $l nf $nf guard 0
+    magic::gencell sky130::$kind $name w $w l $l nf $nf guard 0 viasrc 0 viadrn 0 {*}$extra
     select cell $name
     lassign [box values] x1 y1 x2 y2
     set x [expr {$left + ($x2-$x1)*0.0025}]
@@ -92,6 +95,7 @@ proc device {name kind w l nf left bottom} {
     rect metal1 [expr {$x2+0.335}] [expr {$y-$half_w-0.39}] [expr {$x2+0.565}] $gate_y
     for {set i 0} {$i <= $nf} {incr i} {
         set column [expr {$left + $i*$pitch}]
+        rect mcon [expr {$column-0.085}] [expr {$y-0.085}] [expr {$column+0.085}] [expr {$y+0.085}]
         via via1 $column $y
         if {$i % 2 == 0} {
             vwire metal2 $column $y $even_y 0.14
@@ -375,27 +379,27 @@ set tables(ota) {
 
 set ports(slew_detector) {VDD VSS INP INN PDET PD FIRE FIRE_B}
 set tables(slew_detector) {
-    det       MPDTAIL  nfet_01v8        0.42  0.15  1   TAIL   PD     VSS    VSS    swap
-    det       MTAIL    pfet_01v8        3.33  1     6   TAIL   PDET   VDD    VDD    swap
-    det       MINP     pfet_01v8_lvt    3.75  0.35  4   MIRP   INP    TAIL   VDD
-    det       MINN     pfet_01v8_lvt    3.25  0.52  3   MIRN   INN    TAIL   VDD
-    det       MINN     pfet_01v8_lvt    3.25  0.52  3   MIRN   INN    TAIL   VDD
-    det       MINP     pfet_01v8_lvt    3.75  0.35  4   MIRP   INP    TAIL   VDD
-    det       MDIODEP  nfet_01v8_lvt    1.5   0.5   1   MIRP   MIRP   VSS    VSS
-    det       MSINK    nfet_01v8_lvt    1.5   0.5   2   Z      MIRP   VSS    VSS
-    det       MDIODEN  nfet_01v8_lvt    2     0.5   1   MIRN   MIRN   VSS    VSS
-    det       MTURN    nfet_01v8_lvt    2     0.5   1   PM     MIRN   VSS    VSS
-    det       MPDIODE  pfet_01v8        2     0.5   1   PM     PM     VDD    VDD
-    det       MPULL    pfet_01v8        2     0.5   2   Z      PM     VDD    VDD
-    det       MINV1P   pfet_01v8        1.68  0.15  1   N1     Z      VDD    VDD
-    det       MFIREP   pfet_01v8        4     0.15  1   FIRE   N1     VDD    VDD
-    det       MINV2P   pfet_01v8        0.84  0.15  1   N2     N1     VDD    VDD
-    det       MFIREBP  pfet_01v8        4     0.15  1   FIRE_B N2     VDD    VDD
-    det       MPDZ     nfet_01v8        0.42  0.15  1   Z      PD     VSS    VSS
-    det       MINV1N   nfet_01v8        0.42  0.15  1   N1     Z      VSS    VSS
+    det       MPDTAIL  nfet_01v8        0.42  0.15  1   TAIL   PD     VSS    VSS    swap contacts 40
+    det       MTAIL    pfet_01v8        3.33  1     6   TAIL   PDET   VDD    VDD    swap contacts 40
+    det       MINP     pfet_01v8_lvt    3.75  0.35  4   MIRP   INP    TAIL   VDD    contacts 40
+    det       MINN     pfet_01v8_lvt    3.25  0.52  3   MIRN   INN    TAIL   VDD    contacts 40
+    det       MINN     pfet_01v8_lvt    3.25  0.52  3   MIRN   INN    TAIL   VDD    contacts 40
+    det       MINP     pfet_01v8_lvt    3.75  0.35  4   MIRP   INP    TAIL   VDD    contacts 40
+    det       MDIODEP  nfet_01v8_lvt    1.5   0.5   1   MIRP   MIRP   VSS    VSS    contacts 40
+    det       MSINK    nfet_01v8_lvt    1.5   0.5   2   Z      MIRP   VSS    VSS    contacts 40
+    det       MDIODEN  nfet_01v8_lvt    2     0.5   1   MIRN   MIRN   VSS    VSS    contacts 40
+    det       MTURN    nfet_01v8_lvt    2     0.5   1   PM     MIRN   VSS    VSS    contacts 40
+    det       MPDZ     nfet_01v8        0.42  0.15  1   Z      PD     VSS    VSS    contacts 40
+    det       MINV1N   nfet_01v8        0.42  0.15  1   N1     Z      VSS    VSS    contacts 40
+    det       MINV2N   nfet_01v8        0.42  0.15  1   N2     N1     VSS    VSS    contacts 40
     det       MFIREN   nfet_01v8        2     0.15  1   FIRE   N1     VSS    VSS
-    det       MINV2N   nfet_01v8        0.42  0.15  1   N2     N1     VSS    VSS
     det       MFIREBN  nfet_01v8        2     0.15  1   FIRE_B N2     VSS    VSS
+    det       MFIREBP  pfet_01v8        4     0.15  1   FIRE_B N2     VDD    VDD
+    det       MFIREP   pfet_01v8        4     0.15  1   FIRE   N1     VDD    VDD
+    det       MINV2P   pfet_01v8        0.84  0.15  1   N2     N1     VDD    VDD    contacts 40
+    det       MINV1P   pfet_01v8        1.68  0.15  1   N1     Z      VDD    VDD    contacts 40
+    det       MPULL    pfet_01v8        2     0.5   2   Z      PM     VDD    VDD    contacts 40
+    det       MPDIODE  pfet_01v8        2     0.5   1   PM     PM     VDD    VDD    contacts 40
 }
 
 set ports(slew_boost) {VDD VSS MILLER OUT UP UP_B DN DN_B PBU PBD NBU NBD}
@@ -444,7 +448,8 @@ proc instance {leaf name nets {row_names {}}} {
     set count [dict create]
     foreach line [split $tables($leaf) "\n"] {
         if {[llength $line] == 0} { continue }
-        lassign $line row device kind w l nf drain gate source body swap
+        lassign $line row device kind w l nf drain gate source body
+        set options [lrange $line 10 end]
         if {[dict exists $row_names $row]} { set row [dict get $row_names $row] }
         set terminals {}
         foreach net [list $drain $gate $source $body] {
@@ -455,10 +460,14 @@ proc instance {leaf name nets {row_names {}}} {
             }
         }
         lassign $terminals drain gate source body
-        if {$swap eq "swap"} { lassign [list $source $drain] drain source }
+        if {"swap" in $options} { lassign [list $source $drain] drain source }
+        set extra {}
+        if {[set index [lsearch $options contacts]] >= 0} {
+            lappend extra diffcov [lindex $options [expr {$index+1}]]
+        }
         dict incr count $device
         set piece ${name}_[string tolower $device]_[dict get $count $device]
-        lappend pieces [list $row $piece $kind $w $l $nf $gate $drain $source $body]
+        lappend pieces [list $row $piece $kind $w $l $nf $gate $drain $source $body $extra]
     }
     foreach net $slow_nets($leaf) { lappend local_nets ${name}_[string tolower $net] }
 }
@@ -574,13 +583,16 @@ cellname rename (UNNAMED) okaslew_core
 load okaslew_core
 set channels [dict create]
 set device_gap 2.0
-set ring_gap 1.6
+set ring_gap 1.0
+set row_gaps {det_up 1.2 det_dn 1.2}
 set rings {}
 
 set top [channel ch0 0 $channel_nets(0)]
 for {set i 0} {$i < $count} {incr i} {
     set base [expr {$top + 1.6}]
     set row_top $top
+    set gap $device_gap
+    if {[dict exists $row_gaps [lindex $core_rows $i]]} { set gap [dict get $row_gaps [lindex $core_rows $i]] }
     set runs {}
     foreach item [lindex $rows $i] {
         lassign $item name kind w l nf gate odd even body
@@ -597,22 +609,22 @@ for {set i 0} {$i < $count} {incr i} {
         lassign $run key members
         lassign $key well body
         set ring_left $x
-        set x [expr {$x + 0.7}]
+        set x [expr {$x + 0.5}]
         set low 1e9
         set high -1e9
         foreach item $members {
-            lassign $item name kind w l nf
-            set d [device $name sky130_fd_pr__$kind $w $l $nf $x $base]
-            set x [expr {[dict get $d x2] + $device_gap}]
+            lassign $item name kind w l nf gate odd even body extra
+            set d [device $name sky130_fd_pr__$kind $w $l $nf $x $base $extra]
+            set x [expr {[dict get $d x2] + $gap}]
             set last [dict get $d x2]
             set low [expr {min($low, [dict get $d y1])}]
             set high [expr {max($high, [dict get $d y2])}]
             set row_top [expr {max($row_top, [dict get $d y2] + 1.01)}]
         }
         set name ring_${i}_[incr index]
-        ring $name $well $ring_left [expr {$low - 1.2}] [expr {$last + 0.9}] [expr {$high + 0.6}]
+        ring $name $well $ring_left [expr {$low - 1.2}] [expr {$last + 0.6}] [expr {$high + 0.6}]
         lappend rings [list $i $name $body]
-        set x [expr {$last + 0.9 + $ring_gap}]
+        set x [expr {$last + 0.6 + $ring_gap}]
     }
     set width($i) $x
     set row_top [local_band $i $row_top]
