@@ -58,15 +58,46 @@ proc nearest_first {places x} {
     return [lmap pair $sorted {lindex $pair 0}]
 }
 
+# Width of a generated piece without a guard ring, measured once for
+# each size on a piece that is then deleted
+proc piece_width {kind w l nf extra} {
+    global widths
+    set key [list $kind $w $l $nf $extra]
+    if {![info exists widths($key)]} {
+        box 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__$kind probe w $w l $l nf $nf guard 0 viasrc 0 viadrn 0 {*}$extra
+        select cell probe
+        lassign [box values] x1 y1 x2 y2
+        delete
+        select clear
+        set widths($key) [expr {($x2-$x1)*0.005}]
+    }
+    return $widths($key)
+}
+
+# Diffusion columns of a piece centred on x, odd ones then even ones,
+# each nearest the middle first
+proc columns {x l nf} {
+    set pitch [expr {$l + 0.29}]
+    set left [expr {$x - $nf/2.0*$pitch}]
+    set odd {}
+    set even {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        if {$i % 2} { lappend odd [expr {$left + $i*$pitch}] } else { lappend even [expr {$left + $i*$pitch}] }
+    }
+    return [list [nearest_first $odd $x] [nearest_first $even $x]]
+}
+
 # Each piece is one of the kit's generated cells without a guard ring,
 # its left edge at left and its bottom at bottom. The straps join its
 # gate pads on metal1 and bring its even diffusion columns (the outer
-# ones) down to a metal2 bar below it and its odd columns up to a bar
-# above it. The gate is reached on the right of the piece.
+# ones) to a metal2 bar below it and its odd columns to a bar above it.
+# A flipped piece has its odd bar below and its even bar above, and is
+# reached on its lower gate bar. The gate is reached on the right.
 # The diffusion columns are left without the kit's metal1 strips and
 # taken up through one contact at their middle: the strips of drain and
 # source side by side gave 0.5 fF a finger of 3.75 um.
-proc device {name kind w l nf left bottom {extra {}}} {
+proc device {name kind w l nf left bottom {extra {}} {flip 0}} {
     global devices
     box 0 0 0 0
     magic::gencell sky130::$kind $name w $w l $l nf $nf guard 0 viasrc 0 viadrn 0 {*}$extra
@@ -83,16 +114,24 @@ proc device {name kind w l nf left bottom {extra {}}} {
     set pitch [expr {$l + 0.29}]
     set half_w [expr {$w/2.0}]
     set left [expr {$x - $nf/2.0*$pitch}]
-    set gate_y [expr {$y + $half_w + 0.275}]
-    set odd_y [expr {$y2 + 0.4}]
-    set even_y [expr {$y1 - 0.4}]
+    set top_gate_y [expr {$y + $half_w + 0.275}]
+    set bottom_gate_y [expr {$y - $half_w - 0.275}]
+    if {$flip} {
+        set gate_y $bottom_gate_y
+        set odd_y [expr {$y1 - 0.4}]
+        set even_y [expr {$y2 + 0.4}]
+    } else {
+        set gate_y $top_gate_y
+        set odd_y [expr {$y2 + 0.4}]
+        set even_y [expr {$y1 - 0.4}]
+    }
 
-    rect metal1 [expr {$left+0.2}] [expr {$gate_y-0.115}] [expr {$x2+0.65}] [expr {$gate_y+0.115}]
     # Short gates take their poly contacts at the top and the bottom in
-    # turn, so the bottom bar is joined to the top one at the right.
-    rect metal1 [expr {min($left+0.2, $x-0.3)}] [expr {$y-$half_w-0.16}] \
-        [expr {$x2+0.565}] [expr {$y-$half_w-0.39}]
-    rect metal1 [expr {$x2+0.335}] [expr {$y-$half_w-0.39}] [expr {$x2+0.565}] $gate_y
+    # turn, so the two bars are joined at the right.
+    rect metal1 [expr {$left+0.2}] [expr {$top_gate_y-0.115}] [expr {$x2+0.65}] [expr {$top_gate_y+0.115}]
+    rect metal1 [expr {min($left+0.2, $x-0.3)}] [expr {$bottom_gate_y-0.115}] \
+        [expr {$x2+0.65}] [expr {$bottom_gate_y+0.115}]
+    rect metal1 [expr {$x2+0.335}] [expr {$bottom_gate_y-0.115}] [expr {$x2+0.565}] $top_gate_y
     for {set i 0} {$i <= $nf} {incr i} {
         set column [expr {$left + $i*$pitch}]
         rect mcon [expr {$column-0.085}] [expr {$y-0.085}] [expr {$column+0.085}] [expr {$y+0.085}]
@@ -111,18 +150,11 @@ proc device {name kind w l nf left bottom {extra {}}} {
     # Each terminal lists the places where it can be reached, best
     # first: the bars on a column of their own parity nearest the middle,
     # then past the end, and the gate further right along its bar.
-    set odd_columns {}
-    set even_columns {}
-    for {set i 0} {$i <= $nf} {incr i} {
-        set column [expr {$left + $i*$pitch}]
-        if {$i % 2} {lappend odd_columns $column} else {lappend even_columns $column}
-    }
-    set odd_columns [nearest_first $odd_columns $x]
-    set even_columns [nearest_first $even_columns $x]
-    lappend odd_columns [expr {$x1-0.45}]
+    lassign [columns $x $l $nf] odd_columns even_columns
+    lappend odd_columns [expr {$x1-0.75}] [expr {$x1-1.55}]
     lappend even_columns [expr {$x2+0.45}]
     set gate_places [list [expr {$x2+0.45}] [expr {$x2+1.25}]]
-    set devices($name) [dict create x $x y $y x1 $x1 y1 $y1 x2 $x2 y2 $y2 pitch $pitch \
+    set devices($name) [dict create x $x y $y x1 $x1 y1 $y1 x2 $x2 y2 $y2 pitch $pitch flip $flip \
         gate [list metal1 $gate_places $gate_y] \
         odd [list metal2 $odd_columns $odd_y] \
         even [list metal2 $even_columns $even_y]]
@@ -131,10 +163,10 @@ proc device {name kind w l nf left bottom {extra {}}} {
 
 # GUARD RINGS
 # Neighbouring pieces of one well and one body share a ring of tap
-# drawn on the box x1 y1 x2 y2, with metal1 along its bottom edge where
-# the body is reached. A pfet ring sits in one nwell that covers all its
+# drawn on the box x1 y1 x2 y2, with metal1 along its bottom edge (top
+# edge in a flipped row) where the body is reached. A pfet ring sits in one nwell that covers all its
 # pieces.
-proc ring {name well x1 y1 x2 y2} {
+proc ring {name well x1 y1 x2 y2 {flip 0}} {
     global devices
     if {$well eq "p"} {
         set contact nsc
@@ -146,7 +178,8 @@ proc ring {name well x1 y1 x2 y2} {
     tech unlock *
     box [coord $x1] [coord $y1] [coord $x2] [coord $y2]
     sky130::guard_ring_draw $contact $diffusion
-    box [coord [expr {$x1+0.3}]] [coord [expr {$y1-0.085}]] [coord [expr {$x2-0.3}]] [coord [expr {$y1+0.085}]]
+    set body_y [expr {$flip ? $y2 : $y1}]
+    box [coord [expr {$x1+0.3}]] [coord [expr {$body_y-0.085}]] [coord [expr {$x2-0.3}]] [coord [expr {$body_y+0.085}]]
     sky130::mcon_draw horz
     tech revert
     if {$well eq "p"} {
@@ -156,7 +189,7 @@ proc ring {name well x1 y1 x2 y2} {
     for {set x [expr {$x1+0.6}]} {$x < $x2-0.5} {set x [expr {$x+0.8}]} { lappend places $x }
     lappend places [expr {$x1-0.5}] [expr {$x2+0.5}]
     set devices($name) [dict create x1 $x1 y1 $y1 x2 $x2 y2 $y2 \
-        body [list metal1 $places $y1]]
+        body [list metal1 $places $body_y]]
     return $devices($name)
 }
 
@@ -238,7 +271,7 @@ proc connect {name terminal net channel} {
         hwire metal1 $y $first $x 0.23
     }
     # A bar reached past the end of the device is carried out to it
-    if {$terminal in {odd even} && $x == [lindex $places end] && [llength $places] > 1} {
+    if {$terminal in {odd even} && ($x < [dict get $devices($name) x1] || $x > [dict get $devices($name) x2])} {
         hwire metal2 $y [dict get $devices($name) x] $x 0.26
     }
     stack $layer $x $y
@@ -379,27 +412,27 @@ set tables(ota) {
 
 set ports(slew_detector) {VDD VSS INP INN PDET PD FIRE FIRE_B}
 set tables(slew_detector) {
-    det       MPDTAIL  nfet_01v8        0.42  0.15  1   TAIL   PD     VSS    VSS    swap contacts 40
-    det       MTAIL    pfet_01v8        3.33  1     6   TAIL   PDET   VDD    VDD    swap contacts 40
-    det       MINP     pfet_01v8_lvt    3.75  0.35  4   MIRP   INP    TAIL   VDD    contacts 40
-    det       MINN     pfet_01v8_lvt    3.25  0.52  3   MIRN   INN    TAIL   VDD    contacts 40
-    det       MINN     pfet_01v8_lvt    3.25  0.52  3   MIRN   INN    TAIL   VDD    contacts 40
-    det       MINP     pfet_01v8_lvt    3.75  0.35  4   MIRP   INP    TAIL   VDD    contacts 40
-    det       MDIODEP  nfet_01v8_lvt    1.5   0.5   1   MIRP   MIRP   VSS    VSS    contacts 40
-    det       MSINK    nfet_01v8_lvt    1.5   0.5   2   Z      MIRP   VSS    VSS    contacts 40
-    det       MDIODEN  nfet_01v8_lvt    2     0.5   1   MIRN   MIRN   VSS    VSS    contacts 40
-    det       MTURN    nfet_01v8_lvt    2     0.5   1   PM     MIRN   VSS    VSS    contacts 40
-    det       MPDZ     nfet_01v8        0.42  0.15  1   Z      PD     VSS    VSS    contacts 40
-    det       MINV1N   nfet_01v8        0.42  0.15  1   N1     Z      VSS    VSS    contacts 40
-    det       MINV2N   nfet_01v8        0.42  0.15  1   N2     N1     VSS    VSS    contacts 40
-    det       MFIREN   nfet_01v8        2     0.15  1   FIRE   N1     VSS    VSS
-    det       MFIREBN  nfet_01v8        2     0.15  1   FIRE_B N2     VSS    VSS
-    det       MFIREBP  pfet_01v8        4     0.15  1   FIRE_B N2     VDD    VDD
-    det       MFIREP   pfet_01v8        4     0.15  1   FIRE   N1     VDD    VDD
-    det       MINV2P   pfet_01v8        0.84  0.15  1   N2     N1     VDD    VDD    contacts 40
-    det       MINV1P   pfet_01v8        1.68  0.15  1   N1     Z      VDD    VDD    contacts 40
-    det       MPULL    pfet_01v8        2     0.5   2   Z      PM     VDD    VDD    contacts 40
-    det       MPDIODE  pfet_01v8        2     0.5   1   PM     PM     VDD    VDD    contacts 40
+    det_p     MPDTAIL  nfet_01v8        0.42  0.15  1   TAIL   PD     VSS    VSS    swap contacts 40
+    det_p     MINP     pfet_01v8_lvt    3.75  0.35  4   MIRP   INP    TAIL   VDD    contacts 40
+    det_p     MINN     pfet_01v8_lvt    3.25  0.52  3   MIRN   INN    TAIL   VDD    contacts 40
+    det_p     MINN     pfet_01v8_lvt    3.25  0.52  3   MIRN   INN    TAIL   VDD    contacts 40
+    det_p     MINP     pfet_01v8_lvt    3.75  0.35  4   MIRP   INP    TAIL   VDD    contacts 40
+    det_p     MTAIL    pfet_01v8        3.33  1     6   TAIL   PDET   VDD    VDD    swap contacts 40
+    det_n     MDIODEP  nfet_01v8_lvt    1.5   0.5   1   MIRP   MIRP   VSS    VSS    contacts 40
+    det_n     MSINK    nfet_01v8_lvt    1.5   0.5   2   Z      MIRP   VSS    VSS    contacts 40
+    det_n     MDIODEN  nfet_01v8_lvt    2     0.5   1   MIRN   MIRN   VSS    VSS    contacts 40
+    det_n     MTURN    nfet_01v8_lvt    2     0.5   1   PM     MIRN   VSS    VSS    contacts 40
+    det_n     MPDIODE  pfet_01v8        2     0.5   1   PM     PM     VDD    VDD    contacts 40
+    det_n     MPULL    pfet_01v8        2     0.5   2   Z      PM     VDD    VDD    contacts 40
+    det_n     MPDZ     nfet_01v8        0.42  0.15  1   Z      PD     VSS    VSS    contacts 40
+    det_n     MINV1N   nfet_01v8        0.42  0.15  1   N1     Z      VSS    VSS    contacts 40
+    det_n     MINV1P   pfet_01v8        1.68  0.15  1   N1     Z      VDD    VDD    contacts 40
+    det_n     MINV2P   pfet_01v8        0.84  0.15  1   N2     N1     VDD    VDD    contacts 40
+    det_n     MFIREP   pfet_01v8        4     0.15  1   FIRE   N1     VDD    VDD
+    det_n     MFIREBP  pfet_01v8        4     0.15  1   FIRE_B N2     VDD    VDD
+    det_n     MINV2N   nfet_01v8        0.42  0.15  1   N2     N1     VSS    VSS    contacts 40
+    det_n     MFIREN   nfet_01v8        2     0.15  1   FIRE   N1     VSS    VSS
+    det_n     MFIREBN  nfet_01v8        2     0.15  1   FIRE_B N2     VSS    VSS
 }
 
 set ports(slew_boost) {VDD VSS MILLER OUT UP UP_B DN DN_B PBU PBD NBU NBD}
@@ -426,23 +459,28 @@ set tables(slew_boost) {
 }
 
 # Inner nets of a leaf that move on a few microamps. Each is a local
-# strap over its row rather than a channel track.
+# strap in the band over its row rather than a channel track.
 set slow_nets(ota) {}
 set slow_nets(slew_detector) {MIRP MIRN PM Z N1 N2}
 set slow_nets(slew_boost) {}
 
 # INSTANCES
 # As in spice/okaslew_core.spice. A leaf's inner net takes the name
-# INSTANCE_net in the layout and so in the extracted netlist. A leaf's
-# row may be renamed for the instance.
+# INSTANCE_net in the layout and so in the extracted netlist. A mirrored
+# instance has its pieces in reverse order along every row.
 set core_ports {VDD VSS INP INN OUT X SX SD PD PDB PTAIL PFOLD NCAS PLOAD2 PDET PBU PBD NBU NBD}
-set core_rows {n_out n_mirror n_boost_1 n_boost_2 det_dn det_up pair_lo pair_hi p_load \
+
+# Rows from the bottom. A flipped row faces the row below it across a
+# band of local straps, with no channel between them.
+set core_rows {n_out n_mirror n_boost_1 n_boost_2 det_n det_p pair_lo pair_hi p_load \
     p_boost_1 p_boost_2 p_boost_3 passives}
+set flipped_rows {det_p}
 set pieces {}
 set local_nets {}
 
-proc instance {leaf name nets {row_names {}}} {
+proc instance {leaf name nets {order forward}} {
     global ports tables slow_nets pieces local_nets
+    set own {}
     set map [dict create]
     foreach port $ports($leaf) net $nets { dict set map $port $net }
     set count [dict create]
@@ -450,7 +488,6 @@ proc instance {leaf name nets {row_names {}}} {
         if {[llength $line] == 0} { continue }
         lassign $line row device kind w l nf drain gate source body
         set options [lrange $line 10 end]
-        if {[dict exists $row_names $row]} { set row [dict get $row_names $row] }
         set terminals {}
         foreach net [list $drain $gate $source $body] {
             if {$net eq "-" || [dict exists $map $net]} {
@@ -467,14 +504,16 @@ proc instance {leaf name nets {row_names {}}} {
         }
         dict incr count $device
         set piece ${name}_[string tolower $device]_[dict get $count $device]
-        lappend pieces [list $row $piece $kind $w $l $nf $gate $drain $source $body $extra]
+        lappend own [list $row $piece $kind $w $l $nf $gate $drain $source $body $extra]
     }
+    if {$order eq "mirrored"} { set own [lreverse $own] }
+    lappend pieces {*}$own
     foreach net $slow_nets($leaf) { lappend local_nets ${name}_[string tolower $net] }
 }
 
 instance ota xota {VDD VSS INP INN OUT X SX SD MILLER PTAIL PFOLD NCAS PLOAD2 PD PDB}
-instance slew_detector xdetup {VDD VSS INP INN PDET PD UP UP_B} {det det_up}
-instance slew_detector xdetdn {VDD VSS INN INP PDET PD DN DN_B} {det det_dn}
+instance slew_detector xdetup {VDD VSS INP INN PDET PD UP UP_B}
+instance slew_detector xdetdn {VDD VSS INN INP PDET PD DN DN_B} mirrored
 instance slew_boost xboost {VDD VSS MILLER OUT UP UP_B DN DN_B PBU PBD NBU NBD}
 
 # Pieces by row, in table order; the passives go on the last row
@@ -495,12 +534,89 @@ set rows [lrange $rows 0 end-1]
 proc is_passive {kind} { return [expr {[string match cap_* $kind] || [string match res_* $kind]}] }
 proc well_of {kind} { return [expr {[string match pfet* $kind] ? "p" : "n"}] }
 
-# CHANNEL NETS
-# A row's gates and odd columns go up to the channel above it, its even
-# columns and ring bodies down to the channel below. In each channel the
-# nets of the row below take the lower tracks and those of the row above
-# the upper ones, so that jogs from the two sides seldom overlap.
+# ROW PLAN
+# Pieces are placed along a row in x before any row is drawn, so that a
+# band between two rows can be laid out from both. Neighbouring pieces
+# of one well and body share a ring; inside it pieces are a gap apart,
+# which leaves room for the gate jogs.
+set device_gap 2.0
+set ring_gap 1.0
+set row_gaps {det_p 1.2}
+
 set count [llength $rows]
+set flip {}
+for {set i 0} {$i < $count} {incr i} {
+    lappend flip [expr {[lindex $core_rows $i] in $flipped_rows}]
+    if {[lindex $flip $i] && ($i == 0 || [lindex $flip [expr {$i-1}]])} {
+        error "layout: flipped row [lindex $core_rows $i] has no unflipped row below it"
+    }
+}
+proc flipped {i} { global flip; return [expr {[lindex $flip $i] eq "1"}] }
+proc paired {i} { return [flipped [expr {$i+1}]] }
+
+proc plan_row {i} {
+    global rows core_rows device_gap ring_gap row_gaps
+    set gap $device_gap
+    if {[dict exists $row_gaps [lindex $core_rows $i]]} { set gap [dict get $row_gaps [lindex $core_rows $i]] }
+    set runs {}
+    foreach item [lindex $rows $i] {
+        lassign $item name kind w l nf gate odd even body
+        set key [list [well_of $kind] $body]
+        if {[llength $runs] && [lindex $runs end 0] eq $key} {
+            lset runs end 1 [concat [lindex $runs end 1] [list $item]]
+        } else {
+            lappend runs [list $key [list $item]]
+        }
+    }
+    set plan {}
+    set x 0
+    foreach run $runs {
+        lassign $run key members
+        set ring_left $x
+        set x [expr {$x + 0.5}]
+        set placed {}
+        foreach item $members {
+            lassign $item name kind w l nf
+            lappend placed [list $item $x]
+            lassign $item name kind w l nf gate odd even body extra
+            set last [expr {$x + [piece_width $kind $w $l $nf $extra]}]
+            set x [expr {$last + $gap}]
+        }
+        lappend plan [list $key $ring_left [expr {$last + 0.6}] $placed]
+        set x [expr {$last + 0.6 + $ring_gap}]
+    }
+    return $plan
+}
+
+# Places of a gate or odd terminal of a planned piece, best first
+proc planned_places {item left terminal} {
+    lassign $item name kind w l nf gate odd even body extra
+    set width [piece_width $kind $w $l $nf $extra]
+    if {$terminal eq "gate"} { return [list [expr {$left + $width + 0.45}] [expr {$left + $width + 1.25}]] }
+    return [lindex [columns [expr {$left + $width/2.0}] $l $nf] 0]
+}
+
+# CHANNEL NETS
+# A row's gates and odd columns (the side it faces) go up to the channel
+# above it, its even columns and ring bodies down to the channel below.
+# Two rows that face each other across a band send all their nets away
+# from it, over their own pieces. In each channel the nets of the row
+# below take the lower tracks and those of the row above the upper ones,
+# so that jogs from the two sides seldom overlap.
+proc facing_channel {i} {
+    if {[flipped $i]} { return [expr {$i+1}] }
+    if {[paired $i]} { return $i }
+    return [expr {$i+1}]
+}
+proc backing_channel {i} {
+    if {[flipped $i]} { return [expr {$i+1}] }
+    return $i
+}
+proc add_channel_net {i channel net} {
+    global from_below from_above
+    if {$channel > $i} { lappend from_below($channel) $net } else { lappend from_above($channel) $net }
+}
+
 for {set i 0} {$i <= $count} {incr i} {
     set from_below($i) {}
     set from_above($i) {}
@@ -508,12 +624,11 @@ for {set i 0} {$i <= $count} {incr i} {
 for {set i 0} {$i < $count} {incr i} {
     foreach item [lindex $rows $i] {
         lassign $item name kind w l nf gate odd even body
-        foreach net [list $even $body] {
-            if {$net in $local_nets} { error "layout: local net $net on a lower terminal of $name" }
-            lappend from_above($i) $net
-        }
+        if {$even in $local_nets} { error "layout: local net $even on a lower terminal of $name" }
+        add_channel_net $i [backing_channel $i] $even
+        add_channel_net $i [backing_channel $i] $body
         foreach net [list $gate $odd] {
-            if {$net ni $local_nets} { lappend from_below([expr {$i+1}]) $net }
+            if {$net ni $local_nets} { add_channel_net $i [facing_channel $i] $net }
         }
     }
 }
@@ -533,35 +648,49 @@ for {set i 0} {$i <= $count} {incr i} {
 }
 
 # LOCAL NETS
-# A local net is a metal3 strap in a band just above its row, reached by
-# a metal2 riser from each terminal (a gate through a via1 on its bar).
-# Straps whose spans overlap take different levels of the band, with
-# 1.5 um kept between straps on one level. Returns the row's new top.
-set band_gap 0.9
+# A local net is a metal3 strap in a band above a row (or between two
+# rows that face each other), reached by a metal2 riser from each
+# terminal (a gate through a via1 on its bar). Each riser takes the
+# first place of its terminal that keeps 0.5 um from the risers of other
+# nets. Straps whose spans overlap take different levels of the band,
+# with 1.5 um kept between straps on one level. Returns the top level.
+set band_gap 1.0
 set level_pitch 1.0
 
-proc local_band {row row_top} {
-    global rows devices local_nets local_terminals strap_y band_gap level_pitch
+proc local_band {band_rows base} {
+    global rows devices local_nets local_terminals strap_y level_pitch riser_x
     set spans {}
-    set tallest -1e9
-    foreach item [lindex $rows $row] {
-        lassign $item name kind w l nf gate odd
-        set tallest [expr {max($tallest, [dict get $devices($name) y2])}]
-        foreach terminal {gate odd} net [list $gate $odd] {
-            if {$net ni $local_nets} { continue }
-            lassign [dict get $devices($name) $terminal] layer places y
-            lappend local_terminals($net) [list $name $terminal]
-            set x [lindex $places 0]
-            if {[dict exists $spans $net]} {
-                lassign [dict get $spans $net] low high
-                dict set spans $net [list [expr {min($low,$x)}] [expr {max($high,$x)}]]
-            } else {
-                dict set spans $net [list $x $x]
+    set taken {}
+    foreach row $band_rows {
+        foreach run [plan_row $row] {
+            foreach placed [lindex $run 3] {
+                lassign $placed item left
+                lassign $item name kind w l nf gate odd
+                foreach terminal {gate odd} net [list $gate $odd] {
+                    if {$net ni $local_nets} { continue }
+                    lappend local_terminals($net) [list $name $terminal]
+                    set x {}
+                    foreach place [planned_places $item $left $terminal] {
+                        set clear 1
+                        foreach other $taken {
+                            if {[lindex $other 1] ne $net && abs([lindex $other 0] - $place) < 0.5} { set clear 0 }
+                        }
+                        if {$clear} { set x $place; break }
+                    }
+                    if {$x eq {}} { error "layout: no clear riser for $name $terminal ($net)" }
+                    lappend taken [list $x $net]
+                    set riser_x($name,$terminal) $x
+                    if {[dict exists $spans $net]} {
+                        lassign [dict get $spans $net] low high
+                        dict set spans $net [list [expr {min($low,$x)}] [expr {max($high,$x)}]]
+                    } else {
+                        dict set spans $net [list $x $x]
+                    }
+                }
             }
         }
     }
-    if {[dict size $spans] == 0} { return $row_top }
-    set base [expr {$tallest + 0.4 + $band_gap}]
+    if {[dict size $spans] == 0} { return [expr {$base - $level_pitch}] }
     set ends {}
     set order [lsort -real -index 1 [lmap net [dict keys $spans] {list $net [lindex [dict get $spans $net] 0]}]]
     foreach pair $order {
@@ -572,62 +701,59 @@ proc local_band {row row_top} {
         if {$level == [llength $ends]} { lappend ends $high } else { lset ends $level $high }
         set strap_y($net) [expr {$base + $level*$level_pitch}]
     }
-    return [expr {max($row_top, $base + ([llength $ends]-1)*$level_pitch + 0.8)}]
+    return [expr {$base + ([llength $ends]-1)*$level_pitch}]
 }
 
 # PLACEMENT
-# Neighbouring pieces of one well and body share a ring. Inside a ring
-# pieces are device_gap apart, which leaves room for the gate jogs.
 drc off
 cellname rename (UNNAMED) okaslew_core
 load okaslew_core
 set channels [dict create]
-set device_gap 2.0
-set ring_gap 1.0
-set row_gaps {det_up 1.2 det_dn 1.2}
 set rings {}
 
 set top [channel ch0 0 $channel_nets(0)]
 for {set i 0} {$i < $count} {incr i} {
-    set base [expr {$top + 1.6}]
-    set row_top $top
-    set gap $device_gap
-    if {[dict exists $row_gaps [lindex $core_rows $i]]} { set gap [dict get $row_gaps [lindex $core_rows $i]] }
-    set runs {}
-    foreach item [lindex $rows $i] {
-        lassign $item name kind w l nf gate odd even body
-        set key [list [well_of $kind] $body]
-        if {[llength $runs] && [lindex $runs end 0] eq $key} {
-            lset runs end 1 [concat [lindex $runs end 1] [list $item]]
-        } else {
-            lappend runs [list $key [list $item]]
-        }
+    set flipped_row [flipped $i]
+    if {$flipped_row} {
+        set base [expr {$band_top + 1.4}]
+    } else {
+        set base [expr {$top + 1.6}]
     }
-    set x 0
+    set row_top $top
+    set tallest -1e9
     set index 0
-    foreach run $runs {
-        lassign $run key members
+    foreach run [plan_row $i] {
+        lassign $run key ring_left ring_right placed
         lassign $key well body
-        set ring_left $x
-        set x [expr {$x + 0.5}]
         set low 1e9
         set high -1e9
-        foreach item $members {
+        foreach pair $placed {
+            lassign $pair item x
             lassign $item name kind w l nf gate odd even body extra
-            set d [device $name sky130_fd_pr__$kind $w $l $nf $x $base $extra]
-            set x [expr {[dict get $d x2] + $gap}]
-            set last [dict get $d x2]
+            set d [device $name sky130_fd_pr__$kind $w $l $nf $x $base $extra $flipped_row]
             set low [expr {min($low, [dict get $d y1])}]
             set high [expr {max($high, [dict get $d y2])}]
-            set row_top [expr {max($row_top, [dict get $d y2] + 1.01)}]
         }
         set name ring_${i}_[incr index]
-        ring $name $well $ring_left [expr {$low - 1.2}] [expr {$last + 0.6}] [expr {$high + 0.6}]
+        if {$flipped_row} {
+            ring $name $well $ring_left [expr {$low - 0.6}] $ring_right [expr {$high + 1.2}] 1
+            set row_top [expr {max($row_top, $high + 1.6)}]
+        } else {
+            ring $name $well $ring_left [expr {$low - 1.2}] $ring_right [expr {$high + 0.6}]
+            set row_top [expr {max($row_top, $high + 1.01)}]
+        }
+        set tallest [expr {max($tallest, $high)}]
         lappend rings [list $i $name $body]
-        set x [expr {$last + 0.6 + $ring_gap}]
+        set width($i) [expr {$ring_right + $ring_gap}]
     }
-    set width($i) $x
-    set row_top [local_band $i $row_top]
+    if {[paired $i]} {
+        set band_top [local_band [list $i [expr {$i+1}]] [expr {$tallest + 0.4 + $band_gap}]]
+        continue
+    }
+    if {!$flipped_row} {
+        set band [local_band [list $i] [expr {$tallest + 0.4 + $band_gap}]]
+        if {$band > $tallest} { set row_top [expr {max($row_top, $band + 0.8)}] }
+    }
     set top [channel ch[expr {$i+1}] $row_top $channel_nets([expr {$i+1}])]
 }
 
@@ -658,17 +784,45 @@ foreach item $passive_row {
 }
 
 # CONNECTIONS
-for {set i 0} {$i < $count} {incr i} {
-    foreach item [lindex $rows $i] {
-        lassign $item name kind w l nf gate odd even body
-        connect $name even $even ch$i
-        if {$gate ni $local_nets} { connect $name gate $gate ch[expr {$i+1}] }
-        if {$odd ni $local_nets} { connect $name odd $odd ch[expr {$i+1}] }
+# Risers of the local nets are taken first, so that jogs keep clear of
+# them.
+foreach net $local_nets {
+    foreach pair $local_terminals($net) {
+        lassign $pair name terminal
+        lassign [dict get $devices($name) $terminal] layer places y
+        lappend jogs [list $riser_x($name,$terminal) [expr {min($y, $strap_y($net))}] [expr {max($y, $strap_y($net))}]]
     }
 }
 foreach ring $rings {
     lassign $ring i name body
-    connect $name body $body ch$i
+    connect $name body $body ch[backing_channel $i]
+}
+for {set i 0} {$i < $count} {incr i} {
+    foreach item [lindex $rows $i] {
+        lassign $item name kind w l nf gate odd even body
+        connect $name even $even ch[backing_channel $i]
+        if {$gate ni $local_nets} { connect $name gate $gate ch[facing_channel $i] }
+        if {$odd ni $local_nets} { connect $name odd $odd ch[facing_channel $i] }
+    }
+}
+
+# Risers of two nets closer than a metal2 pad, from the two sides of a
+# band, would touch where their spans in y meet.
+foreach net $local_nets {
+    foreach pair $local_terminals($net) {
+        lassign $pair name terminal
+        lassign [dict get $devices($name) $terminal] layer places y
+        lappend risers [list $riser_x($name,$terminal) [expr {min($y, $strap_y($net))}] [expr {max($y, $strap_y($net))}] $net $name]
+    }
+}
+foreach a $risers {
+    foreach b $risers {
+        lassign $a xa la ha na da
+        lassign $b xb lb hb nb db
+        if {$na ne $nb && abs($xa - $xb) < 0.5 && $la < $hb + 0.4 && $ha > $lb - 0.4} {
+            error "layout: risers of $na ($da) and $nb ($db) meet at $xa"
+        }
+    }
 }
 
 foreach net $local_nets {
@@ -676,20 +830,28 @@ foreach net $local_nets {
     foreach pair $local_terminals($net) {
         lassign $pair name terminal
         lassign [dict get $devices($name) $terminal] layer places y
-        set x [lindex $places 0]
-        if {$layer eq "metal1"} { via via1 $x $y }
+        set x $riser_x($name,$terminal)
+        if {$layer eq "metal1"} {
+            via via1 $x $y
+            if {$x != [lindex $places 0]} { hwire metal1 $y [lindex $places 0] $x 0.23 }
+        }
         vwire metal2 $x $y $strap_y($net) 0.14
         set top $strap_y($net)
         rect metal2 [expr {$x-0.2}] [expr {$top-0.31}] [expr {$x+0.2}] [expr {$top+0.31}]
         rect metal3 [expr {$x-0.2}] [expr {$top-0.31}] [expr {$x+0.2}] [expr {$top+0.31}]
-        rect via2 [expr {$x-0.14}] [expr {$top-0.14}] [expr {$x+0.14}] [expr {$top+0.14}]
         lappend xs $x
     }
-    # Pads closer than a metal3 space are filled between, to avoid a notch
+    # Pads closer than a metal3 space are filled between, to avoid a
+    # notch, and share one via2.
     set xs [lsort -real $xs]
-    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
-        if {$b - $a < 0.8} {
-            rect metal3 [expr {$a-0.2}] [expr {$top-0.31}] [expr {$b+0.2}] [expr {$top+0.31}]
+    set last_via -1e9
+    foreach x $xs {
+        if {$x - $last_via < 0.8} {
+            rect metal2 [expr {$last_via-0.2}] [expr {$top-0.31}] [expr {$x+0.2}] [expr {$top+0.31}]
+            rect metal3 [expr {$last_via-0.2}] [expr {$top-0.31}] [expr {$x+0.2}] [expr {$top+0.31}]
+        } else {
+            rect via2 [expr {$x-0.14}] [expr {$top-0.14}] [expr {$x+0.14}] [expr {$top+0.14}]
+            set last_via $x
         }
     }
     set low [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
