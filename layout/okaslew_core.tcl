@@ -97,7 +97,7 @@ proc columns {x l nf} {
 # The diffusion columns are left without the kit's metal1 strips and
 # taken up through one contact at their middle: the strips of drain and
 # source side by side gave 0.5 fF a finger of 3.75 um.
-proc device {name kind w l nf left bottom {extra {}} {flip 0}} {
+proc device {name kind w l nf left bottom room {extra {}} {flip 0}} {
     global devices
     box 0 0 0 0
     magic::gencell sky130::$kind $name w $w l $l nf $nf guard 0 viasrc 0 viadrn 0 {*}$extra
@@ -149,11 +149,18 @@ proc device {name kind w l nf left bottom {extra {}} {flip 0}} {
 
     # Each terminal lists the places where it can be reached, best
     # first: the bars on a column of their own parity nearest the middle,
-    # then past the end, and the gate further right along its bar.
+    # then past the end, and the gate further right along its bar. Places
+    # past the ends are only taken where the room to the neighbouring
+    # piece (left and right) allows.
+    lassign $room room_left room_right
     lassign [columns $x $l $nf] odd_columns even_columns
-    lappend odd_columns [expr {$x1-0.75}] [expr {$x1-1.55}]
     lappend even_columns [expr {$x2+0.45}]
-    set gate_places [list [expr {$x2+0.45}] [expr {$x2+1.25}]]
+    set gate_places [list [expr {$x2+0.45}]]
+    if {$room_left >= 2.0} {
+        lappend odd_columns [expr {$x1-0.75}] [expr {$x1-1.55}]
+        lappend even_columns [expr {$x1-0.75}] [expr {$x1-1.55}]
+    }
+    if {$room_right >= 2.0} { lappend gate_places [expr {$x2+1.25}] }
     set devices($name) [dict create x $x y $y x1 $x1 y1 $y1 x2 $x2 y2 $y2 pitch $pitch flip $flip \
         gate [list metal1 $gate_places $gate_y] \
         odd [list metal2 $odd_columns $odd_y] \
@@ -554,10 +561,15 @@ for {set i 0} {$i < $count} {incr i} {
 proc flipped {i} { global flip; return [expr {[lindex $flip $i] eq "1"}] }
 proc paired {i} { return [flipped [expr {$i+1}]] }
 
+proc row_gap {i} {
+    global core_rows device_gap row_gaps
+    if {[dict exists $row_gaps [lindex $core_rows $i]]} { return [dict get $row_gaps [lindex $core_rows $i]] }
+    return $device_gap
+}
+
 proc plan_row {i} {
-    global rows core_rows device_gap ring_gap row_gaps
-    set gap $device_gap
-    if {[dict exists $row_gaps [lindex $core_rows $i]]} { set gap [dict get $row_gaps [lindex $core_rows $i]] }
+    global rows ring_gap
+    set gap [row_gap $i]
     set runs {}
     foreach item [lindex $rows $i] {
         lassign $item name kind w l nf gate odd even body
@@ -570,30 +582,44 @@ proc plan_row {i} {
     }
     set plan {}
     set x 0
+    set between [expr {0.6 + $ring_gap + 0.5}]
     foreach run $runs {
         lassign $run key members
         set ring_left $x
         set x [expr {$x + 0.5}]
         set placed {}
+        set index 0
         foreach item $members {
-            lassign $item name kind w l nf
-            lappend placed [list $item $x]
             lassign $item name kind w l nf gate odd even body extra
+            set room_left [expr {$index == 0 ? $between : $gap}]
+            set room_right [expr {$index == [llength $members]-1 ? $between : $gap}]
+            lappend placed [list $item $x [list $room_left $room_right]]
             set last [expr {$x + [piece_width $kind $w $l $nf $extra]}]
             set x [expr {$last + $gap}]
+            incr index
         }
-        lappend plan [list $key $ring_left [expr {$last + 0.6}] $placed]
-        set x [expr {$last + 0.6 + $ring_gap}]
+        # A ring is kept wide enough to leave its body a place clear of
+        # the jogs of a single small piece.
+        set ring_right [expr {max($last + 0.6, $ring_left + 3.6)}]
+        lappend plan [list $key $ring_left $ring_right $placed]
+        set x [expr {$ring_right + $ring_gap}]
     }
     return $plan
 }
 
 # Places of a gate or odd terminal of a planned piece, best first
-proc planned_places {item left terminal} {
+proc planned_places {item left room terminal} {
     lassign $item name kind w l nf gate odd even body extra
     set width [piece_width $kind $w $l $nf $extra]
-    if {$terminal eq "gate"} { return [list [expr {$left + $width + 0.45}] [expr {$left + $width + 1.25}]] }
-    return [lindex [columns [expr {$left + $width/2.0}] $l $nf] 0]
+    if {$terminal eq "gate"} {
+        if {[lindex $room 1] < 2.0} { return [list [expr {$left + $width + 0.45}]] }
+        return [list [expr {$left + $width + 0.45}] [expr {$left + $width + 1.25}]]
+    }
+    # A riser can leave the odd bar anywhere along it
+    set odd [lsort -real [lindex [columns [expr {$left + $width/2.0}] $l $nf] 0]]
+    set places {}
+    for {set x [lindex $odd 0]} {$x <= [lindex $odd end] + 0.01} {set x [expr {$x + 0.2}]} { lappend places $x }
+    return [nearest_first $places [expr {$left + $width/2.0}]]
 }
 
 # CHANNEL NETS
@@ -664,13 +690,13 @@ proc local_band {band_rows base} {
     foreach row $band_rows {
         foreach run [plan_row $row] {
             foreach placed [lindex $run 3] {
-                lassign $placed item left
+                lassign $placed item left room
                 lassign $item name kind w l nf gate odd
                 foreach terminal {gate odd} net [list $gate $odd] {
                     if {$net ni $local_nets} { continue }
                     lappend local_terminals($net) [list $name $terminal]
                     set x {}
-                    foreach place [planned_places $item $left $terminal] {
+                    foreach place [planned_places $item $left $room $terminal] {
                         set clear 1
                         foreach other $taken {
                             if {[lindex $other 1] ne $net && abs([lindex $other 0] - $place) < 0.5} { set clear 0 }
@@ -728,9 +754,9 @@ for {set i 0} {$i < $count} {incr i} {
         set low 1e9
         set high -1e9
         foreach pair $placed {
-            lassign $pair item x
+            lassign $pair item x room
             lassign $item name kind w l nf gate odd even body extra
-            set d [device $name sky130_fd_pr__$kind $w $l $nf $x $base $extra $flipped_row]
+            set d [device $name sky130_fd_pr__$kind $w $l $nf $x $base $room $extra $flipped_row]
             set low [expr {min($low, [dict get $d y1])}]
             set high [expr {max($high, [dict get $d y2])}]
         }
@@ -793,17 +819,17 @@ foreach net $local_nets {
         lappend jogs [list $riser_x($name,$terminal) [expr {min($y, $strap_y($net))}] [expr {max($y, $strap_y($net))}]]
     }
 }
-foreach ring $rings {
-    lassign $ring i name body
-    connect $name body $body ch[backing_channel $i]
-}
 for {set i 0} {$i < $count} {incr i} {
     foreach item [lindex $rows $i] {
         lassign $item name kind w l nf gate odd even body
-        connect $name even $even ch[backing_channel $i]
         if {$gate ni $local_nets} { connect $name gate $gate ch[facing_channel $i] }
         if {$odd ni $local_nets} { connect $name odd $odd ch[facing_channel $i] }
+        connect $name even $even ch[backing_channel $i]
     }
+}
+foreach ring $rings {
+    lassign $ring i name body
+    connect $name body $body ch[backing_channel $i]
 }
 
 # Risers of two nets closer than a metal2 pad, from the two sides of a
