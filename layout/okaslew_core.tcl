@@ -484,9 +484,10 @@ set core_rows {n_out n_mirror n_boost_1 n_boost_2 det_n det_p pair_lo pair_hi p_
 set flipped_rows {det_p}
 set pieces {}
 set local_nets {}
+set mirrored {}
 
 proc instance {leaf name nets {order forward}} {
-    global ports tables slow_nets pieces local_nets
+    global ports tables slow_nets pieces local_nets mirrored
     set own {}
     set map [dict create]
     foreach port $ports($leaf) net $nets { dict set map $port $net }
@@ -513,7 +514,10 @@ proc instance {leaf name nets {order forward}} {
         set piece ${name}_[string tolower $device]_[dict get $count $device]
         lappend own [list $row $piece $kind $w $l $nf $gate $drain $source $body $extra]
     }
-    if {$order eq "mirrored"} { set own [lreverse $own] }
+    if {$order eq "mirrored"} {
+        set own [lreverse $own]
+        lappend mirrored $name
+    }
     lappend pieces {*}$own
     foreach net $slow_nets($leaf) { lappend local_nets ${name}_[string tolower $net] }
 }
@@ -567,11 +571,10 @@ proc row_gap {i} {
     return $device_gap
 }
 
-proc plan_row {i} {
-    global rows ring_gap
-    set gap [row_gap $i]
+proc plan_pieces {items gap x} {
+    global ring_gap
     set runs {}
-    foreach item [lindex $rows $i] {
+    foreach item $items {
         lassign $item name kind w l nf gate odd even body
         set key [list [well_of $kind] $body]
         if {[llength $runs] && [lindex $runs end 0] eq $key} {
@@ -581,7 +584,6 @@ proc plan_row {i} {
         }
     }
     set plan {}
-    set x 0
     set between [expr {0.6 + $ring_gap + 0.5}]
     foreach run $runs {
         lassign $run key members
@@ -603,6 +605,54 @@ proc plan_row {i} {
         set ring_right [expr {max($last + 0.6, $ring_left + 3.6)}]
         lappend plan [list $key $ring_left $ring_right $placed]
         set x [expr {$ring_right + $ring_gap}]
+    }
+    return [list $plan $x]
+}
+
+# The pieces of each instance on a row, in order
+proc segments {i} {
+    global rows
+    set result {}
+    foreach item [lindex $rows $i] {
+        set instance [lindex [split [lindex $item 0] _] 0]
+        if {[llength $result] && [lindex $result end 0] eq $instance} {
+            lset result end 1 [concat [lindex $result end 1] [list $item]]
+        } else {
+            lappend result [list $instance [list $item]]
+        }
+    }
+    return $result
+}
+
+# Two rows that face each other start each instance at one x, so that
+# its pieces on the two rows lie over each other; a mirrored instance
+# is aligned on its right end.
+proc plan_row {i} {
+    global rows mirrored
+    set gap [row_gap $i]
+    set partner {}
+    if {[paired $i]} { set partner [expr {$i+1}] }
+    if {[flipped $i]} { set partner [expr {$i-1}] }
+    set own [segments $i]
+    if {$partner ne {}} {
+        set other [segments $partner]
+        if {[lmap segment $own {lindex $segment 0}] ne [lmap segment $other {lindex $segment 0}]} { set partner {} }
+    }
+    if {$partner eq {}} { return [lindex [plan_pieces [lindex $rows $i] $gap 0] 0] }
+    set plan {}
+    set x 0
+    foreach segment $own index [lsearch -all $own *] {
+        lassign $segment instance items
+        set width [lindex [plan_pieces $items $gap 0] 1]
+        set span $width
+        if {$partner ne {}} {
+            set span [expr {max($width, [lindex [plan_pieces [lindex $other $index 1] [row_gap $partner] 0] 1])}]
+        }
+        set start $x
+        if {$instance in $mirrored} { set start [expr {$x + $span - $width}] }
+        lappend plan {*}[lindex [plan_pieces $items $gap $start] 0]
+        # Room for the nwell spacing where two pfet rings meet
+        set x [expr {$x + $span + 1.0}]
     }
     return $plan
 }
