@@ -938,9 +938,11 @@ foreach net $local_nets {
 }
 
 # SPINES
-# A net in several channels is joined near its own terminals where a
-# clear place can be found, which keeps inner nets short; the rest go to
-# the left edge, the supplies to the right.
+# A net in several channels joins each two of them that follow each
+# other on a metal4 spine near its own terminals where a clear place can
+# be found, which keeps inner nets short. The rest go to the left edge,
+# where spines that do not overlap share a place, and the supplies to
+# the right.
 proc local_spine {net used} {
     global spans
     set xs {}
@@ -952,9 +954,9 @@ proc local_spine {net used} {
     set centre [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
     set low [tcl::mathfunc::min {*}$ys]
     set high [tcl::mathfunc::max {*}$ys]
-    for {set step 0} {$step < 60} {incr step} {
+    for {set step 0} {$step < 150} {incr step} {
         foreach sign {1 -1} {
-            set x [expr {round(($centre + $sign*$step*0.8)*100)/100.0}]
+            set x [expr {round(($centre + $sign*$step*0.4)*100)/100.0}]
             if {$x > 0 && [clear_of_jogs $x $low $high]} {
                 spine $net $x $used
                 return 1
@@ -964,7 +966,26 @@ proc local_spine {net used} {
     return 0
 }
 
-set left -2.0
+set edge_spines {}
+proc edge_spine {net used} {
+    global edge_spines
+    set ys [lmap channel $used {track_y $channel $net}]
+    set low [tcl::mathfunc::min {*}$ys]
+    set high [tcl::mathfunc::max {*}$ys]
+    set x -2.0
+    while 1 {
+        set clear 1
+        foreach other $edge_spines {
+            lassign $other other_x other_low other_high
+            if {$other_x == $x && $low < $other_high + 1.0 && $high > $other_low - 1.0} { set clear 0 }
+        }
+        if {$clear} { break }
+        set x [expr {$x - 1.0}]
+    }
+    lappend edge_spines [list $x $low $high]
+    spine $net $x $used
+}
+
 set right -1e9
 foreach key [array names spans] { set right [expr {max($right, [lindex $spans($key) 1])}] }
 set right [expr {$right + 2.0}]
@@ -981,9 +1002,11 @@ foreach net [lsort $nets] {
     if {$net in {VDD VSS}} {
         spine $net $right $used
         set right [expr {$right + 1.0}]
-    } elseif {![local_spine $net $used]} {
-        spine $net $left $used
-        set left [expr {$left - 1.0}]
+        continue
+    }
+    foreach below_channel [lrange $used 0 end-1] above_channel [lrange $used 1 end] {
+        set pair [list $below_channel $above_channel]
+        if {![local_spine $net $pair]} { edge_spine $net $pair }
     }
 }
 
@@ -1009,7 +1032,10 @@ foreach net [concat $core_ports [lsort [lmap net $nets {expr {$net in $core_port
 }
 draw_tracks
 
-for {set i 0} {$i <= $count} {incr i} { puts "row $i width [format %.1f $width($i)]" }
+for {set i 0} {$i <= $count} {incr i} {
+    set n [expr {[dict exists $channels ch$i] ? [dict size [dict get $channels ch$i]] : 0}]
+    puts "row $i width [format %.1f $width($i)] channel tracks $n"
+}
 save okaslew_core
 writeall force
 quit -noprompt
