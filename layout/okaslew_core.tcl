@@ -384,7 +384,6 @@ proc resistor {name w l left bottom} {
 set ports(ota) {VDD VSS INP INN OUT X SX SD MILLER PTAIL PFOLD NCAS PLOAD2 PD PDB}
 set tables(ota) {
     n_out     M2       nfet_01v8        4     1     45  OUT    X      VSS    VSS
-    n_out     MGOFF    nfet_01v8        0.42  0.15  1   G      PD     VSS    VSS
     n_mirror  MMIRX    nfet_01v8        2     2     2   SX     G      VSS    VSS
     n_mirror  MMIRD    nfet_01v8        2     2     2   SD     G      VSS    VSS
     n_mirror  MMIRD    nfet_01v8        2     2     2   SD     G      VSS    VSS
@@ -393,6 +392,7 @@ set tables(ota) {
     n_mirror  MCASD    nfet_01v8        2     0.5   1   G      NCAS   SD     VSS
     n_mirror  MCASD    nfet_01v8        2     0.5   1   G      NCAS   SD     VSS
     n_mirror  MCASX    nfet_01v8        2     0.5   1   X      NCAS   SX     VSS
+    n_mirror  MGOFF    nfet_01v8        0.42  0.15  1   G      PD     VSS    VSS
     pair_lo   DUMMY    pfet_01v8_lvt    7.14  0.35  1   VDD    VDD    VDD    VDD
     pair_lo   MINP     pfet_01v8_lvt    7.14  0.35  4   SX     INP    TAIL   VDD
     pair_lo   MINN     pfet_01v8_lvt    7.14  0.35  4   SD     INN    TAIL   VDD
@@ -448,14 +448,15 @@ set tables(slew_boost) {
     n_mirror  MSWITCH_SINK_UP nfet_01v8 2     0.15  1   MILLER UP     SINK_UP VSS
     n_mirror  MSWITCH_SINK_DN nfet_01v8 4     0.15  1   OUT    DN     SINK_DN VSS
     n_mirror  MSINK_UP nfet_01v8        0.5   0.5   40  SINK_UP NBU   VSS    VSS
-    n_boost_1 MSINK_DN nfet_01v8        0.5   0.5   125 SINK_DN NBD   VSS    VSS
-    n_boost_2 MSINK_DN nfet_01v8        0.5   0.5   125 SINK_DN NBD   VSS    VSS
-    n_out     MDECAP_NBU nfet_01v8_lvt  8     2     5   VSS    NBU    VSS    VSS
-    n_mirror  MDECAP_NBD nfet_01v8_lvt  8     2     5   VSS    NBD    VSS    VSS
+    n_mirror  MSINK_DN nfet_01v8        0.5   0.5   16  SINK_DN NBD   VSS    VSS
+    n_boost_1 MSINK_DN nfet_01v8        0.5   0.5   117 SINK_DN NBD   VSS    VSS
+    n_boost_2 MSINK_DN nfet_01v8        0.5   0.5   117 SINK_DN NBD   VSS    VSS
+    pair_lo   MDECAP_NBU nfet_01v8_lvt  8     2     5   VSS    NBU    VSS    VSS
+    pair_lo   MDECAP_NBD nfet_01v8_lvt  8     2     5   VSS    NBD    VSS    VSS
     p_load    MSWITCH_SOURCE_UP pfet_01v8 5   0.15  2   OUT    UP_B   SOURCE_UP VDD
     p_load    MSWITCH_SOURCE_DN pfet_01v8 4   0.15  1   MILLER DN_B   SOURCE_DN VDD
     p_load    MDECAP_PBU pfet_01v8_lvt  8     2     4   VDD    PBU    VDD    VDD
-    p_load    MDECAP_PBD pfet_01v8_lvt  8     2     4   VDD    PBD    VDD    VDD
+    pair_hi   MDECAP_PBD pfet_01v8_lvt  8     2     4   VDD    PBD    VDD    VDD
     p_boost_1 MSOURCE_UP pfet_01v8      1     0.5   110 SOURCE_UP PBU VDD    VDD
     p_boost_2 MSOURCE_UP pfet_01v8      1     0.5   110 SOURCE_UP PBU VDD    VDD
     p_boost_3 MSOURCE_DN pfet_01v8      1     0.5   90  SOURCE_DN PBD VDD    VDD
@@ -944,7 +945,7 @@ foreach net $local_nets {
 # where spines that do not overlap share a place, and the supplies to
 # the right.
 proc local_spine {net used} {
-    global spans
+    global spans right
     set xs {}
     set ys {}
     foreach channel $used {
@@ -957,7 +958,7 @@ proc local_spine {net used} {
     for {set step 0} {$step < 150} {incr step} {
         foreach sign {1 -1} {
             set x [expr {round(($centre + $sign*$step*0.4)*100)/100.0}]
-            if {$x > 0 && [clear_of_jogs $x $low $high]} {
+            if {$x > 0 && $x < $right - 1.0 && [clear_of_jogs $x $low $high]} {
                 spine $net $x $used
                 return 1
             }
@@ -993,7 +994,7 @@ set nets {}
 dict for {channel members} $channels {
     dict for {net y} $members { if {$net ni $nets} { lappend nets $net } }
 }
-foreach net [lsort $nets] {
+foreach net [concat {VDD VSS} [lsort [lmap net $nets {expr {$net in {VDD VSS} ? [continue] : $net}}]]] {
     set used {}
     dict for {channel members} $channels {
         if {[dict exists $members $net]} { lappend used $channel }
