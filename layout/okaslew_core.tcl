@@ -208,14 +208,39 @@ proc ring {name well x1 y1 x2 y2 {flip 0}} {
 # channels joins them on a metal4 spine at the side of the core.
 set track_pitch 1.0
 
+# A net with a planned span shares a track with others whose spans lie
+# at least 1 um from its own; a net without one has a track to itself.
 proc channel {name bottom nets} {
-    global channels track_pitch
-    set index 0
+    global channels track_pitch shared
+    set tracks {}
     foreach net $nets {
-        dict set channels $name $net [expr {$bottom + 0.6 + $index*$track_pitch}]
-        incr index
+        set key [list $name $net]
+        set chosen -1
+        if {[info exists shared($key)]} {
+            lassign $shared($key) low high
+            for {set index 0} {$index < [llength $tracks]} {incr index} {
+                set occupied [lindex $tracks $index]
+                if {$occupied eq "whole"} { continue }
+                set clear 1
+                foreach span $occupied {
+                    lassign $span other_low other_high
+                    if {$low < $other_high + 1.0 && $high > $other_low - 1.0} { set clear 0 }
+                }
+                if {$clear} { set chosen $index; break }
+            }
+            if {$chosen < 0} {
+                lappend tracks [list [list $low $high]]
+                set chosen [expr {[llength $tracks]-1}]
+            } else {
+                lset tracks $chosen [concat [lindex $tracks $chosen] [list [list $low $high]]]
+            }
+        } else {
+            lappend tracks whole
+            set chosen [expr {[llength $tracks]-1}]
+        }
+        dict set channels $name $net [expr {$bottom + 0.6 + $chosen*$track_pitch}]
     }
-    return [expr {$bottom + 1.2 + ([llength $nets]-1)*$track_pitch}]
+    return [expr {$bottom + 1.2 + ([llength $tracks]-1)*$track_pitch}]
 }
 
 proc track_y {channel net} {
@@ -781,6 +806,67 @@ proc local_band {band_rows base} {
     return [expr {$base + ([llength $ends]-1)*$level_pitch}]
 }
 
+# TRACK SHARING
+# Every terminal is reached within 1.6 um of its piece, and a spine is
+# kept within the spans of the net in the two channels that it joins,
+# so the span that a net can take in a channel is known from the plan:
+# its own terminals there and those in the channels that it is joined
+# to. Supplies and the passives' nets keep whole tracks.
+proc note_span {channel net low high} {
+    global predicted
+    set key [list ch$channel $net]
+    if {[info exists predicted($key)]} {
+        lassign $predicted($key) a b
+        set predicted($key) [list [expr {min($a,$low)}] [expr {max($b,$high)}]]
+    } else {
+        set predicted($key) [list $low $high]
+    }
+}
+
+for {set i 0} {$i < $count} {incr i} {
+    foreach run [plan_row $i] {
+        lassign $run key ring_left ring_right placed
+        note_span [backing_channel $i] [lindex $key 1] [expr {$ring_left-0.6}] [expr {$ring_right+0.6}]
+        foreach pair $placed {
+            lassign $pair item left
+            lassign $item name kind w l nf gate odd even body extra
+            set low [expr {$left - 1.6}]
+            set high [expr {$left + [piece_width $kind $w $l $nf $extra] + 1.3}]
+            note_span [backing_channel $i] $even $low $high
+            foreach net [list $gate $odd] {
+                if {$net ni $local_nets} { note_span [facing_channel $i] $net $low $high }
+            }
+        }
+    }
+}
+set whole_nets {VDD VSS}
+set spine_reach 1
+foreach item $passive_row {
+    lassign $item name kind w l nf gate odd even body
+    lappend whole_nets $odd $even
+}
+# A net whose spine must cross more than one row may find its place far
+# from its terminals, so it keeps whole tracks too.
+foreach net [lsort -unique [lmap key [array names predicted] {lindex $key 1}]] {
+    set used {}
+    for {set i 0} {$i <= $count} {incr i} {
+        if {[info exists predicted([list ch$i $net])]} { lappend used $i }
+    }
+    foreach below [lrange $used 0 end-1] above [lrange $used 1 end] {
+        if {$above - $below > $spine_reach} { lappend whole_nets $net }
+    }
+    if {$net in $whole_nets} { continue }
+    foreach i $used index [lsearch -all $used *] {
+        set span $predicted([list ch$i $net])
+        foreach neighbour [list [lindex $used [expr {$index-1}]] [lindex $used [expr {$index+1}]]] {
+            if {$neighbour eq {}} { continue }
+            lassign $predicted([list ch$neighbour $net]) a b
+            set span [list [expr {min([lindex $span 0],$a)}] [expr {max([lindex $span 1],$b)}]]
+        }
+        set shared([list ch$i $net]) $span
+    }
+}
+
 # PLACEMENT
 drc off
 cellname rename (UNNAMED) okaslew_core
@@ -945,7 +1031,7 @@ foreach net $local_nets {
 # where spines that do not overlap share a place, and the supplies to
 # the right.
 proc local_spine {net used} {
-    global spans right
+    global spans right predicted whole_nets
     set xs {}
     set ys {}
     foreach channel $used {
@@ -955,10 +1041,23 @@ proc local_spine {net used} {
     set centre [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
     set low [tcl::mathfunc::min {*}$ys]
     set high [tcl::mathfunc::max {*}$ys]
+    set first 1e9
+    set last -1e9
+    foreach channel $used {
+        if {[info exists predicted([list $channel $net])]} {
+            lassign $predicted([list $channel $net]) a b
+            set first [expr {min($first, $a)}]
+            set last [expr {max($last, $b)}]
+        }
+    }
+    if {$net in $whole_nets} {
+        set first 0
+        set last [expr {$right - 1.0}]
+    }
     for {set step 0} {$step < 150} {incr step} {
         foreach sign {1 -1} {
             set x [expr {round(($centre + $sign*$step*0.4)*100)/100.0}]
-            if {$x > 0 && $x < $right - 1.0 && [clear_of_jogs $x $low $high]} {
+            if {$x > max(0, $first) && $x < min($right - 1.0, $last) && [clear_of_jogs $x $low $high]} {
                 spine $net $x $used
                 return 1
             }
@@ -1007,7 +1106,9 @@ foreach net [concat {VDD VSS} [lsort [lmap net $nets {expr {$net in {VDD VSS} ? 
     }
     foreach below_channel [lrange $used 0 end-1] above_channel [lrange $used 1 end] {
         set pair [list $below_channel $above_channel]
-        if {![local_spine $net $pair]} { edge_spine $net $pair }
+        if {[local_spine $net $pair]} { continue }
+        if {$net ni $whole_nets} { error "layout: no spine for $net between $pair" }
+        edge_spine $net $pair
     }
 }
 
