@@ -240,6 +240,7 @@ proc channel {name bottom nets} {
         }
         dict set channels $name $net [expr {$bottom + 0.6 + $chosen*$track_pitch}]
     }
+    puts "channel $name tracks [llength $tracks] nets [llength $nets]: [lmap net $nets {expr {[info exists shared([list $name $net])] ? $net : "$net*"}}]"
     return [expr {$bottom + 1.2 + ([llength $tracks]-1)*$track_pitch}]
 }
 
@@ -839,27 +840,34 @@ for {set i 0} {$i < $count} {incr i} {
         }
     }
 }
-set whole_nets {VDD VSS}
-set spine_reach 1
+# A spine that must cross more than one row, or that reaches the
+# passives' channel, may find its place far from the terminals, so the
+# net keeps whole tracks in the two channels that it joins.
+set spine_reach 2
+set passive_nets {}
 foreach item $passive_row {
     lassign $item name kind w l nf gate odd even body
-    lappend whole_nets $odd $even
+    lappend passive_nets $odd $even
 }
-# A net whose spine must cross more than one row may find its place far
-# from its terminals, so it keeps whole tracks too.
-foreach net [lsort -unique [lmap key [array names predicted] {lindex $key 1}]] {
+proc long_spine {net below above} {
+    global spine_reach passive_nets count
+    return [expr {$above - $below > $spine_reach || ($above == $count && $net in $passive_nets)}]
+}
+foreach net [lsort -unique [concat [lmap key [array names predicted] {lindex $key 1}] $passive_nets]] {
+    if {$net in {VDD VSS}} { continue }
     set used {}
     for {set i 0} {$i <= $count} {incr i} {
-        if {[info exists predicted([list ch$i $net])]} { lappend used $i }
+        if {[info exists predicted([list ch$i $net])] || ($i == $count && $net in $passive_nets)} { lappend used $i }
     }
+    set whole {}
     foreach below [lrange $used 0 end-1] above [lrange $used 1 end] {
-        if {$above - $below > $spine_reach} { lappend whole_nets $net }
+        if {[long_spine $net $below $above]} { lappend whole $below $above }
     }
-    if {$net in $whole_nets} { continue }
     foreach i $used index [lsearch -all $used *] {
+        if {$i in $whole || ![info exists predicted([list ch$i $net])]} { continue }
         set span $predicted([list ch$i $net])
         foreach neighbour [list [lindex $used [expr {$index-1}]] [lindex $used [expr {$index+1}]]] {
-            if {$neighbour eq {}} { continue }
+            if {$neighbour eq {} || ![info exists predicted([list ch$neighbour $net])]} { continue }
             lassign $predicted([list ch$neighbour $net]) a b
             set span [list [expr {min([lindex $span 0],$a)}] [expr {max([lindex $span 1],$b)}]]
         }
@@ -1031,7 +1039,7 @@ foreach net $local_nets {
 # where spines that do not overlap share a place, and the supplies to
 # the right.
 proc local_spine {net used} {
-    global spans right predicted whole_nets
+    global spans right predicted
     set xs {}
     set ys {}
     foreach channel $used {
@@ -1050,7 +1058,8 @@ proc local_spine {net used} {
             set last [expr {max($last, $b)}]
         }
     }
-    if {$net in $whole_nets} {
+    lassign [lmap channel $used {string range $channel 2 end}] below above
+    if {$net in {VDD VSS} || [long_spine $net $below $above]} {
         set first 0
         set last [expr {$right - 1.0}]
     }
@@ -1107,7 +1116,8 @@ foreach net [concat {VDD VSS} [lsort [lmap net $nets {expr {$net in {VDD VSS} ? 
     foreach below_channel [lrange $used 0 end-1] above_channel [lrange $used 1 end] {
         set pair [list $below_channel $above_channel]
         if {[local_spine $net $pair]} { continue }
-        if {$net ni $whole_nets} { error "layout: no spine for $net between $pair" }
+        lassign [lmap channel $pair {string range $channel 2 end}] below above
+        if {![long_spine $net $below $above]} { error "layout: no spine for $net between $pair" }
         edge_spine $net $pair
     }
 }
