@@ -506,7 +506,7 @@ set core_ports {VDD VSS INP INN OUT X SX SD PD PDB PTAIL PFOLD NCAS PLOAD2 PDET 
 
 # Rows from the bottom. A flipped row faces the row below it across a
 # band of local straps, with no channel between them.
-set core_rows {n_out n_mirror n_boost_1 n_boost_2 det_n det_p pair_lo pair_hi p_load \
+set core_rows {det_n det_p pair_lo pair_hi n_mirror n_out n_boost_1 n_boost_2 p_load \
     p_boost_1 p_boost_2 p_boost_3 passives}
 set flipped_rows {det_p}
 set pieces {}
