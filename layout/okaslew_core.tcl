@@ -206,7 +206,7 @@ proc ring {name well x1 y1 x2 y2 {flip 0}} {
 # channel lists them. Every terminal reaches its track on a metal4 jog
 # straight above or below its access point, and a net that uses several
 # channels joins them on a metal4 spine at the side of the core.
-set track_pitch 1.0
+set track_pitch 0.9
 
 # A net with a planned span shares a track with others whose spans lie
 # at least 1 um from its own; a net without one has a track to itself.
@@ -271,7 +271,7 @@ proc clear_of_jogs {x low high} {
     global jogs
     foreach jog $jogs {
         lassign $jog other other_low other_high
-        if {abs($x - $other) < 0.75 && $low < $other_high + 0.7 && $high > $other_low - 0.7} {
+        if {abs($x - $other) < 0.75 && $low < $other_high + 1.0 && $high > $other_low - 1.0} {
             return 0
         }
     }
@@ -341,7 +341,7 @@ proc draw_tracks {} {
     foreach key [array names spans] {
         lassign $key channel net
         lassign $spans($key) low high
-        hwire metal3 [track_y $channel $net] [expr {$low-0.2}] [expr {$high+0.2}] 0.62
+        hwire metal3 [track_y $channel $net] [expr {$low-0.2}] [expr {$high+0.2}] 0.4
     }
 }
 
