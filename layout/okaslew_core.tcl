@@ -692,10 +692,10 @@ proc planned_places {item left room terminal} {
         if {[lindex $room 1] < 2.0} { return [list [expr {$left + $width + 0.45}]] }
         return [list [expr {$left + $width + 0.45}] [expr {$left + $width + 1.25}]]
     }
-    # A riser can leave the odd bar anywhere along it
-    set odd [lsort -real [lindex [columns [expr {$left + $width/2.0}] $l $nf] 0]]
+    # A riser can leave the odd bar anywhere over the piece, the bar
+    # being drawn out to it
     set places {}
-    for {set x [lindex $odd 0]} {$x <= [lindex $odd end] + 0.01} {set x [expr {$x + 0.2}]} { lappend places $x }
+    for {set x [expr {$left + 0.2}]} {$x <= $left + $width - 0.2} {set x [expr {$x + 0.2}]} { lappend places $x }
     return [nearest_first $places [expr {$left + $width/2.0}]]
 }
 
@@ -762,8 +762,7 @@ set level_pitch 1.0
 
 proc local_band {band_rows base} {
     global rows devices local_nets local_terminals strap_y level_pitch riser_x
-    set spans {}
-    set taken {}
+    set wanted {}
     foreach row $band_rows {
         foreach run [plan_row $row] {
             foreach placed [lindex $run 3] {
@@ -772,25 +771,32 @@ proc local_band {band_rows base} {
                 foreach terminal {gate odd} net [list $gate $odd] {
                     if {$net ni $local_nets} { continue }
                     lappend local_terminals($net) [list $name $terminal]
-                    set x {}
-                    foreach place [planned_places $item $left $room $terminal] {
-                        set clear 1
-                        foreach other $taken {
-                            if {[lindex $other 1] ne $net && abs([lindex $other 0] - $place) < 0.5} { set clear 0 }
-                        }
-                        if {$clear} { set x $place; break }
-                    }
-                    if {$x eq {}} { error "layout: no clear riser for $name $terminal ($net)" }
-                    lappend taken [list $x $net]
-                    set riser_x($name,$terminal) $x
-                    if {[dict exists $spans $net]} {
-                        lassign [dict get $spans $net] low high
-                        dict set spans $net [list [expr {min($low,$x)}] [expr {max($high,$x)}]]
-                    } else {
-                        dict set spans $net [list $x $x]
-                    }
+                    lappend wanted [list $net $name $terminal [planned_places $item $left $room $terminal]]
                 }
             }
+        }
+    }
+    # Terminals with the fewest places choose first
+    set spans {}
+    set taken {}
+    foreach want [lsort -command {apply {{a b} {expr {[llength [lindex $a 3]] - [llength [lindex $b 3]]}}}} $wanted] {
+        lassign $want net name terminal places
+        set x {}
+        foreach place $places {
+            set clear 1
+            foreach other $taken {
+                if {[lindex $other 1] ne $net && abs([lindex $other 0] - $place) < 0.5} { set clear 0 }
+            }
+            if {$clear} { set x $place; break }
+        }
+        if {$x eq {}} { error "layout: no clear riser for $name $terminal ($net)" }
+        lappend taken [list $x $net]
+        set riser_x($name,$terminal) $x
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] low high
+            dict set spans $net [list [expr {min($low,$x)}] [expr {max($high,$x)}]]
+        } else {
+            dict set spans $net [list $x $x]
         }
     }
     if {[dict size $spans] == 0} { return [expr {$base - $level_pitch}] }
@@ -1005,6 +1011,8 @@ foreach net $local_nets {
         if {$layer eq "metal1"} {
             via via1 $x $y
             if {$x != [lindex $places 0]} { hwire metal1 $y [lindex $places 0] $x 0.23 }
+        } else {
+            hwire metal2 $y [dict get $devices($name) x] $x 0.26
         }
         vwire metal2 $x $y $strap_y($net) 0.14
         set top $strap_y($net)
