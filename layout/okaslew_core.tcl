@@ -126,12 +126,23 @@ proc device {name kind w l nf left bottom room {extra {}} {flip 0}} {
         set even_y [expr {$y1 - 0.4}]
     }
 
-    # Short gates take their poly contacts at the top and the bottom in
-    # turn, so the two bars are joined at the right.
-    rect metal1 [expr {$left+0.2}] [expr {$top_gate_y-0.115}] [expr {$x2+0.65}] [expr {$top_gate_y+0.115}]
-    rect metal1 [expr {min($left+0.2, $x-0.3)}] [expr {$bottom_gate_y-0.115}] \
-        [expr {$x2+0.65}] [expr {$bottom_gate_y+0.115}]
-    rect metal1 [expr {$x2+0.335}] [expr {$bottom_gate_y-0.115}] [expr {$x2+0.565}] $top_gate_y
+    # Short gates of several fingers take their poly contacts at the top
+    # and the bottom in turn, so both bars are drawn and joined at the
+    # right. Other pieces have contacts at both ends and are reached on
+    # one bar; the far contacts only get metal1 over the fingers, for the
+    # minimum area.
+    set both [expr {$nf > 1 && $l < 0.26}]
+    foreach bar_y [list $top_gate_y $bottom_gate_y] reached [list [expr {!$flip}] $flip] {
+        if {$both || $reached} {
+            rect metal1 [expr {min($left+0.2, $x-0.3)}] [expr {$bar_y-0.115}] [expr {$x2+0.65}] [expr {$bar_y+0.115}]
+        } else {
+            rect metal1 [expr {min($left+0.2, $x-0.3)}] [expr {$bar_y-0.115}] \
+                [expr {max($left+$nf*$pitch-0.2, $x+0.3)}] [expr {$bar_y+0.115}]
+        }
+    }
+    if {$both} {
+        rect metal1 [expr {$x2+0.335}] [expr {$bottom_gate_y-0.115}] [expr {$x2+0.565}] $top_gate_y
+    }
     for {set i 0} {$i <= $nf} {incr i} {
         set column [expr {$left + $i*$pitch}]
         rect mcon [expr {$column-0.085}] [expr {$y-0.085}] [expr {$column+0.085}] [expr {$y+0.085}]
