@@ -213,10 +213,9 @@ proc ring {name well x1 y1 x2 y2 {flip 0}} {
 
 # ROUTING
 # Nets run on metal3 tracks in horizontal channels between the rows of
-# devices, one track a net in each channel that it uses, in the order the
-# channel lists them. Every terminal reaches its track on a metal4 jog
-# straight above or below its access point, and a net that uses several
-# channels joins them on a metal4 spine at the side of the core.
+# devices, in the order the channel lists them. Every terminal reaches
+# its track on a metal4 jog straight above or below its access point,
+# and a net that uses several channels joins them on metal4 spines.
 set track_pitch 0.9
 
 # A net with a planned span shares a track with others whose spans lie
@@ -251,7 +250,7 @@ proc channel {name bottom nets} {
         }
         dict set channels $name $net [expr {$bottom + 0.6 + $chosen*$track_pitch}]
     }
-    puts "channel $name tracks [llength $tracks] nets [llength $nets]: [lmap net $nets {expr {[info exists shared([list $name $net])] ? $net : "$net*"}}]"
+    puts "channel $name: [llength $tracks] tracks for [llength $nets] nets"
     return [expr {$bottom + 1.2 + ([llength $tracks]-1)*$track_pitch}]
 }
 
@@ -275,7 +274,9 @@ proc reach {channel net x} {
 }
 
 # The first place whose jog clears every jog drawn so far is taken. A
-# gate or body reached further out gets its metal1 bar extended.
+# gate or body reached further out gets its metal1 bar extended. Jogs
+# closer than 1 um in y count as overlapping, so that via pads on
+# neighbouring tracks 0.9 um apart never sit over each other.
 set jogs {}
 
 proc clear_of_jogs {x low high} {
@@ -322,15 +323,6 @@ proc connect {name terminal net channel} {
     vwire metal4 $x $y $target
     stack metal3 $x $target
     lappend jogs [list $x $low $high]
-    reach $channel $net $x
-}
-
-# A jog from any point on metal1 to metal3 down to a track
-proc tap {layer x y net channel} {
-    set target [track_y $channel $net]
-    stack $layer $x $y
-    vwire metal4 $x $y $target
-    stack metal3 $x $target
     reach $channel $net $x
 }
 
@@ -565,6 +557,9 @@ instance slew_detector xdetup {VDD VSS INP INN PDET PD UP UP_B}
 instance slew_detector xdetdn {VDD VSS INN INP PDET PD DN DN_B} mirrored
 instance slew_boost xboost {VDD VSS MILLER OUT UP UP_B DN DN_B PBU PBD NBU NBD}
 
+proc is_passive {kind} { return [expr {[string match cap_* $kind] || [string match res_* $kind]}] }
+proc well_of {kind} { return [expr {[string match pfet* $kind] ? "p" : "n"}] }
+
 # Pieces by row, in table order; the passives go on the last row
 set rows {}
 foreach row $core_rows {
@@ -577,11 +572,14 @@ foreach row $core_rows {
 foreach piece $pieces {
     if {[lindex $piece 0] ni $core_rows} { error "layout: [lindex $piece 1] is on unknown row [lindex $piece 0]" }
 }
+if {[lindex $core_rows end] ne "passives"} { error "layout: the passives must be the last row" }
 set passive_row [lindex $rows end]
 set rows [lrange $rows 0 end-1]
+foreach piece $pieces {
+    lassign $piece row name kind
+    if {[is_passive $kind] != ($row eq "passives")} { error "layout: $name of kind $kind is on row $row" }
+}
 
-proc is_passive {kind} { return [expr {[string match cap_* $kind] || [string match res_* $kind]}] }
-proc well_of {kind} { return [expr {[string match pfet* $kind] ? "p" : "n"}] }
 
 # ROW PLAN
 # Pieces are placed along a row in x before any row is drawn, so that a
@@ -1163,9 +1161,9 @@ foreach net [concat $core_ports [lsort [lmap net $nets {expr {$net in $core_port
 }
 draw_tracks
 
+# Row widths, for balancing the rows
 for {set i 0} {$i <= $count} {incr i} {
-    set n [expr {[dict exists $channels ch$i] ? [dict size [dict get $channels ch$i]] : 0}]
-    puts "row $i width [format %.1f $width($i)] channel tracks $n"
+    puts "row [lindex $core_rows $i]: [format %.1f $width($i)] um wide"
 }
 save okaslew_core
 writeall force
