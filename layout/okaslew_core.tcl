@@ -440,7 +440,8 @@ set tables(ota) {
     pair_hi   MFOLDD   pfet_01v8        1     2     4   G      PFOLD  VDD    VDD
     pair_hi   MFOLDD   pfet_01v8        1     2     4   G      PFOLD  VDD    VDD
     pair_hi   MFOLDX   pfet_01v8        1     2     4   X      PFOLD  VDD    VDD
-    p_load    MLOAD2   pfet_01v8        3.33  1     36  OUT    PLOAD2 VDD    VDD
+    p_load    MLOAD2   pfet_01v8        3.33  1     18  OUT    PLOAD2 VDD    VDD
+    p_load    MLOAD2   pfet_01v8        3.33  1     18  OUT    PLOAD2 VDD    VDD
     p_load    MPARK    pfet_01v8        0.42  15    1   X      PDB    VDD    VDD
     passives  RZ       res_high_po_1p41 1.41  20    -   MILLER -      X      VSS
     passives  CC       cap_mim_m3_1     27.25 27.25 -   MILLER -      OUT    -
@@ -509,8 +510,8 @@ set core_ports {VDD VSS INP INN OUT X SX SD PD PDB PTAIL PFOLD NCAS PLOAD2 PDET 
 
 # Rows from the bottom. A flipped row faces the row below it across a
 # band of local straps, with no channel between them.
-set core_rows {det_n det_p pair_lo pair_hi n_mirror n_out n_boost_1 n_boost_2 p_load \
-    p_boost_1 p_boost_2 p_boost_3 passives}
+set core_rows {det_n det_p pair_lo pair_hi n_mirror n_out n_boost_1 n_boost_2 \
+    p_boost_1 p_boost_2 p_boost_3 p_load passives}
 set flipped_rows {det_p}
 set pieces {}
 set local_nets {}
