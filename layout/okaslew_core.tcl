@@ -406,13 +406,17 @@ proc resistor {name w l left bottom} {
 # row the piece is placed on (in table order along it), the schematic
 # device, the kit device, finger width, length, fingers, then the nets
 # of drain, gate, source and body as the schematic names them. The
-# drain is drawn on the upper diffusion columns and the source on the
-# lower ones, or the other way round where the line ends in "swap". A
-# capacitor takes its top plate as drain and bottom plate as source, a
-# resistor its two ends. DUMMY pieces are not in the schematic.
+# drain is drawn on the odd diffusion columns, on the side that the row
+# faces, and the source on the even ones, or the other way round after
+# "swap". "contacts N" contacts the diffusion over N percent of the
+# finger width, which cuts the coupling between drain and source strips
+# on the detectors' slow nets. A capacitor takes its top plate as drain
+# and bottom plate as source, a resistor its two ends. DUMMY pieces are
+# not in the schematic.
 set ports(ota) {VDD VSS INP INN OUT X SX SD MILLER PTAIL PFOLD NCAS PLOAD2 PD PDB}
 set tables(ota) {
     n_out     M2       nfet_01v8        4     1     45  OUT    X      VSS    VSS
+    # mirror and cascodes, X D D X
     n_mirror  MMIRX    nfet_01v8        2     2     2   SX     G      VSS    VSS
     n_mirror  MMIRD    nfet_01v8        2     2     2   SD     G      VSS    VSS
     n_mirror  MMIRD    nfet_01v8        2     2     2   SD     G      VSS    VSS
@@ -422,6 +426,8 @@ set tables(ota) {
     n_mirror  MCASD    nfet_01v8        2     0.5   1   G      NCAS   SD     VSS
     n_mirror  MCASX    nfet_01v8        2     0.5   1   X      NCAS   SX     VSS
     n_mirror  MGOFF    nfet_01v8        0.42  0.15  1   G      PD     VSS    VSS
+    # input pair, A B B A over B A A B in pieces of 4 and 3 fingers, both
+    # rows 18 fingers wide with their dummies
     pair_lo   DUMMY    pfet_01v8_lvt    7.14  0.35  1   VDD    VDD    VDD    VDD
     pair_lo   MINP     pfet_01v8_lvt    7.14  0.35  4   SX     INP    TAIL   VDD
     pair_lo   MINN     pfet_01v8_lvt    7.14  0.35  4   SD     INN    TAIL   VDD
@@ -436,6 +442,7 @@ set tables(ota) {
     pair_hi   MINP     pfet_01v8_lvt    7.14  0.35  3   SX     INP    TAIL   VDD
     pair_hi   MINN     pfet_01v8_lvt    7.14  0.35  3   SD     INN    TAIL   VDD
     pair_hi   DUMMY    pfet_01v8_lvt    7.14  0.35  3   VDD    VDD    VDD    VDD
+    # fold sources, X D D X
     pair_hi   MFOLDX   pfet_01v8        1     2     4   X      PFOLD  VDD    VDD
     pair_hi   MFOLDD   pfet_01v8        1     2     4   G      PFOLD  VDD    VDD
     pair_hi   MFOLDD   pfet_01v8        1     2     4   G      PFOLD  VDD    VDD
@@ -449,12 +456,14 @@ set tables(ota) {
 
 set ports(slew_detector) {VDD VSS INP INN PDET PD FIRE FIRE_B}
 set tables(slew_detector) {
+    # pair A B B A, facing its loads across the band
     det_p     MPDTAIL  nfet_01v8        0.42  0.15  1   TAIL   PD     VSS    VSS    swap contacts 40
     det_p     MINP     pfet_01v8_lvt    3.75  0.35  4   MIRP   INP    TAIL   VDD    contacts 40
     det_p     MINN     pfet_01v8_lvt    3.25  0.52  3   MIRN   INN    TAIL   VDD    contacts 40
     det_p     MINN     pfet_01v8_lvt    3.25  0.52  3   MIRN   INN    TAIL   VDD    contacts 40
     det_p     MINP     pfet_01v8_lvt    3.75  0.35  4   MIRP   INP    TAIL   VDD    contacts 40
     det_p     MTAIL    pfet_01v8        3.33  1     6   TAIL   PDET   VDD    VDD    swap contacts 40
+    # loads, then the inverters in the order of their nets
     det_n     MDIODEP  nfet_01v8_lvt    1.5   0.5   1   MIRP   MIRP   VSS    VSS    contacts 40
     det_n     MSINK    nfet_01v8_lvt    1.5   0.5   2   Z      MIRP   VSS    VSS    contacts 40
     det_n     MDIODEN  nfet_01v8_lvt    2     0.5   1   MIRN   MIRN   VSS    VSS    contacts 40
@@ -524,7 +533,7 @@ proc instance {leaf name nets {order forward}} {
     foreach port $ports($leaf) net $nets { dict set map $port $net }
     set count [dict create]
     foreach line [split $tables($leaf) "\n"] {
-        if {[llength $line] == 0} { continue }
+        if {[llength $line] == 0 || [string index [string trim $line] 0] eq "#"} { continue }
         lassign $line row device kind w l nf drain gate source body
         set options [lrange $line 10 end]
         set terminals {}
