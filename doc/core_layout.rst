@@ -2,83 +2,294 @@ Drawn core
 ==========
 
 ``layout/okaslew_core.tcl`` draws ``okaslew_core`` (the OTA, both slew
-detectors and the boost sources) in Magic. Every device is one of the
-kit's generated cells with its own guard ring, and the script adds its
-straps: the gate pads joined on metal1, the even diffusion columns taken
-down to a metal2 bar below the device and the odd ones up to a bar above
-it. The devices sit in thirteen rows. Between two rows runs a channel of
-metal3 tracks, one a net, with the nets of the row below on the lower
-tracks and those of the row above on the upper ones. Each terminal drops
-a via stack and a metal4 jog to its track. A net in several channels is
-joined by a metal4 spine near its terminals, or at the left edge for the
-ports and the right edge for the supplies. The passives (Rz beside Cc,
-and the four kick-cancel capacitors) lie above the last channel, with
-Rz's head joined to Cc's top plate on metal4.
+detectors and the boost sources) in Magic from one table for each leaf
+schematic. Every line of a table is a piece, one of the kit's generated
+transistors without a guard ring, or a passive. The pieces sit on
+thirteen rows, and neighbouring pieces of one well share a guard ring.
+Between two rows runs a channel of metal3 tracks, which every terminal
+reaches on a metal4 jog, and a net in several channels is joined on
+metal4 spines near its terminals. The detectors' slow inner nets are
+local metal3 straps instead. ``make layout`` builds
+``build/layout/okaslew_core.mag`` and the netlist that the runs
+simulate, with each finger bank merged into one device by
+``layout/extract.tcl``.
 
-Each detector has a row of its own: its tail source and power-down
-switch, its input pair, its loads and its inverters, nfets and pfets
-side by side, in the order that keeps the terminals of each inner net
-together. The six inner nets that move on a few microamps (the two load
-diodes' nets MIRP and MIRN, the turn-round diode's PM, the comparison
-node Z and the inverter nets N1 and N2) stay off the channels. Each is
-a metal3 strap in a band just above the row, reached by a metal2 riser
-from each terminal, and straps that overlap take different levels of
-the band. The tail source and the power-down switch take TAIL on their
-even columns, so that TAIL lies in the one channel below the row with
-the pair's sources.
+Tables and instances
+--------------------
 
-Matching is by placement. The input pair is A B B A with a dummy at each
-end, each half of a device seven fingers of 7.14 um. The mirror, the
-cascodes and the fold sources are split in halves and interleaved the
-same way, and each detector's short-L and long-L devices sit A B B A
-about one centre, folded into four and three fingers, so that the
-threshold comes from the lengths.
+A table line gives the row of the piece, the schematic device, the kit
+device, finger width, length and fingers, then the nets of drain, gate,
+source and body as the leaf schematic names them. The pieces of one
+schematic device sum to its width, and LVS merges them. Lines may end
+in two options:
 
-``make layout`` builds ``build/layout/okaslew_core.mag`` and the netlist
-that the runs simulate. ``signoff run signoff/okaslew_core.toml`` gives
-zero DRC errors in both decks, an LVS match, the planted layout fault
-caught, and an area of 32,659 um2 (run on commit cefe6cf). Its phase
-margin row on the extracted core reads 66.9 (ff_hot) to 79.4 degrees
-(ss_cold) in ``signoff run signoff/okaslew.toml`` on the same sources,
-against 71.9 to 84.7 on the schematic.
+- ``swap`` draws the source on the side that the row faces and the
+  drain on the other, which keeps the detectors' TAIL with the pair's
+  sources.
+- ``contacts N`` contacts the diffusion over N percent of the finger
+  width. The detectors' pieces use 40, which cut the coupling between
+  the drain and source strips of a finger by about 40%.
+
+``DUMMY`` pieces are not in the schematic (LVS drops them, all four
+terminals being on VDD). Capacitors and Rz go on the ``passives`` row,
+which is the last. Each leaf is placed by an ``instance`` line that
+repeats its ports from ``spice/okaslew_core.spice``. A leaf's inner net
+takes the name ``INSTANCE_net`` (``xota_tail``, ``xdetup_z``), so it can
+be probed and read in the extracted netlist. The falling detector is
+placed ``mirrored``, its pieces in reverse order along its rows.
+
+To add a device:
+
+#. Add a line to the leaf's table, on a row near the pieces it connects
+   to. Split a wide device into several lines whose widths sum to the
+   schematic's.
+#. A new inner net of the detector that moves on a few microamps goes
+   into ``slow_nets(slew_detector)``. Its terminals must then be gates or
+   drains of the two detector rows.
+#. Run ``make layout`` and read the row widths at the end of
+   ``build/layout/magic.log``. Rows are balanced to about 97 um, so a
+   row that grows well past that should give a piece to a narrower one.
+#. Run ``signoff extract signoff/okaslew_core.toml``, then ``signoff run
+   signoff/okaslew_core.toml --only drc,lvs``.
+
+A new row is a name in ``core_rows``. The script stops with a
+``layout:`` message where a jog or a riser finds no clear place, which
+a different order of the pieces on the row usually cures.
+
+Floorplan
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (from the bottom)
+     - Pieces
+   * - ``det_n``, ``det_p``
+     - both detectors side by side, nfets and inverters below, the pairs
+       and tail sources above, flipped
+   * - ``pair_lo``, ``pair_hi``
+     - input pair with dummies, tail source, fold sources, decaps of NBU,
+       NBD and PBD
+   * - ``n_mirror``
+     - mirror and cascodes, MGOFF, the sink switches, 16 fingers of the
+       down sink bank
+   * - ``n_out``
+     - M2, half the up sink bank
+   * - ``n_boost_1``, ``n_boost_2``
+     - the rest of the sink banks
+   * - ``p_boost_1`` to ``p_boost_3``
+     - the source banks
+   * - ``p_load``
+     - second-stage load, MPARK, source switches, decap of PBU
+   * - ``passives``
+     - Rz, Cc and the four kick-cancel capacitors
+
+A ring of tap surrounds each run of neighbouring pieces of one well,
+with metal1 along the edge where the body is reached. The diffusion
+columns carry none of the kit's metal1 strips, and one contact at the
+middle of each takes it up to its metal2 bar, which halved the coupling
+between the drain and source of a finger (1.97 to 0.96 fF on a piece of
+the detector's pair). Pieces in a ring
+are 2 um apart (1.2 um on ``det_p``), which leaves room for the gate
+jogs. A row faces up (gates and drains to the channel above, sources and
+bodies below). ``det_p`` is flipped and faces ``det_n`` across a band of
+local straps, with no channel between them, and the two rows send all
+their other nets away from the band over their own pieces. Every local
+net is a metal3 strap in the band, reached by a metal2 riser from each
+terminal, and straps whose spans overlap take different levels.
+
+Before any row is drawn, the pieces are placed along their rows in x,
+so that the band and the channels can be laid out from both sides. A
+channel gives a net a track shared with other nets whose planned spans
+lie 1 um apart. A spine is kept within the net's spans in the two
+channels it joins, which makes those spans known before the spine is
+drawn, except for a spine that crosses more than one row or reaches the
+passives. Such a net keeps whole tracks in those two channels. Tracks
+are 0.4 um wide on a 0.9 um pitch. The supplies run on two spines at
+the right edge.
+
+Matching
+--------
+
+The input pair is A B B A over B A A B with a dummy at each end, in
+pieces of four fingers on ``pair_lo`` and three on ``pair_hi`` (each
+side 14 fingers of 7.14 um), so both devices share one centre in x and
+in y. SX and SD have the same drain columns. The merged devices of the
+extracted netlist have equal drain areas (ad 1.035 um2 and pd 7.43 um a
+finger on both) and SX and SD carry 37.2 and 33.7 fF of wiring. The
+mirror, the cascodes and the fold sources are each interleaved X D D X.
+Each detector's pair is A B B A (short L, long L), its loads straight
+below it across the band, and the falling detector is the rising one
+mirrored, placed on its right.
+
+Results
+-------
+
+``signoff run signoff/okaslew_core.toml -j 2`` passes on the sources
+of commit 410e5f0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - area
+     - 19,838 um2 (101.2 by 196.1 um), against 32,659 um2
+   * - DRC (KLayout deck, Magic's rules)
+     - 0 errors
+   * - LVS
+     - match
+   * - planted fault ``mirror_piece_swapped``
+     - caught by LVS
+   * - phase margin on the extracted core
+     - 76.5 (tt), 82.3 (ss_cold), 78.9 (ss_hot), 70.0 (ff_hot), 79.5 deg
+       (fs_hot)
+   * - wiring
+     - 1,918.7 fF, against 2,208.8 fF
+
+The detectors' slow nets, read from the extracted netlist (sum of all
+capacitors on the net), with the same nets of the previous drawing. The
+floor is what the pieces and their own straps carry with no wiring
+between them, extracted from the pieces alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Rising (fF)
+     - Falling (fF)
+     - Previous (fF)
+     - Floor (fF)
+   * - MIRP
+     - 8.5
+     - 8.5
+     - 16.5
+     - 4.3
+   * - MIRN
+     - 7.1
+     - 6.2
+     - 14.2
+     - 3.7
+   * - PM
+     - 6.2
+     - 4.9
+     - 8.7
+     - 2.5
+   * - Z
+     - 8.5
+     - 7.3
+     - 10.6 to 10.8
+     - 2.6
+   * - N1
+     - 8.5
+     - 8.5
+     - 11.3 to 11.4
+     - 3.5
+   * - N2
+     - 5.8
+     - 5.8
+     - 7.4
+     - 2.2
+   * - TAIL
+     - 17.7
+     - 18.6
+     - 27 to 30
+     - 8.1
+
+Only the falling detector's PM is under the 5 fF aimed at. The floor
+takes most of that budget on MIRP, MIRN and N1, and more than all of it
+on TAIL, whose pair sources and tail source alone carry 8 fF. Less would
+need a pair drawn finger by finger with shared source columns, which
+the kit's generator does not draw.
+
+``signoff sim signoff/okaslew.toml`` at tt on the extracted core, against
+the previous drawing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Now
+     - Previous
+   * - settle_ns
+     - 79.23
+     - 86.24
+   * - overshoot_rise_mv
+     - 109
+     - 133
+   * - overshoot_fall_mv
+     - 6.5
+     - 40.7
+   * - pm_deg
+     - 76.5
+     - 73.4
+
+Steps of the redraw
+-------------------
+
+Each step was checked with ``signoff run signoff/okaslew_core.toml
+--only drc,lvs``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Area (um2)
+   * - previous drawing, a ring to every piece
+     - 32,659
+   * - leaf tables, one ring to each run of pieces, passives above
+     - 25,737
+   * - detectors on two facing rows with the band between
+     - 26,669
+   * - spines joining two channels at a time, none at the left edge
+     - 24,961
+   * - rows balanced to about 96 um
+     - 22,160
+   * - shared channel tracks
+     - 21,649
+   * - rows reordered, detectors at the bottom
+     - 20,668
+   * - tracks 0.4 um wide on a 0.9 um pitch
+     - 19,943
+   * - second-stage load in two pieces, its row under the passives
+     - 19,838
 
 Failures met on the way
 -----------------------
 
-- Short gates take their poly contacts at the top and the bottom of the
-  fingers in turn. With only the top pads strapped, the second finger of
-  each L 0.15 device kept its own gate, and LVS found 24 pfets against
-  23. The bottom pads are now strapped too and joined to the top bar at
-  the right of the device.
-- The first floorplan placed the detectors' pfets eight rows above their
-  nfets. Their comparison nodes, which move on 1 to 3 uA, then ran on
-  spines at the edge of the core and carried about 60 fF, and the
-  rising detector fired 13 ns late and released late: the settle bench
-  at tt overshot by 620 mV on the extracted core. With the pfets in the
-  row next to the nfets and spines placed near their terminals, the
-  comparison node carried 26 fF and the overshoot was 218 mV.
-  Trial netlists with the extracted capacitance of one group of inner
-  nets taken out at a time (through ``signoff sim`` with a scratch
-  configuration) showed that every inner net counts: at fs_hot, with the
-  comparison node's wiring alone taken out, the settle bench overshot by
-  18 and 34 mV and the model bench met model_settle (7.5%). Each detector
-  now has a row of its own with its inner nets on local straps, and its
-  pair folded into fingers so that the straps' risers are short. The
-  comparison node carries 11 fF, the load diodes' nets about 15 fF and
-  PM, N1 and N2 7 to 11 fF. The settle bench then overshoots by 79 to
-  146 mV on the rising step and 40 to 182 mV on the falling one, against
-  130 to 244 and 70 to 211 mV before (full runs on commit 7a49e57 and on
-  cefe6cf's sources), still far from the schematic's 5 mV, and is listed
-  in ``signoff/pending``.
-- Magic's own extraction keeps every finger of the boost banks apart
-  (882 devices), and the settle bench then took 75 s against 5 s on the
-  schematic. ``layout/extract.tcl`` extracts the same layout with
-  parallel fingers merged (70 devices, coupling down to 0.1 fF), and the
-  configurations simulate that netlist through their ``extracted`` key.
-  It matches the schematic and runs the settle bench in 15 s.
-- The extracted netlist names the OTA's inner nets ``xota_tail`` and
-  ``xota_g``, so the loop bench probes those names, and the layout labels
-  them in the top cell together with UP, DN, UP_B, DN_B and MILLER.
+- Short gates of several fingers take their poly contacts at the top and
+  the bottom in turn. With only the top pads strapped, the second finger
+  of each L 0.15 device kept its own gate, and LVS found 24 pfets
+  against 23. Both bars are drawn and joined for those pieces. Dropping
+  the far bar on the other pieces left their far contacts' metal1 under
+  the minimum area, so it is kept over the fingers only.
+- The first drawing placed the detectors' pfets eight rows above their
+  nfets, and the comparison node carried about 60 fF. The rising
+  detector fired 13 ns late and released late, and the settle bench at
+  tt overshot by 620 mV on the extracted core. Trial netlists with one
+  group of inner nets' extracted capacitance taken out at a time showed
+  that every inner net counts.
+- Two risers of one net closer than a metal3 space left a notch in the
+  strap, and two via2 cuts 0.16 um apart. Close pads are now filled
+  between and share one cut.
+- A spine placed beyond the supplies' spine at the right edge shorted
+  UP_B and DN_B to VDD (LVS). The supplies' spines are drawn first and
+  other spines kept inside them.
+- With 1.2 um between pieces on ``det_n``, a drain jog of an output
+  inverter found no place clear of its own source jog, and on ``det_p``
+  two power-down switches side by side left their ring no place for the
+  body. ``det_n`` keeps 2 um, each switch sits at an end of ``det_p``,
+  and a small ring is kept 3.6 um wide.
+- The detector fault (short and long pair devices swapped) first
+  stopped the build, the band having no clear riser for one pair piece.
+  Terminals with the fewest places now choose first, and a drain riser
+  may leave its bar anywhere over its piece.
+- Other orders of the detector's lower row changed its slow nets by
+  about 1 fF up or down, none lower on all of them.
+- Magic's own extraction keeps every finger of the boost banks apart,
+  and the settle bench then took 75 s against 5 s on the schematic.
+  ``layout/extract.tcl`` extracts the same layout with parallel fingers
+  merged.
 - The kick-cancel capacitors of 1.6 to 1.9 um were below the MIM's drawn
   minimum of 2 um, so they were made 2 um square before the layout.
 
