@@ -590,7 +590,6 @@ foreach piece $pieces {
     if {[is_passive $kind] != ($row eq "passives")} { error "layout: $name of kind $kind is on row $row" }
 }
 
-
 # ROW PLAN
 # Pieces are placed along a row in x before any row is drawn, so that a
 # band between two rows can be laid out from both. Neighbouring pieces
@@ -837,7 +836,7 @@ proc local_band {band_rows base} {
 # kept within the spans of the net in the two channels that it joins,
 # so the span that a net can take in a channel is known from the plan:
 # its own terminals there and those in the channels that it is joined
-# to. Supplies and the passives' nets keep whole tracks.
+# to. The supplies keep whole tracks.
 proc note_span {channel net low high} {
     global predicted
     set key [list ch$channel $net]
@@ -865,6 +864,7 @@ for {set i 0} {$i < $count} {incr i} {
         }
     }
 }
+
 # A spine that must cross more than one row, or that reaches the
 # passives' channel, may find its place far from the terminals, so the
 # net keeps whole tracks in the two channels that it joins.
