@@ -221,7 +221,7 @@ set track_pitch 0.9
 # A net with a planned span shares a track with others whose spans lie
 # at least 1 um from its own; a net without one has a track to itself.
 proc channel {name bottom nets} {
-    global channels track_pitch shared
+    global channels track_pitch shared track_index
     set tracks {}
     foreach net $nets {
         set key [list $name $net]
@@ -249,6 +249,7 @@ proc channel {name bottom nets} {
             set chosen [expr {[llength $tracks]-1}]
         }
         dict set channels $name $net [expr {$bottom + 0.6 + $chosen*$track_pitch}]
+        set track_index([list $name $net]) $chosen
     }
     puts "channel $name: [llength $tracks] tracks for [llength $nets] nets"
     return [expr {$bottom + 1.2 + ([llength $tracks]-1)*$track_pitch}]
@@ -456,29 +457,29 @@ set tables(ota) {
 
 set ports(slew_detector) {VDD VSS INP INN PDET PD FIRE FIRE_B}
 set tables(slew_detector) {
-    # pair A B B A, facing its loads across the band
-    det_p     MPDTAIL  nfet_01v8        0.42  0.15  1   TAIL   PD     VSS    VSS    swap contacts 40
+    # turn-round and inverter pfets, then the pair A B B A and its tail,
+    # each over the nfets it meets across the band
+    det_p     MFIREBP  pfet_01v8        4     0.15  1   FIRE_B N2     VDD    VDD
+    det_p     MFIREP   pfet_01v8        4     0.15  1   FIRE   N1     VDD    VDD
+    det_p     MINV2P   pfet_01v8        0.84  0.15  1   N2     N1     VDD    VDD    contacts 40
+    det_p     MINV1P   pfet_01v8        1.68  0.15  1   N1     Z      VDD    VDD    contacts 40
+    det_p     MPULL    pfet_01v8        2     0.5   2   Z      PM     VDD    VDD    contacts 40
+    det_p     MPDIODE  pfet_01v8        2     0.5   1   PM     PM     VDD    VDD    contacts 40
     det_p     MINP     pfet_01v8_lvt    3.75  0.35  4   MIRP   INP    TAIL   VDD    contacts 40
     det_p     MINN     pfet_01v8_lvt    3.25  0.52  3   MIRN   INN    TAIL   VDD    contacts 40
     det_p     MINN     pfet_01v8_lvt    3.25  0.52  3   MIRN   INN    TAIL   VDD    contacts 40
     det_p     MINP     pfet_01v8_lvt    3.75  0.35  4   MIRP   INP    TAIL   VDD    contacts 40
     det_p     MTAIL    pfet_01v8        3.33  1     6   TAIL   PDET   VDD    VDD    swap contacts 40
-    # loads, then the inverters in the order of their nets
-    det_n     MDIODEP  nfet_01v8_lvt    1.5   0.5   1   MIRP   MIRP   VSS    VSS    contacts 40
-    det_n     MSINK    nfet_01v8_lvt    1.5   0.5   2   Z      MIRP   VSS    VSS    contacts 40
-    det_n     MDIODEN  nfet_01v8_lvt    2     0.5   1   MIRN   MIRN   VSS    VSS    contacts 40
-    det_n     MTURN    nfet_01v8_lvt    2     0.5   1   PM     MIRN   VSS    VSS    contacts 40
-    det_n     MPDIODE  pfet_01v8        2     0.5   1   PM     PM     VDD    VDD    contacts 40
-    det_n     MPULL    pfet_01v8        2     0.5   2   Z      PM     VDD    VDD    contacts 40
-    det_n     MPDZ     nfet_01v8        0.42  0.15  1   Z      PD     VSS    VSS    contacts 40
-    det_n     MINV1N   nfet_01v8        0.42  0.15  1   N1     Z      VSS    VSS    contacts 40
-    det_n     MINV1P   pfet_01v8        1.68  0.15  1   N1     Z      VDD    VDD    contacts 40
-    det_n     MINV2P   pfet_01v8        0.84  0.15  1   N2     N1     VDD    VDD    contacts 40
-    det_n     MFIREP   pfet_01v8        4     0.15  1   FIRE   N1     VDD    VDD
-    det_n     MFIREBP  pfet_01v8        4     0.15  1   FIRE_B N2     VDD    VDD
-    det_n     MINV2N   nfet_01v8        0.42  0.15  1   N2     N1     VSS    VSS    contacts 40
-    det_n     MFIREN   nfet_01v8        2     0.15  1   FIRE   N1     VSS    VSS
+    det_p     MPDTAIL  nfet_01v8        0.42  0.15  1   TAIL   PD     VSS    VSS    swap contacts 40
     det_n     MFIREBN  nfet_01v8        2     0.15  1   FIRE_B N2     VSS    VSS
+    det_n     MFIREN   nfet_01v8        2     0.15  1   FIRE   N1     VSS    VSS
+    det_n     MINV2N   nfet_01v8        0.42  0.15  1   N2     N1     VSS    VSS    contacts 40
+    det_n     MINV1N   nfet_01v8        0.42  0.15  1   N1     Z      VSS    VSS    contacts 40
+    det_n     MPDZ     nfet_01v8        0.42  0.15  1   Z      PD     VSS    VSS    contacts 40
+    det_n     MSINK    nfet_01v8_lvt    1.5   0.5   2   Z      MIRP   VSS    VSS    contacts 40
+    det_n     MTURN    nfet_01v8_lvt    2     0.5   1   PM     MIRN   VSS    VSS    contacts 40
+    det_n     MDIODEN  nfet_01v8_lvt    2     0.5   1   MIRN   MIRN   VSS    VSS    contacts 40
+    det_n     MDIODEP  nfet_01v8_lvt    1.5   0.5   1   MIRP   MIRP   VSS    VSS    contacts 40
 }
 
 set ports(slew_boost) {VDD VSS MILLER OUT UP UP_B DN DN_B PBU PBD NBU NBD}
@@ -771,10 +772,11 @@ for {set i 0} {$i <= $count} {incr i} {
 # LOCAL NETS
 # A local net is a metal3 strap in a band above a row (or between two
 # rows that face each other), reached by a metal2 riser from each
-# terminal (a gate through a via1 on its bar). Each riser takes the
-# first place of its terminal that keeps 0.5 um from the risers of other
-# nets. Straps whose spans overlap take different levels of the band,
-# with 1.5 um kept between straps on one level. Returns the top level.
+# terminal (a gate through a via1 on its bar). Straps whose spans
+# overlap take different levels of the band, with 1.5 um kept between
+# straps on one level, and each riser takes the first place of its
+# terminal that keeps 0.5 um from the risers of other nets. Returns the
+# top level.
 set band_gap 1.0
 set level_pitch 1.0
 
@@ -789,51 +791,95 @@ proc local_band {band_rows base} {
                 foreach terminal {gate odd} net [list $gate $odd] {
                     if {$net ni $local_nets} { continue }
                     lappend local_terminals($net) [list $name $terminal]
-                    lappend wanted [list $net $name $terminal [planned_places $item $left $room $terminal]]
+                    lappend wanted [list $net $name $terminal [planned_places $item $left $room $terminal] $row]
                 }
             }
         }
     }
-    # Terminals with the fewest places choose first
-    set spans {}
+    if {[llength $wanted] == 0} { return [expr {$base - $level_pitch}] }
+
+    # Terminals with the fewest places choose first, 0.5 um from the
+    # risers of other nets on their own row
     set taken {}
     foreach want [lsort -command {apply {{a b} {expr {[llength [lindex $a 3]] - [llength [lindex $b 3]]}}}} $wanted] {
-        lassign $want net name terminal places
+        lassign $want net name terminal places row
         set x {}
         foreach place $places {
             set clear 1
             foreach other $taken {
-                if {[lindex $other 1] ne $net && abs([lindex $other 0] - $place) < 0.5} { set clear 0 }
+                lassign $other other_x other_net other_row
+                if {$other_net ne $net && $other_row == $row && abs($other_x - $place) < 0.5} { set clear 0 }
             }
             if {$clear} { set x $place; break }
         }
         if {$x eq {}} { error "layout: no clear riser for $name $terminal ($net)" }
-        lappend taken [list $x $net]
+        lappend taken [list $x $net $row]
         set riser_x($name,$terminal) $x
+    }
+
+    # Where risers from the two rows come closer than that, the net of
+    # the upper row must take a higher level than that of the lower row.
+    set spans {}
+    set below {}
+    foreach riser $taken {
+        lassign $riser x net row
         if {[dict exists $spans $net]} {
             lassign [dict get $spans $net] low high
             dict set spans $net [list [expr {min($low,$x)}] [expr {max($high,$x)}]]
         } else {
             dict set spans $net [list $x $x]
+            dict set below $net {}
+        }
+        foreach other $taken {
+            lassign $other other_x other_net other_row
+            if {$other_net ne $net && $other_row < $row && abs($other_x - $x) < 0.5} {
+                dict lappend below $net $other_net
+            }
         }
     }
-    if {[dict size $spans] == 0} { return [expr {$base - $level_pitch}] }
-    set ends {}
-    set order [lsort -real -index 1 [lmap net [dict keys $spans] {list $net [lindex [dict get $spans $net] 0]}]]
-    foreach pair $order {
-        set net [lindex $pair 0]
-        lassign [dict get $spans $net] low high
-        set level 0
-        while {$level < [llength $ends] && [lindex $ends $level] > $low - 1.5} { incr level }
-        if {$level == [llength $ends]} { lappend ends $high } else { lset ends $level $high }
-        set strap_y($net) [expr {$base + $level*$level_pitch}]
+
+    # Levels from the lowest, each net over the nets it must clear and
+    # 1.5 um from the straps on its level
+    set levels {}
+    set placed_straps {}
+    set waiting [lsort -real -index 1 [lmap net [dict keys $spans] {list $net [lindex [dict get $spans $net] 0]}]]
+    while {[llength $waiting]} {
+        set progress 0
+        foreach pair $waiting {
+            set net [lindex $pair 0]
+            set ready 1
+            set level 0
+            foreach other [dict get $below $net] {
+                if {![dict exists $levels $other]} { set ready 0; break }
+                set level [expr {max($level, [dict get $levels $other] + 1)}]
+            }
+            if {!$ready} { continue }
+            lassign [dict get $spans $net] low high
+            while 1 {
+                set clear 1
+                foreach strap $placed_straps {
+                    lassign $strap other_level other_low other_high
+                    if {$other_level == $level && $low < $other_high + 1.5 && $high > $other_low - 1.5} { set clear 0 }
+                }
+                if {$clear} { break }
+                incr level
+            }
+            dict set levels $net $level
+            lappend placed_straps [list $level $low $high]
+            set strap_y($net) [expr {$base + $level*$level_pitch}]
+            set waiting [lsearch -all -inline -not -index 0 $waiting $net]
+            set progress 1
+            break
+        }
+        if {!$progress} { error "layout: risers of [lmap pair $waiting {lindex $pair 0}] cross each other in the band" }
     }
-    return [expr {$base + ([llength $ends]-1)*$level_pitch}]
+    return [expr {$base + [tcl::mathfunc::max {*}[dict values $levels]]*$level_pitch}]
 }
 
 # TRACK SHARING
 # Every terminal is reached within 1.6 um of its piece, and a spine is
-# kept within the spans of the net in the two channels that it joins,
+# kept within 4 um of the spans of the net in the two channels that it
+# joins,
 # so the span that a net can take in a channel is known from the plan:
 # its own terminals there and those in the channels that it is joined
 # to. The supplies keep whole tracks.
@@ -869,6 +915,7 @@ for {set i 0} {$i < $count} {incr i} {
 # passives' channel, may find its place far from the terminals, so the
 # net keeps whole tracks in the two channels that it joins.
 set spine_reach 2
+set spine_slack 4.0
 set passive_nets {}
 foreach item $passive_row {
     lassign $item name kind w l nf gate odd even body
@@ -896,7 +943,7 @@ foreach net [lsort -unique [concat [lmap key [array names predicted] {lindex $ke
             lassign $predicted([list ch$neighbour $net]) a b
             set span [list [expr {min([lindex $span 0],$a)}] [expr {max([lindex $span 1],$b)}]]
         }
-        set shared([list ch$i $net]) $span
+        set shared([list ch$i $net]) [list [expr {[lindex $span 0] - $spine_slack}] [expr {[lindex $span 1] + $spine_slack}]]
     }
 }
 
@@ -1066,7 +1113,7 @@ foreach net $local_nets {
 # where spines that do not overlap share a place, and the supplies to
 # the right.
 proc local_spine {net used} {
-    global spans right predicted
+    global spans right predicted spine_slack
     set xs {}
     set ys {}
     foreach channel $used {
@@ -1089,17 +1136,52 @@ proc local_spine {net used} {
     if {$net in {VDD VSS} || [long_spine $net $below $above]} {
         set first 0
         set last [expr {$right - 1.0}]
+    } else {
+        set first [expr {$first - $spine_slack}]
+        set last [expr {$last + $spine_slack}]
     }
-    for {set step 0} {$step < 150} {incr step} {
-        foreach sign {1 -1} {
-            set x [expr {round(($centre + $sign*$step*0.4)*100)/100.0}]
-            if {$x > max(0, $first) && $x < min($right - 1.0, $last) && [clear_of_jogs $x $low $high]} {
+    # Within the planned span first, then anywhere that the net's tracks
+    # can be drawn out to without meeting the nets that share them
+    foreach pass {planned open} {
+        for {set step 0} {$step < 300} {incr step} {
+            foreach sign {1 -1} {
+                set x [expr {round(($centre + $sign*$step*0.4)*100)/100.0}]
+                if {$x <= 0 || $x >= $right - 1.0 || ![clear_of_jogs $x $low $high]} { continue }
+                if {$pass eq "planned" && ($x <= $first || $x >= $last)} { continue }
+                if {$pass eq "open" && !([track_room $used $net $x])} { continue }
                 spine $net $x $used
                 return 1
             }
         }
     }
     return 0
+}
+
+# Whether the net's tracks in the channels can reach x clear of the
+# other nets on the same tracks
+proc track_room {used net x} {
+    global track_index shared spans
+    foreach channel $used {
+        lassign $spans([list $channel $net]) low high
+        set low [expr {min($low, $x)}]
+        set high [expr {max($high, $x)}]
+        set index $track_index([list $channel $net])
+        foreach key [array names track_index [list $channel *]] {
+            set other [lindex $key 1]
+            if {$other eq $net || $track_index($key) != $index} { continue }
+            set extent {}
+            if {[info exists shared($key)]} { set extent $shared($key) }
+            if {[info exists spans($key)]} {
+                lassign $spans($key) a b
+                if {$extent eq {}} { set extent [list $a $b] }
+                set extent [list [expr {min([lindex $extent 0],$a)}] [expr {max([lindex $extent 1],$b)}]]
+            }
+            if {$extent eq {}} { continue }
+            lassign $extent other_low other_high
+            if {$low < $other_high + 1.0 && $high > $other_low - 1.0} { return 0 }
+        }
+    }
+    return 1
 }
 
 set edge_spines {}
