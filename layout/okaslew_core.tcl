@@ -512,6 +512,12 @@ set slow_nets(ota) {}
 set slow_nets(slew_detector) {MIRP MIRN PM Z N1 N2}
 set slow_nets(slew_boost) {}
 
+# Slow inner nets that keep a channel track. Each takes the lowest track
+# of its channel, with the supplies next to it.
+set quiet_nets(ota) {}
+set quiet_nets(slew_detector) {TAIL}
+set quiet_nets(slew_boost) {}
+
 # INSTANCES
 # As in spice/okaslew_core.spice. A leaf's inner net takes the name
 # INSTANCE_net in the layout and so in the extracted netlist. A mirrored
@@ -525,10 +531,11 @@ set core_rows {det_n det_p pair_lo pair_hi n_mirror n_out n_boost_1 n_boost_2 \
 set flipped_rows {det_p}
 set pieces {}
 set local_nets {}
+set quiet {}
 set mirrored {}
 
 proc instance {leaf name nets {order forward}} {
-    global ports tables slow_nets pieces local_nets mirrored
+    global ports tables slow_nets quiet_nets pieces local_nets quiet mirrored
     set own {}
     set map [dict create]
     foreach port $ports($leaf) net $nets { dict set map $port $net }
@@ -561,6 +568,7 @@ proc instance {leaf name nets {order forward}} {
     }
     lappend pieces {*}$own
     foreach net $slow_nets($leaf) { lappend local_nets ${name}_[string tolower $net] }
+    foreach net $quiet_nets($leaf) { lappend quiet ${name}_[string tolower $net] }
 }
 
 instance ota xota {VDD VSS INP INN OUT X SX SD MILLER PTAIL PFOLD NCAS PLOAD2 PD PDB}
@@ -763,10 +771,16 @@ foreach item $passive_row {
 for {set i 0} {$i <= $count} {incr i} {
     set below [lsort -unique $from_below($i)]
     set above [lsort -unique $from_above($i)]
+    set order {}
+    foreach net $below { if {$net ni $above} { lappend order $net } }
+    foreach net $below { if {$net in $above} { lappend order $net } }
+    foreach net $above { if {$net ni $below} { lappend order $net } }
     set channel_nets($i) {}
-    foreach net $below { if {$net ni $above} { lappend channel_nets($i) $net } }
-    foreach net $below { if {$net in $above} { lappend channel_nets($i) $net } }
-    foreach net $above { if {$net ni $below} { lappend channel_nets($i) $net } }
+    foreach net $order { if {$net in $quiet} { lappend channel_nets($i) $net } }
+    if {[llength $channel_nets($i)]} {
+        foreach net {VDD VSS} { if {$net in $order} { lappend channel_nets($i) $net } }
+    }
+    foreach net $order { if {$net ni $channel_nets($i)} { lappend channel_nets($i) $net } }
 }
 
 # LOCAL NETS
