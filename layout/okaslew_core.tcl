@@ -461,25 +461,25 @@ set tables(slew_detector) {
     # each over the nfets it meets across the band
     det_p     MFIREBP  pfet_01v8        4     0.15  1   FIRE_B N2     VDD    VDD
     det_p     MFIREP   pfet_01v8        4     0.15  1   FIRE   N1     VDD    VDD
-    det_p     MINV2P   pfet_01v8        0.84  0.15  1   N2     N1     VDD    VDD    contacts 40
-    det_p     MINV1P   pfet_01v8        1.68  0.15  1   N1     Z      VDD    VDD    contacts 40
-    det_p     MPULL    pfet_01v8        2     0.5   2   Z      PM     VDD    VDD    contacts 40
-    det_p     MPDIODE  pfet_01v8        2     0.5   1   PM     PM     VDD    VDD    contacts 40
-    det_p     MINP     pfet_01v8_lvt    3.75  0.35  4   MIRP   INP    TAIL   VDD    contacts 40
-    det_p     MINN     pfet_01v8_lvt    3.25  0.52  3   MIRN   INN    TAIL   VDD    contacts 40
-    det_p     MINN     pfet_01v8_lvt    3.25  0.52  3   MIRN   INN    TAIL   VDD    contacts 40
-    det_p     MINP     pfet_01v8_lvt    3.75  0.35  4   MIRP   INP    TAIL   VDD    contacts 40
-    det_p     MTAIL    pfet_01v8        3.33  1     6   TAIL   PDET   VDD    VDD    swap contacts 40
-    det_p     MPDTAIL  nfet_01v8        0.42  0.15  1   TAIL   PD     VSS    VSS    swap contacts 40
+    det_p     MINV2P   pfet_01v8        0.84  0.15  1   N2     N1     VDD    VDD    contacts 20
+    det_p     MINV1P   pfet_01v8        1.68  0.15  1   N1     Z      VDD    VDD    contacts 20
+    det_p     MPULL    pfet_01v8        2     0.5   2   Z      PM     VDD    VDD    contacts 20
+    det_p     MPDIODE  pfet_01v8        2     0.5   1   PM     PM     VDD    VDD    contacts 20
+    det_p     MINP     pfet_01v8_lvt    3.75  0.35  4   MIRP   INP    TAIL   VDD    contacts 20
+    det_p     MINN     pfet_01v8_lvt    3.25  0.52  3   MIRN   INN    TAIL   VDD    contacts 20
+    det_p     MINN     pfet_01v8_lvt    3.25  0.52  3   MIRN   INN    TAIL   VDD    contacts 20
+    det_p     MINP     pfet_01v8_lvt    3.75  0.35  4   MIRP   INP    TAIL   VDD    contacts 20
+    det_p     MTAIL    pfet_01v8        3.33  1     6   TAIL   PDET   VDD    VDD    swap contacts 20
+    det_p     MPDTAIL  nfet_01v8        0.42  0.15  1   TAIL   PD     VSS    VSS    swap contacts 20
     det_n     MFIREBN  nfet_01v8        2     0.15  1   FIRE_B N2     VSS    VSS
     det_n     MFIREN   nfet_01v8        2     0.15  1   FIRE   N1     VSS    VSS
-    det_n     MINV2N   nfet_01v8        0.42  0.15  1   N2     N1     VSS    VSS    contacts 40
-    det_n     MINV1N   nfet_01v8        0.42  0.15  1   N1     Z      VSS    VSS    contacts 40
-    det_n     MPDZ     nfet_01v8        0.42  0.15  1   Z      PD     VSS    VSS    contacts 40
-    det_n     MSINK    nfet_01v8_lvt    1.5   0.5   2   Z      MIRP   VSS    VSS    contacts 40
-    det_n     MTURN    nfet_01v8_lvt    2     0.5   1   PM     MIRN   VSS    VSS    contacts 40
-    det_n     MDIODEN  nfet_01v8_lvt    2     0.5   1   MIRN   MIRN   VSS    VSS    contacts 40
-    det_n     MDIODEP  nfet_01v8_lvt    1.5   0.5   1   MIRP   MIRP   VSS    VSS    contacts 40
+    det_n     MINV2N   nfet_01v8        0.42  0.15  1   N2     N1     VSS    VSS    contacts 20
+    det_n     MINV1N   nfet_01v8        0.42  0.15  1   N1     Z      VSS    VSS    contacts 20
+    det_n     MPDZ     nfet_01v8        0.42  0.15  1   Z      PD     VSS    VSS    contacts 20
+    det_n     MSINK    nfet_01v8_lvt    1.5   0.5   2   Z      MIRP   VSS    VSS    contacts 20
+    det_n     MTURN    nfet_01v8_lvt    2     0.5   1   PM     MIRN   VSS    VSS    contacts 20
+    det_n     MDIODEN  nfet_01v8_lvt    2     0.5   1   MIRN   MIRN   VSS    VSS    contacts 20
+    det_n     MDIODEP  nfet_01v8_lvt    1.5   0.5   1   MIRP   MIRP   VSS    VSS    contacts 20
 }
 
 set ports(slew_boost) {VDD VSS MILLER OUT UP UP_B DN DN_B PBU PBD NBU NBD}
