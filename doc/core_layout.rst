@@ -27,8 +27,10 @@ in two options:
   drain on the other, which keeps the detectors' TAIL with the pair's
   sources.
 - ``contacts N`` contacts the diffusion over N percent of the finger
-  width. The detectors' pieces use 40, which cut the coupling between
-  the drain and source strips of a finger by about 40%.
+  width. The detectors' pieces use 20, which cut the coupling between
+  drain and source on a piece of the detector's pair from 0.96 to
+  0.42 fF. The diffusion left uncontacted adds series resistance that
+  is negligible at their few microamps.
 
 ``DUMMY`` pieces are not in the schematic (LVS drops them, all four
 terminals being on VDD). Capacitors and Rz go on the ``passives`` row,
@@ -45,7 +47,8 @@ To add a device:
    schematic's.
 #. A new inner net of the detector that moves on a few microamps goes
    into ``slow_nets(slew_detector)``. Its terminals must then be gates or
-   drains of the two detector rows.
+   drains of the two detector rows. A slow net on a source, such as
+   TAIL, goes into ``quiet_nets`` instead.
 #. Run ``make layout`` and read the row widths at the end of
    ``build/layout/magic.log``. Rows are balanced to about 97 um, so a
    row that grows well past that should give a piece to a narrower one.
@@ -64,9 +67,12 @@ Floorplan
 
    * - Row (from the bottom)
      - Pieces
-   * - ``det_n``, ``det_p``
-     - both detectors side by side, nfets and inverters below, the pairs
-       and tail sources above, flipped
+   * - ``det_n``
+     - the nfets of both detectors side by side (output drivers,
+       inverters, turn-round, loads)
+   * - ``det_p`` (flipped)
+     - their pfets over the nfets they meet (output drivers, inverters,
+       turn-round), then the pairs, tail sources and power-down switches
    * - ``pair_lo``, ``pair_hi``
      - input pair with dummies, tail source, fold sources, decaps of NBU,
        NBD and PBD
@@ -85,18 +91,20 @@ Floorplan
      - Rz, Cc and the four kick-cancel capacitors
 
 A ring of tap surrounds each run of neighbouring pieces of one well,
-with metal1 along the edge where the body is reached. The diffusion
-columns carry none of the kit's metal1 strips, and one contact at the
-middle of each takes it up to its metal2 bar, which halved the coupling
-between the drain and source of a finger (1.97 to 0.96 fF on a piece of
-the detector's pair). Pieces in a ring
+with metal1 along the edge where the body is reached. Pieces in a ring
 are 2 um apart (1.2 um on ``det_p``), which leaves room for the gate
-jogs. A row faces up (gates and drains to the channel above, sources and
+jogs. The diffusion columns carry none of the kit's metal1 strips, and
+one contact at the middle of each takes it up to its metal2 bar, which
+halved the coupling between drain and source (1.97 to 0.96 fF on a
+piece of the detector's pair). A row faces up (gates and drains to the channel above, sources and
 bodies below). ``det_p`` is flipped and faces ``det_n`` across a band of
 local straps, with no channel between them, and the two rows send all
 their other nets away from the band over their own pieces. Every local
 net is a metal3 strap in the band, reached by a metal2 riser from each
-terminal, and straps whose spans overlap take different levels.
+terminal, and straps whose spans overlap take different levels. Where
+risers from the two rows come closer than 0.5 um, the strap of the
+upper row's net takes the higher level, so that the two risers never
+meet.
 
 Before any row is drawn, the pieces are placed along their rows in x,
 so that the band and the channels can be laid out from both sides. A
@@ -104,8 +112,12 @@ channel gives a net a track shared with other nets whose planned spans
 lie 1 um apart. A spine is kept within the net's spans in the two
 channels it joins, which makes those spans known before the spine is
 drawn, except for a spine that crosses more than one row or reaches the
-passives. Such a net keeps whole tracks in those two channels. Tracks
-are 0.4 um wide on a 0.9 um pitch. The supplies run on two spines at
+passives. Such a net keeps whole tracks in those two channels. A spine
+that finds no clear place within 4 um of its planned span goes further
+out where the net's tracks can be drawn out without meeting the nets
+that share them, which the detectors' outputs need. Tracks are 0.4 um
+wide on a 0.9 um pitch. A detector's TAIL takes the lowest track of its
+channel with the supplies beside it. The supplies run on two spines at
 the right edge.
 
 Matching
@@ -114,10 +126,15 @@ Matching
 The input pair is A B B A over B A A B with a dummy at each end, in
 pieces of four fingers on ``pair_lo`` and three on ``pair_hi`` (each
 side 14 fingers of 7.14 um), so both devices share one centre in x and
-in y. SX and SD have the same drain columns. The merged devices of the
-extracted netlist have equal drain areas (ad 1.035 um2 and pd 7.43 um a
-finger on both) and SX and SD carry 37.2 and 33.7 fF of wiring. The
-mirror, the cascodes and the fold sources are each interleaved X D D X.
+in y. SX and SD have the same drain columns, 16.57 um2 and 118.9 um of
+drain on each side in the extraction. The merged devices of the
+extracted netlist carry the same drain area on both (1.035 um2 and
+7.43 um a finger), and SX and SD carry 34.8 and 32.1 fF of wiring.
+Each three-finger piece has its outer drain column alone, and Magic
+gives a merged device the area of the finger it lists first, so a
+change to the pair should be checked for equal ``ad`` and ``pd`` again.
+The mirror, the cascodes and the fold sources are each interleaved
+X D D X.
 Each detector's pair is A B B A (short L, long L), its loads straight
 below it across the band, and the falling detector is the rising one
 mirrored, placed on its right.
@@ -126,7 +143,7 @@ Results
 -------
 
 ``signoff run signoff/okaslew_core.toml -j 2`` passes on the sources
-of commit 410e5f0:
+of commit ee6540c:
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +151,7 @@ of commit 410e5f0:
    * - Check
      - Result
    * - area
-     - 19,838 um2 (101.2 by 196.1 um), against 32,659 um2
+     - 19,757 um2 (99.4 by 198.7 um), against 32,659 um2
    * - DRC (KLayout deck, Magic's rules)
      - 0 errors
    * - LVS
@@ -145,7 +162,7 @@ of commit 410e5f0:
      - 76.5 (tt), 82.3 (ss_cold), 78.9 (ss_hot), 70.0 (ff_hot), 79.5 deg
        (fs_hot)
    * - wiring
-     - 1,918.7 fF, against 2,208.8 fF
+     - 1,880.6 fF, against 2,208.8 fF
 
 The detectors' slow nets, read from the extracted netlist (sum of all
 capacitors on the net), with the same nets of the previous drawing. The
@@ -161,46 +178,49 @@ between them, extracted from the pieces alone.
      - Previous (fF)
      - Floor (fF)
    * - MIRP
-     - 8.5
-     - 8.5
+     - 6.8
+     - 7.6
      - 16.5
-     - 4.3
+     - 3.8
    * - MIRN
-     - 7.1
-     - 6.2
+     - 5.2
+     - 5.5
      - 14.2
-     - 3.7
+     - 3.3
    * - PM
-     - 6.2
-     - 4.9
+     - 3.8
+     - 4.5
      - 8.7
-     - 2.5
+     - 2.4
    * - Z
-     - 8.5
-     - 7.3
+     - 4.5
+     - 5.3
      - 10.6 to 10.8
-     - 2.6
+     - 2.5
    * - N1
-     - 8.5
-     - 8.5
+     - 5.9
+     - 6.6
      - 11.3 to 11.4
      - 3.5
    * - N2
-     - 5.8
-     - 5.8
+     - 4.3
+     - 4.6
      - 7.4
      - 2.2
    * - TAIL
-     - 17.7
-     - 18.6
+     - 15.5
+     - 14.2
      - 27 to 30
-     - 8.1
+     - 7.0
 
-Only the falling detector's PM is under the 5 fF aimed at. The floor
-takes most of that budget on MIRP, MIRN and N1, and more than all of it
-on TAIL, whose pair sources and tail source alone carry 8 fF. Less would
-need a pair drawn finger by finger with shared source columns, which
-the kit's generator does not draw.
+PM, Z and N2 of the rising detector and PM and N2 of the falling one
+are under the 5 fF aimed at, and the wiring between the pieces (the
+total less the floor) is 1.4 to 3.8 fF on every net but TAIL. The floor
+takes most of the budget on MIRP, MIRN and N1, and more than all of it
+on TAIL, whose pair sources and tail source alone carry 7 fF. MIRP's
+strap must span the pair, its two pieces being the outer ones of
+A B B A. Less would need a pair drawn finger by finger with shared
+source columns, which the kit's generator does not draw.
 
 ``signoff sim signoff/okaslew.toml`` at tt on the extracted core, against
 the previous drawing:
@@ -212,13 +232,13 @@ the previous drawing:
      - Now
      - Previous
    * - settle_ns
-     - 79.23
+     - 79.77
      - 86.24
    * - overshoot_rise_mv
-     - 109
+     - 5.4
      - 133
    * - overshoot_fall_mv
-     - 6.5
+     - 0.9
      - 40.7
    * - pm_deg
      - 76.5
@@ -253,6 +273,8 @@ Each step was checked with ``signoff run signoff/okaslew_core.toml
      - 19,943
    * - second-stage load in two pieces, its row under the passives
      - 19,838
+   * - detector pfets all on the flipped row over their nfets
+     - 19,757
 
 Failures met on the way
 -----------------------
@@ -284,8 +306,17 @@ Failures met on the way
   stopped the build, the band having no clear riser for one pair piece.
   Terminals with the fewest places now choose first, and a drain riser
   may leave its bar anywhere over its piece.
-- Other orders of the detector's lower row changed its slow nets by
-  about 1 fF up or down, none lower on all of them.
+- With the detector pfets on ``det_n`` beside the nfets (the row before
+  the last step), the slow nets carried 5.0 to 8.5 fF and TAIL 18 fF,
+  and three other orders of that row moved them by about 1 fF either
+  way. Moving every detector pfet to ``det_p`` over its nfet brought
+  them to the figures above. With only the output pfets kept on
+  ``det_n``, Z and N1 came out 1.5 to 2 fF higher.
+- The detectors' outputs then leave from both rows, and their spines
+  found no clear place through the band within their planned spans,
+  hence the wider search. Their tracks ran beside TAIL and gave it
+  2.4 fF from UP_B, which the lowest track with the supplies beside it
+  took away.
 - Magic's own extraction keeps every finger of the boost banks apart,
   and the settle bench then took 75 s against 5 s on the schematic.
   ``layout/extract.tcl`` extracts the same layout with parallel fingers

@@ -95,8 +95,8 @@ proc columns {x l nf} {
 # A flipped piece has its odd bar below and its even bar above, and is
 # reached on its lower gate bar. The gate is reached on the right.
 # The diffusion columns are left without the kit's metal1 strips and
-# taken up through one contact at their middle: the strips of drain and
-# source side by side gave 0.5 fF a finger of 3.75 um.
+# taken up through one contact at their middle, because the strips of
+# drain and source side by side doubled the coupling between them.
 proc device {name kind w l nf left bottom room {extra {}} {flip 0}} {
     global devices
     box 0 0 0 0
