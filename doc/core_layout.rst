@@ -244,6 +244,33 @@ the previous drawing:
      - 76.5
      - 73.4
 
+The settle bench was also run at the two corners where the previous
+drawing overshot most, on both drawings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - settle_ns
+     - overshoot_rise_mv
+     - overshoot_fall_mv
+   * - fs_hot, now
+     - 123.1
+     - 2.2
+     - 99
+   * - fs_hot, previous
+     - 122.1
+     - 79
+     - 182
+   * - ss_hot, now
+     - 111.4
+     - 62
+     - 0.8
+   * - ss_hot, previous
+     - 113.7
+     - 146
+     - 47
+
 Steps of the redraw
 -------------------
 
