@@ -813,18 +813,22 @@ proc local_band {band_rows base} {
     if {[llength $wanted] == 0} { return [expr {$base - $level_pitch}] }
 
     # Terminals with the fewest places choose first, 0.5 um from the
-    # risers of other nets on their own row
+    # risers of other nets on both rows where they can, else on their own
     set taken {}
     foreach want [lsort -command {apply {{a b} {expr {[llength [lindex $a 3]] - [llength [lindex $b 3]]}}}} $wanted] {
         lassign $want net name terminal places row
         set x {}
-        foreach place $places {
-            set clear 1
-            foreach other $taken {
-                lassign $other other_x other_net other_row
-                if {$other_net ne $net && $other_row == $row && abs($other_x - $place) < 0.5} { set clear 0 }
+        foreach rows_kept {both own} {
+            foreach place $places {
+                set clear 1
+                foreach other $taken {
+                    lassign $other other_x other_net other_row
+                    if {$other_net eq $net || abs($other_x - $place) >= 0.5} { continue }
+                    if {$rows_kept eq "both" || $other_row == $row} { set clear 0 }
+                }
+                if {$clear} { set x $place; break }
             }
-            if {$clear} { set x $place; break }
+            if {$x ne {}} { break }
         }
         if {$x eq {}} { error "layout: no clear riser for $name $terminal ($net)" }
         lappend taken [list $x $net $row]
