@@ -143,7 +143,7 @@ Results
 -------
 
 ``signoff run signoff/okaslew_core.toml -j 2`` passes on the sources
-of commit ee6540c:
+of commit d56a187:
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +151,7 @@ of commit ee6540c:
    * - Check
      - Result
    * - area
-     - 19,757 um2 (99.4 by 198.7 um), against 32,659 um2
+     - 19,657 um2 (99.4 by 197.7 um), against 32,659 um2
    * - DRC (KLayout deck, Magic's rules)
      - 0 errors
    * - LVS
@@ -162,7 +162,7 @@ of commit ee6540c:
      - 76.5 (tt), 82.3 (ss_cold), 78.9 (ss_hot), 70.0 (ff_hot), 79.5 deg
        (fs_hot)
    * - wiring
-     - 1,880.6 fF, against 2,208.8 fF
+     - 1,880.2 fF, against 2,208.8 fF
 
 The detectors' slow nets, read from the extracted netlist (sum of all
 capacitors on the net), with the same nets of the previous drawing. The
@@ -179,43 +179,43 @@ between them, extracted from the pieces alone.
      - Floor (fF)
    * - MIRP
      - 6.8
-     - 7.6
+     - 7.1
      - 16.5
      - 3.8
    * - MIRN
-     - 5.2
+     - 5.0
      - 5.5
      - 14.2
      - 3.3
    * - PM
-     - 3.8
-     - 4.5
+     - 4.2
+     - 4.4
      - 8.7
      - 2.4
    * - Z
-     - 4.5
-     - 5.3
+     - 4.9
+     - 5.4
      - 10.6 to 10.8
      - 2.5
    * - N1
-     - 5.9
-     - 6.6
+     - 5.7
+     - 6.3
      - 11.3 to 11.4
      - 3.5
    * - N2
+     - 4.1
      - 4.3
-     - 4.6
      - 7.4
      - 2.2
    * - TAIL
      - 15.5
-     - 14.2
+     - 14.3
      - 27 to 30
      - 7.0
 
 PM, Z and N2 of the rising detector and PM and N2 of the falling one
 are under the 5 fF aimed at, and the wiring between the pieces (the
-total less the floor) is 1.4 to 3.8 fF on every net but TAIL. The floor
+total less the floor) is 1.7 to 3.3 fF on every net but TAIL. The floor
 takes most of the budget on MIRP, MIRN and N1, and more than all of it
 on TAIL, whose pair sources and tail source alone carry 7 fF. MIRP's
 strap must span the pair, its two pieces being the outer ones of
@@ -232,13 +232,13 @@ the previous drawing:
      - Now
      - Previous
    * - settle_ns
-     - 79.77
+     - 79.38
      - 86.24
    * - overshoot_rise_mv
-     - 5.4
+     - 17.4
      - 133
    * - overshoot_fall_mv
-     - 0.9
+     - 0.8
      - 40.7
    * - pm_deg
      - 76.5
@@ -255,21 +255,25 @@ drawing overshot most, on both drawings:
      - overshoot_rise_mv
      - overshoot_fall_mv
    * - fs_hot, now
-     - 123.1
-     - 2.2
-     - 99
+     - 123.0
+     - 3.1
+     - 105
    * - fs_hot, previous
      - 122.1
      - 79
      - 182
    * - ss_hot, now
-     - 111.4
-     - 62
+     - 110.9
+     - 36
      - 0.8
    * - ss_hot, previous
      - 113.7
      - 146
      - 47
+
+The rising overshoot moves a lot with small changes of the detectors'
+wiring. The step before the last one gave 5.4 mV at tt and 62 mV at
+ss_hot, with its slow nets 0.1 to 0.5 fF higher.
 
 Steps of the redraw
 -------------------
@@ -302,6 +306,8 @@ Each step was checked with ``signoff run signoff/okaslew_core.toml
      - 19,838
    * - detector pfets all on the flipped row over their nfets
      - 19,757
+   * - band risers clear of both rows where they can
+     - 19,657
 
 Failures met on the way
 -----------------------
@@ -344,6 +350,12 @@ Failures met on the way
   hence the wider search. Their tracks ran beside TAIL and gave it
   2.4 fF from UP_B, which the lowest track with the supplies beside it
   took away.
+- Six devices added to the tables as a trial (a tail decap, a load
+  cascode, two detector devices and two boost devices) first stopped
+  the build, three of the falling detector's band nets each having to
+  lie above another. Risers now keep clear of both rows where they can,
+  which leaves few nets ordered, and the trial builds with zero DRC
+  errors.
 - Magic's own extraction keeps every finger of the boost banks apart,
   and the settle bench then took 75 s against 5 s on the schematic.
   ``layout/extract.tcl`` extracts the same layout with parallel fingers
