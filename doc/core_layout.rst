@@ -273,7 +273,7 @@ drawing overshot most, on both drawings:
 
 The rising overshoot moves a lot with small changes of the detectors'
 wiring. The step before the last one gave 5.4 mV at tt and 62 mV at
-ss_hot, with its slow nets 0.1 to 0.5 fF higher.
+ss_hot, with its slow nets within 0.4 fF of these.
 
 Steps of the redraw
 -------------------
