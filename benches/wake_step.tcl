@@ -1,8 +1,8 @@
 source [file join [file dirname [info script]] measure.tcl]
 
-# One step after a wake. edge is the step's direction, rise or fall; the
-# other edge's detector must stay quiet from the step to the switch
-# opening.
+# Settling of the step that follows a wake, in the direction edge (rise
+# or fall). Firings are counted on the other edge's detector from the
+# step to the switch opening.
 proc wake_step_case {table edge} {
     if {$edge ni {rise fall}} {
         error "wake_step: edge '$edge' is not rise or fall"
