@@ -416,7 +416,9 @@ proc model::fit_wake {table column from to {base ""} {sign 1}} {
     set smooth [running_mean $time $current 5e-9]
     lassign [measure::extremes $time $pd $from $to] pd_low pd_high
     set release [measure::first_crossing $time $pd [expr {0.5 * ($pd_low + $pd_high)}] fall $from]
-    set asleep [expr {$base eq "" ? [measure::value_at $time $current $release] : $sign * $base}]
+    # Asleep is read 10 ns before the PD edge, because the edge itself
+    # kicks the held currents.
+    set asleep [expr {$base eq "" ? [measure::value_at $time $current [expr {$release - 10e-9}]] : $sign * $base}]
     set awake [measure::mean $time $current [expr {$to - 50e-9}] $to]
     set swing [expr {$awake - $asleep}]
     if {$swing <= 0} {

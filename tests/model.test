@@ -281,6 +281,21 @@ test wake-from-edge {a current rising from the PD edge gets a zero threshold and
         [near [expr {0.5 / [dict get $fit rate]}] $t50 0.02]
 } -result {0.0 1 1}
 
+proc wake_kicked_table {rate on final kick} {
+    set table [wake_table $rate $on $final]
+    set current {}
+    foreach t [dict get $table time] i [dict get $table iout] {
+        lappend current [expr {$t >= 99e-9 && $t < 103e-9 ? $i + $kick : $i}]
+    }
+    dict set table iout $current
+    return $table
+}
+
+test wake-edge-kick {a kick at the PD edge does not move the asleep level} -body {
+    set fit [model::fit_wake [wake_kicked_table 4e6 0.6 36e-6 -10e-6] iout 0 1e-6]
+    list [near [dict get $fit rate] 4e6 0.01] [near [dict get $fit on] 0.6 0.01]
+} -result {1 1}
+
 test wake-never {a current that never rises fails} -body {
     model::fit_wake [wake_table 4e6 0.6 -36e-6] iout 0 1e-6
 } -returnCodes error -match glob -result {*does not rise*}
