@@ -47,14 +47,72 @@ through ``signoff sim``) told the two lines apart:
      - 57.6
 
 Only the load's line matters, because a change of the tail current
-splits equally between the folded stage's two sides. PLOAD2 is now
-decoupled to VDD at the load by a pfet_01v8_lvt MOS capacitor of about
-1 pF (64 um by 2 um), and PTAIL is left as it was. A cascode on the load
-was tried instead, with an ideal gate bias 1.05 V below VDD (schematic,
-trial only): 111 ns at tt and 500 ns at ss_cold, so it was dropped.
+splits equally between the folded stage's two sides. A cascode on the
+load was tried instead, with an ideal gate bias 1.05 V below VDD
+(schematic, trial only): 111 ns at tt and 500 ns at ss_cold, so it was
+dropped.
 
-The capacitor costs wake time. In power-down PLOAD2 is pulled to VDD,
-so the capacitor must be charged again through the leg after PD falls:
-with 2 pF the wake bench read 1306 ns at tt and the steps bench's wake
-into an open switch 433 ns, and with 1 pF the wake read 790 ns (tt) and
-848 ns (ss_cold). The wake boost of the PLOAD2 leg must grow with it.
+A pfet_01v8_lvt MOS capacitor of about 1 pF (64 um by 2 um) from PLOAD2
+to VDD at the load was then drawn into the compact core, and it did
+shorten settling, but it costs wake time. In power-down PLOAD2 is pulled
+to VDD, so the capacitor must be charged again after PD falls, and the
+line then returns to its level with a time constant near 70 ns (the
+capacitor over the gm of its 1 uA diode), which shows in VOUT as a tail
+of a few millivolts. With the wake boost of the PLOAD2 leg raised from
+W 3.2 to W 12 to pay for the charge, the comparison on the compact core
+with the power-down keepers of the boost lines (settle, wake and
+wake_step benches through ``signoff sim``, no mismatch, extracted core)
+read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - settle_ns, 1 pF
+     - settle_ns, none
+     - wake_ns, 1 pF
+     - wake_ns, none
+     - wake_step_ns, 1 pF
+     - wake_step_ns, none
+   * - tt
+     - 70.8
+     - 81.6
+     - 368.9
+     - 189.9
+     - 79.1
+     - 82.1
+   * - ss_cold
+     - 88.7
+     - 104.9
+     - 357.5
+     - 190.0
+     - 69.2
+     - 103.4
+   * - ss_hot
+     - 100.7
+     - 113.3
+     - 425.0
+     - 199.6
+     - 150.7
+     - 109.2
+   * - ff_hot
+     - 68.1
+     - 74.7
+     - 384.5
+     - 214.0
+     - 117.1
+     - 87.0
+   * - fs_hot
+     - 108.3
+     - 121.0
+     - 429.0
+     - 203.4
+     - 161.9
+     - 120.0
+
+The capacitor bought 6 to 16 ns of settling and doubled the wake, which
+the plan budgets at 250 ns, and it left a 70 ns time constant in the
+wake response. It is not in the design. The next step is to keep PLOAD2
+at its level through power-down, as the boost lines now are, with the
+load cut by a switch in its source instead of by its gate, so that a
+capacitor on the line costs nothing at wake.

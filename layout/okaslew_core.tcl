@@ -448,8 +448,9 @@ set tables(ota) {
     pair_hi   MFOLDD   pfet_01v8        1     2     4   G      PFOLD  VDD    VDD
     pair_hi   MFOLDD   pfet_01v8        1     2     4   G      PFOLD  VDD    VDD
     pair_hi   MFOLDX   pfet_01v8        1     2     4   X      PFOLD  VDD    VDD
-    p_load    MLOAD2   pfet_01v8        3.33  1     18  OUT    PLOAD2 VDD    VDD
-    p_load    MLOAD2   pfet_01v8        3.33  1     18  OUT    PLOAD2 VDD    VDD
+    p_load    MLOAD2   pfet_01v8        3.33  1     18  OUT    PLOAD2 LOAD_S VDD
+    p_load    MLOAD2   pfet_01v8        3.33  1     18  OUT    PLOAD2 LOAD_S VDD
+    p_load    MHEAD2   pfet_01v8        5     0.15  4   LOAD_S PD     VDD    VDD
     p_load    MPARK    pfet_01v8        0.42  15    1   X      PDB    VDD    VDD
     p_boost_3 MDECAP_PLOAD2 pfet_01v8_lvt 8  2     8   VDD    PLOAD2 VDD    VDD
     passives  RZ       res_high_po_1p41 1.41  13    -   MILLER -      X      VSS

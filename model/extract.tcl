@@ -426,13 +426,18 @@ proc model::fit_wake {table column from to {base ""} {sign 1}} {
     }
     # The PD edge and the detectors' first firing kick the currents
     # briefly, so each level is timed at its last upward crossing.
+    # A group whose bias is held through power-down is awake as soon as
+    # its switches close, which can be before the PD edge's midpoint.
     foreach fraction {0.1 0.5 0.9} {
         set level [expr {$asleep + $fraction * $swing}]
-        set found [measure::crossings $time $smooth $level rise $release $to]
+        set found [measure::crossings $time $smooth $level rise [expr {$release - 10e-9}] $to]
         if {[llength $found] == 0} {
             error "model: $column never crosses $fraction of its swing on wake"
         }
-        set at($fraction) [expr {[lindex $found end] - $release}]
+        set at($fraction) [expr {max([lindex $found end] - $release, 0.0)}]
+    }
+    if {$at(0.5) < 2e-9} {
+        return [dict create rate 5e8 on 0.0 t50 $at(0.5)]
     }
     set rise [expr {($at(0.9) - $at(0.1)) / 0.8}]
     set full [expr {$at(0.5) + 0.5 * $rise}]

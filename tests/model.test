@@ -296,6 +296,23 @@ test wake-edge-kick {a kick at the PD edge does not move the asleep level} -body
     list [near [dict get $fit rate] 4e6 0.01] [near [dict get $fit on] 0.6 0.01]
 } -result {1 1}
 
+proc wake_step_table {final} {
+    set time [sweep 0 1e-6 0.5e-9]
+    set pd {}
+    set current {}
+    foreach t $time {
+        # PD falls over 1 ns from 100 ns; the current is there 0.3 ns in
+        lappend pd [expr {$t < 100e-9 ? 1.8 : ($t < 101e-9 ? 1.8 * (101e-9 - $t) / 1e-9 : 0.0)}]
+        lappend current [expr {$t < 100.3e-9 ? 0.0 : $final}]
+    }
+    return [table [list time $time pd $pd iout $current]]
+}
+
+test wake-at-edge {a current that is awake before the PD edge's midpoint wakes at once} -body {
+    set fit [model::fit_wake [wake_step_table 36e-6] iout 0 1e-6]
+    list [dict get $fit rate] [dict get $fit on]
+} -result {5e8 0.0}
+
 test wake-never {a current that never rises fails} -body {
     model::fit_wake [wake_table 4e6 0.6 -36e-6] iout 0 1e-6
 } -returnCodes error -match glob -result {*does not rise*}

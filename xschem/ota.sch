@@ -208,7 +208,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 440 -510 0 0 {name=l37 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 440 -510 0 0 {name=l37 sig_type=std_logic lab=LOAD_S}
 C {devices/lab_pin.sym} 400 -480 2 0 {name=l38 sig_type=std_logic lab=PLOAD2}
 C {devices/lab_pin.sym} 440 -450 0 0 {name=l39 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 440 -480 0 0 {name=l40 sig_type=std_logic lab=VDD}
@@ -286,8 +286,27 @@ C {devices/lab_pin.sym} 400 180 2 0 {name=l55 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 440 210 0 0 {name=l56 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 180 0 0 {name=l57 sig_type=std_logic lab=VSS}
 T {holds the mirror off} 460 200 0 0 0.2 0.2 {}
-T {LINE DECOUPLING} 1100 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -480 0 0 {name=MDECAP_PLOAD2
+T {LOAD LINE} 1100 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 -480 0 0 {name=MHEAD2
+W=20
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1140 -510 0 0 {name=l100 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1100 -480 2 0 {name=l101 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 1140 -450 0 0 {name=l102 sig_type=std_logic lab=LOAD_S}
+C {devices/lab_pin.sym} 1140 -480 0 0 {name=l103 sig_type=std_logic lab=VDD}
+T {cuts the load in power-down, so PLOAD2 can stay at its level. About 4 mV at 36 uA} 1160 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -360 0 0 {name=MDECAP_PLOAD2
 W=64
 L=2
 nf=8
@@ -301,8 +320,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 -510 0 0 {name=l100 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1100 -480 2 0 {name=l101 sig_type=std_logic lab=PLOAD2}
-C {devices/lab_pin.sym} 1140 -450 0 0 {name=l102 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1140 -480 0 0 {name=l103 sig_type=std_logic lab=VDD}
-T {about 1 pF at the load's gate: OUT's swing through the load's Cgd moved PLOAD2 15 mV and left a 40 ns tail in VOUT. More slows the wake} 1160 -460 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1140 -390 0 0 {name=l104 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1100 -360 2 0 {name=l105 sig_type=std_logic lab=PLOAD2}
+C {devices/lab_pin.sym} 1140 -330 0 0 {name=l106 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1140 -360 0 0 {name=l107 sig_type=std_logic lab=VDD}
+T {about 1 pF at the load's gate: OUT's swing through the load's Cgd moved PLOAD2 15 mV and left a 40 ns tail in VOUT} 1160 -340 0 0 0.2 0.2 {}
