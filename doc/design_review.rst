@@ -248,10 +248,11 @@ schematic unless they say the extracted core.
      - high
      - The OUT-side boost limited once the error falls below Vsw.
      - Not built. The steps bench holds the steps at both ends, switch
-       closed and in hold, and a wake into an open switch. On the
-       schematic every step settles within 160 ns with no other-edge
-       firing, but steps in hold still overshoot by 0.4 V. On the
-       extracted core the steps and steps_firings rows miss (listed in
+       closed and in hold, and a wake into an open switch. With the
+       compact core and the power-down keepers (R22) the steps row is met
+       (worst 119.2 ns, fs_hot), but the switch-closed steps still fire
+       the other detector twice at fs_hot and the steps in hold overshoot
+       by 320 to 376 mV (steps_firings and steps_overshoot, listed in
        ``signoff/pending``).
    * - R17
      - A part whose offset lies beyond the trim range ended its search at
@@ -278,3 +279,84 @@ schematic unless they say the extracted core.
      - Settle and steps benches print V(X) minimum per edge and step:
        above 0.48 V on every closed-switch step on the schematic. The
        wake into an open switch still pulls X to 0.06 V (listed with R16).
+
+Fourth review
+-------------
+
+Once every locked row was met with the core extracted, the design was
+read again as a designer reads it, against the sentence the
+specification opens with. Figures in the failing cases are from CI's
+run of commit 547b806 and ``signoff sim`` on the same sources
+(extracted core, code 32, no mismatch). Figures in the last column are
+from ``signoff sim signoff/okaslew.toml`` on the sources of commit
+3234511 (extracted compact core, schematic bias and trim DAC, no
+mismatch) unless they name the mismatch run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - The detectors released 4 to 10.5 ns after the error fell below
+       Vsw while the OUT-side source kept driving 2 pF at about
+       100 V/us. The settle bench overshot 133 to 146 mV on the rising
+       edge and 182 mV past final on the falling edge at fs_hot, where the
+       other detector fired; a step in hold overshot 426 mV. Over 20
+       samples the other detector fired in 12 samples at fs_hot.
+     - high
+     - The core redrawn compact (20,711 um2), the detectors' inner nets
+       at 4 to 7 fF of wiring and their tails at 14 to 16 fF. A boost
+       tapered by the detector's own steered current was simulated and
+       not adopted (note on the tapered boost trial). The release is
+       still set by the detectors' speed.
+     - Settle bench, nominal: overshoot 5.6 (tt), 21.0 (ss_cold), 15.3
+       (ss_hot), 35.2 (ff_hot) and 122 mV (fs_hot, falling edge, with
+       one other-edge firing). Project rows overshoot and settle_firings
+       over 20 samples and steps_overshoot miss and are listed in
+       ``signoff/pending``.
+   * - R21
+     - OUT's swing kicked PLOAD2 by 10 mV and PTAIL by 7 mV through
+       gate-drain capacitance, and VOUT followed their 45 ns recovery
+       within 1 to 2 mV, which held settling at 86 ns at tt.
+     - medium
+     - PLOAD2 decoupled by 1 pF at the load and held through power-down
+       by a keeper, with the load cut by a head switch in its source
+       instead of by its gate, so the capacitor costs no wake time. PTAIL
+       is not decoupled: a 100 pF trial capacitor on it left settling
+       unchanged (note on the load line's tail).
+     - Settle bench prints the PLOAD2 and PTAIL kicks per edge (PLOAD2
+       now 6.0 to 6.5 mV). settle_ns 72.2 (tt) to 108.0 ns (fs_hot).
+       Project row settle_tight (100 ns) misses at ss_hot (100.9) and
+       fs_hot (108.0), listed.
+   * - R22
+     - After PD fell the boost lines took 400 to 850 ns to return from
+       the rails, and a step 300 ns after PD fell settled in 272 ns at
+       ss_cold with three firings of the other detector.
+     - high
+     - In power-down the boost lines, FEED and PLOAD2 are held near
+       their levels by keepers of 60 to 80 nA from IBIAS, each line's
+       own diode switched out; no line is pulled to a rail. The detectors
+       stay gated by PD, because the lines are ready when PD falls.
+     - Wake bench: 149 to 186 ns (was 415 to 531). Project rows
+       wake_step (63 to 113 ns, 200 ns limit) and wake_step_firings (0),
+       both met; pd_current at most 0.94 uA (ff_hot), met. The planted
+       fault nbu_keeper_gate_on_pd is caught by wake_step_firings.
+   * - R23
+     - With the switch open the gain margin was 7.4 to 7.8 dB at ss_cold.
+     - medium
+     - Rz shortened from 20 to 13 um (about 3.3 kOhm); a capacitor on
+       OUT barely helped (note on the gain margin in hold).
+     - Loop bench, both switch states at three common modes: gain margin
+       11.5 (ss_cold) to 13.9 dB, phase margin 62.1 (ff_hot) to 71.7
+       degrees. Project row gain_margin, met.
+   * - R24
+     - ``make settle`` failed on a fresh clone, because its configuration
+       names the extracted core and the model, which it did not build.
+     - medium
+     - ``make settle`` depends on the netlists, the layout and the model.
+     - Run on a fresh clone, then ``make test`` (CI).

@@ -110,9 +110,11 @@ read:
      - 161.9
      - 120.0
 
-The capacitor bought 6 to 16 ns of settling and doubled the wake, which
+The capacitor bought 6 to 16 ns of settling but doubled the wake, which
 the plan budgets at 250 ns, and it left a 70 ns time constant in the
-wake response. It is not in the design. The next step is to keep PLOAD2
-at its level through power-down, as the boost lines now are, with the
-load cut by a switch in its source instead of by its gate, so that a
-capacitor on the line costs nothing at wake.
+wake response, so in this form it was not kept. The design now keeps
+PLOAD2 at its level through power-down, as the boost lines are: the
+load is cut by a head switch in its source instead of by its gate, a
+keeper from IBIAS holds the line, and the 1 pF decoupling at the load
+keeps its charge, so that it costs nothing at wake (the bias and OTA
+schematics; R21 in the design review note).
