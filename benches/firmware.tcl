@@ -10,6 +10,11 @@ namespace eval firmware {
     variable sleep_at 2.2e-6
     variable channel_at 3.0e-6
     variable seed 20261225
+    # In one conversion, the sequence's largest step (0.25 to 0.64 V), the
+    # multiplexer moves 300 ns after the PD edge while the ADC already
+    # tracks, instead of during the sleep.
+    variable woken_move 26
+    variable woken_move_at 300e-9
 }
 
 # A fixed linear congruential sequence of channel voltages from 0.25 to
@@ -37,6 +42,8 @@ proc firmware::deck {heads card levels vdd} {
     variable track_end
     variable sleep_at
     variable channel_at
+    variable woken_move
+    variable woken_move_at
     set edge 1e-9
     set conversions [llength $levels]
 
@@ -53,6 +60,9 @@ proc firmware::deck {heads card levels vdd} {
             [expr {$start + $track_end}] $vdd [expr {$start + $track_end + $edge}] 0
         if {$k + 1 < $conversions} {
             set move [expr {$start + $channel_at}]
+            if {$k + 1 == $woken_move} {
+                set move [expr {$start + $period + $woken_move_at}]
+            }
             lappend input $move [lindex $levels $k] [expr {$move + $edge}] [lindex $levels [expr {$k + 1}]]
         }
     }
@@ -86,6 +96,7 @@ proc firmware::deck {heads card levels vdd} {
 proc firmware::main {} {
     variable conversions
     variable seed
+    variable woken_move
     set directory [file normalize [bench::required SIGNOFF_DIR]]
     set header [bench::required SIGNOFF_HEADER]
     set netlist [bench::required SIGNOFF_NETLIST]
@@ -122,6 +133,10 @@ proc firmware::main {} {
     measure::report worst_out_error_mv [expr {$worst_out * 1e3}]
     measure::report worst_conversion $worst_at %d
     measure::report worst_held_error_mv [expr {$worst_held * 1e3}]
+    set level [lindex $levels $woken_move]
+    measure::report woken_move_step_mv [expr {([lindex $levels $woken_move] - [lindex $levels [expr {$woken_move - 1}]]) * 1e3}]
+    measure::report woken_move_out_error_mv [expr {abs([dict get $values out_$woken_move] - $level) * 1e3}]
+    measure::report woken_move_held_error_mv [expr {abs([dict get $values held_$woken_move] - $level) * 1e3}]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

@@ -33,4 +33,12 @@ test deck-channel-moves-asleep {the input moves while PD is high} -body {
     list [regexp {\+ 7\.000000000e-06 0\.3\n\+ 7\.001000000e-06 0\.6} $deck] \
         [regexp {\+ 6\.201000000e-06 1\.8} $deck]
 } -result {1 1}
+
+test deck-channel-moves-awake {one conversion's input moves 300 ns after its PD edge} -body {
+    set levels [firmware::channels 100 20261225]
+    set deck [firmware::deck {/h.spice} /card.spice $levels 1.8]
+    # conversion 26 starts at 108 us
+    list [regexp {\+ 1\.083000000e-04 0\.2516\n\+ 1\.083010000e-04 0\.6440} $deck] \
+        [regexp {\+ 1\.070000000e-04 0\.2516} $deck]
+} -result {1 0}
 cleanupTests

@@ -99,13 +99,13 @@ proc plots::finish_png {source target {width ""}} {
     puts "plots: wrote [file tail $target], [file size $target] bytes"
 }
 
-proc plots::gnuplot {name script} {
+proc plots::gnuplot {name script {size 900,620}} {
     global root
     variable build
     variable output
     set raw [file join $root $build $name.raw.png]
     set path [file join $root $build $name.gp]
-    write_file $path "set terminal pngcairo size 900,620 font 'DejaVu Sans,11'\nset output '$raw'\n$script"
+    write_file $path "set terminal pngcairo size $size font 'DejaVu Sans,11'\nset output '$raw'\n$script"
     if {[catch {exec -ignorestderr gnuplot $path 2>@1} text]} {
         error "plots: gnuplot $name failed\n$text"
     }
@@ -118,6 +118,7 @@ proc plots::gnuplot {name script} {
 # STEP RESPONSE
 
 # Columns t_ns vsrc vout error_mv around one edge, from 20 ns before it.
+# Returns the settling time and the overshoot past final, both in ns and mV.
 proc plots::edge_table {table start path} {
     set time [measure::column $table time]
     set vsrc [measure::column $table vsrc]
@@ -127,6 +128,7 @@ proc plots::edge_table {table start path} {
     set end [measure::window_end $time $clk $low $high $start]
     set result [measure::settling $time $vout $start $end 1e-3]
     set final [dict get $result final]
+    set overshoot [measure::overshoot $time $vout $start $end $final]
 
     set rows {}
     foreach t $time source $vsrc out $vout {
@@ -137,7 +139,7 @@ proc plots::edge_table {table start path} {
                           [expr {($out - $final) * 1e3}]]
     }
     write_file $path "[join $rows \n]\n"
-    return [expr {[dict get $result settle] * 1e9}]
+    return [list [expr {[dict get $result settle] * 1e9}] [expr {$overshoot * 1e3}]]
 }
 
 proc plots::edge_starts {table} {
@@ -151,6 +153,38 @@ proc plots::edge_starts {table} {
                 [measure::departure $time $vsrc [expr {$fall - 10e-9}] 1e-3]]
 }
 
+# Columns t_ns vsrc vout from the PD edge of one wake_step case.
+proc plots::wake_table {table path} {
+    set time [measure::column $table time]
+    set pd [measure::column $table pd]
+    lassign [measure::extremes $time $pd 0 [lindex $time end]] low high
+    set release [measure::first_crossing $time $pd [expr {0.5 * ($low + $high)}] fall 0]
+    set rows {}
+    foreach t $time source [measure::column $table vsrc] out [measure::column $table vout] {
+        if {$t < $release - 50e-9} {
+            continue
+        }
+        lappend rows [format "%.4f %.6f %.6f" [expr {($t - $release) * 1e9}] $source $out]
+    }
+    write_file $path "[join $rows \n]\n"
+}
+
+# The corner of the largest value of key over both edges
+proc plots::worst_corner {measured key} {
+    set worst ""
+    set largest ""
+    dict for {corner edges} $measured {
+        foreach edge {rise fall} {
+            set value [dict get $edges $edge $key]
+            if {$largest eq "" || $value > $largest} {
+                set largest $value
+                set worst $corner
+            }
+        }
+    }
+    return $worst
+}
+
 # Generates doc/plots/step_response.png
 proc plots::step_response {} {
     global root
@@ -158,32 +192,46 @@ proc plots::step_response {} {
     variable build
     lassign [simulate settle settle --corner [join $corners ,]] folder figures
 
-    set slowest ""
+    set measured [dict create]
     foreach corner $corners {
-        set settle [figure $figures $corner settle_ns]
-        if {$slowest eq "" || $settle > [figure $figures $slowest settle_ns]} {
-            set slowest $corner
-        }
-    }
-
-    set shown [list tt]
-    if {$slowest ne "tt"} {
-        lappend shown $slowest
-    }
-    set settle_times [dict create]
-    foreach corner $shown {
         set table [measure::read_table [file join $folder $corner settle.dat]]
         foreach edge {rise fall} start [edge_starts $table] {
             set path [file join $root $build step_${corner}_$edge.dat]
-            dict set settle_times $corner $edge [edge_table $table $start $path]
+            lassign [edge_table $table $start $path] settle overshoot
+            dict set measured $corner $edge [dict create settle $settle overshoot $overshoot]
+        }
+    }
+    set slowest [worst_corner $measured settle]
+    set overshooting [worst_corner $measured overshoot]
+    set shown [lsort -unique [list tt $slowest $overshooting]]
+
+    lassign [simulate wake_step wake_step --corner [join $corners ,]] wake_folder wake_figures
+    set wake_slowest ""
+    foreach corner $corners {
+        set settle [figure $wake_figures $corner wake_step_ns]
+        if {$wake_slowest eq "" || $settle > [figure $wake_figures $wake_slowest wake_step_ns]} {
+            set wake_slowest $corner
+        }
+    }
+    set wake_shown [lsort -unique [list tt $wake_slowest]]
+    foreach corner $wake_shown {
+        foreach edge {rise fall} {
+            set table [measure::read_table [file join $wake_folder $corner wake_step_$edge.dat]]
+            wake_table $table [file join $root $build wake_step_${corner}_$edge.dat]
         }
     }
 
-    set colours [dict create $slowest '#c0392b' tt '#1f5fbf']
+    set palette {'#1f5fbf' '#c0392b' '#2e8b57' '#8e44ad' '#d35400'}
+    set colours [dict create]
+    foreach corner $corners colour $palette {
+        dict set colours $corner $colour
+    }
     set script {}
     append script "set termoption noenhanced\n"
-    append script "set multiplot layout 2,2 title 'Settle bench, 0.25 to 0.75 V and back, switch closed on 2 pF (extracted core)'\n"
-    append script "set grid\nset xrange \[-20:300\]\nset key bottom right\n"
+    append script "set multiplot layout 4,2 title 'Settle bench (0.25 to 0.75 V and back) and wake_step bench, switch closed on 2 pF (extracted core)'\n"
+    append script "set grid\nset xrange \[-20:300\]\n"
+
+    # STEPS
     foreach edge {rise fall} title {{Rising step} {Falling step}} {
         append script "set title '$title'\nset ylabel 'V'\nset xlabel ''\n"
         append script "set key [expr {$edge eq {rise} ? {bottom right} : {top right}}]\n"
@@ -194,19 +242,47 @@ proc plots::step_response {} {
         }
         append script "plot [join $lines {, }]\n"
     }
+
+    # OVERSHOOT
+    foreach edge {rise fall} {
+        append script "set title ''\nset ylabel 'VOUT - final (mV)'\nset xlabel ''\n"
+        append script "set xrange \[0:60\]\nset yrange \[-150:150\]\nset key top right\n"
+        set lines {}
+        foreach corner $shown {
+            set colour [dict get $colours $corner]
+            set overshoot [format %.1f [dict get $measured $corner $edge overshoot]]
+            lappend lines "'[file join $root $build step_${corner}_$edge.dat]' using 1:4 with lines lw 2 lc rgb $colour title '$corner, $overshoot mV past final'"
+        }
+        append script "plot [join $lines {, }]\nset xrange \[-20:300\]\n"
+    }
+
+    # SETTLING
     foreach edge {rise fall} {
         append script "set title ''\nset ylabel 'VOUT - final (mV)'\nset xlabel 'time from the step (ns)'\n"
         append script "set yrange \[-5:5\]\nset key top right\n"
         set lines {"1 with lines dt 3 lc 'gray40' notitle" "-1 with lines dt 3 lc 'gray40' notitle"}
         foreach corner $shown {
             set colour [dict get $colours $corner]
-            set settle [format %.1f [dict get $settle_times $corner $edge]]
+            set settle [format %.1f [dict get $measured $corner $edge settle]]
             lappend lines "'[file join $root $build step_${corner}_$edge.dat]' using 1:4 with lines lw 2 lc rgb $colour title '$corner, $settle ns to 1 mV'"
         }
         append script "plot [join $lines {, }]\nunset yrange\nset autoscale y\n"
     }
+
+    # WAKE STEP
+    foreach edge {rise fall} {
+        append script "set title ''\nset ylabel 'V'\nset xlabel 'time from PD falling (ns)'\n"
+        append script "set xrange \[-50:800\]\nset key [expr {$edge eq {rise} ? {bottom right} : {top right}}]\n"
+        set lines [list "'[file join $root $build wake_step_tt_$edge.dat]' using 1:2 with lines dt 2 lc 'black' title 'VIN source'"]
+        foreach corner $wake_shown {
+            set colour [dict get $colours $corner]
+            set settle [format %.1f [figure $wake_figures $corner wake_step_${edge}_ns]]
+            lappend lines "'[file join $root $build wake_step_${corner}_$edge.dat]' using 1:3 with lines lw 2 lc rgb $colour title 'VOUT $corner, $settle ns after the step'"
+        }
+        append script "plot [join $lines {, }]\n"
+    }
     append script "unset multiplot\n"
-    gnuplot step_response $script
+    gnuplot step_response $script 900,1240
     return $slowest
 }
 

@@ -37,10 +37,10 @@ once on the tester.
 
 | Block | Source | Contents |
 |---|---|---|
-| `ota` | `xschem/ota.sch` | lvt pair W 100 L 0.35 in weak inversion, nfet_01v8 cascodes on SX and SD, 8 uA pfet_01v8 fold sources, wide-swing mirror, M2 with a 36 uA load, Cc 1.5 pF, Rz 5 kOhm, power-down devices |
+| `ota` | `xschem/ota.sch` | lvt pair W 100 L 0.35 in weak inversion, nfet_01v8 cascodes on SX and SD, 8 uA pfet_01v8 fold sources, wide-swing mirror, M2 with a 36 uA load cut by a head switch in its source, the load's gate decoupled by 1 pF, Cc 1.5 pF, Rz about 3.3 kOhm (L 13 um), power-down devices |
 | `slew_detector` | `xschem/slew_detector.sch` | asymmetric pair (L 0.35 and 0.52) on a 6 uA tail, nfet_01v8_lvt current comparison, two inverters; used twice |
 | `slew_boost` | `xschem/slew_boost.sch` | four sources switched at their drains into MILLER and OUT, gates on their own bias lines with MOS decoupling |
-| `bias` | `xschem/bias.sch` | reference diode, one mirror leg per line (fold line and cascode gate line included), PD switches, wake boost of the lines |
+| `bias` | `xschem/bias.sch` | reference diode, one mirror leg per line (fold line and cascode gate line included), PD switches, wake boost of the amplifier's lines, keepers of 60 to 80 nA from IBIAS that hold the boost lines, FEED and PLOAD2 near their levels in power-down with their diodes switched out |
 | `trimdac` | `xschem/trimdac.sch` | 6-bit binary current DAC steering between the two cascode sources |
 | `okaslew_core` | `spice/okaslew_core.spice`, drawn by `layout/okaslew_core.tcl` | `ota`, both detectors, `slew_boost` |
 | `okaslew_amp` | `spice/okaslew_amp.spice` | core, bias and trim DAC, open loop |
