@@ -3,9 +3,16 @@
 namespace eval crossings {
     variable config benches/crossings.toml
     variable out build/crossings
+    variable benches {loop detector wake wake_step steps_short}
 
     # Figures that every run of a bench must give
-    variable required {loop pm_deg detector {vsw_mv delay_ns release_ns} wake wake_ns steps_short settle_ns}
+    variable required {
+        loop pm_deg
+        detector {vsw_mv delay_ns release_ns}
+        wake wake_ns
+        wake_step {wake_step_ns wake_step_firings}
+        steps_short settle_ns
+    }
 }
 
 # CROSSING CORNERS
@@ -73,12 +80,12 @@ proc crossings::table {log benches crossings} {
                 dict set figures $name $crossing $value
             }
         }
-        lappend lines "" [format %-26s $bench][join [lmap crossing $crossings {format %-16s $crossing}] ""]
+        lappend lines "" [format %-30s $bench][join [lmap crossing $crossings {format %-16s $crossing}] ""]
         foreach name $names {
             set cells [lmap crossing $crossings {
                 expr {[dict exists $figures $name $crossing] ? [dict get $figures $name $crossing] : "missing"}
             }]
-            lappend lines [format %-26s $name][join [lmap cell $cells {format %-16s $cell}] ""]
+            lappend lines [format %-30s $name][join [lmap cell $cells {format %-16s $cell}] ""]
         }
     }
     return [list [join $lines "\n"] $faults]
@@ -87,6 +94,7 @@ proc crossings::table {log benches crossings} {
 proc crossings::main {arguments} {
     variable config
     variable out
+    variable benches
 
     set cores 2
     if {[llength $arguments] == 2 && [lindex $arguments 0] eq "-j"} {
@@ -95,7 +103,6 @@ proc crossings::main {arguments} {
         error "usage: tclsh benches/crossings.tcl ?-j CORES?"
     }
     set crossings [corners $config]
-    set benches {loop detector wake steps_short}
 
     # signoff exits non-zero when a row is not met there, so the table,
     # not its exit code, says what is missing.

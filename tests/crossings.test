@@ -22,6 +22,12 @@ test corners-none {a configuration without corners fails} -body {
     crossings::corners $path
 } -returnCodes error -match glob -result {*no*corner*}
 
+# BENCHES
+
+test benches-required {every bench of the run has its required figures} -body {
+    expr {[lsort $crossings::benches] eq [lsort [dict keys $crossings::required]]}
+} -result 1
+
 # FIGURES OF ONE RUN
 
 test figures-line {figures of a run, a range kept as printed} -body {
@@ -50,13 +56,20 @@ test table-complete {every figure at every crossing, no fault} -body {
     set log "loop hot: pm_deg=73.6\nloop cold: pm_deg=85.7\n"
     lassign [crossings::table $log loop {hot cold}] text faults
     list $faults [lindex [split [string trim $text] "\n"] end]
-} -result [list {} [string trimright [format %-26s%-16s%-16s pm_deg 73.6 85.7]]]
+} -result [list {} [string trimright [format %-30s%-16s%-16s pm_deg 73.6 85.7]]]
 
 test table-missing-figure {a figure absent at one crossing shows as missing, a required one fails} -body {
     set log "loop hot: pm_deg=73.6, gain_db=50\nloop cold: gain_db=49\n"
     lassign [crossings::table $log loop {hot cold}] text faults
     list $faults [lindex [split [string trim $text] "\n"] 1]
-} -result [list {{crossings: loop at cold gives no pm_deg}} [format %-26s%-16s%-16s pm_deg 73.6 missing]]
+} -result [list {{crossings: loop at cold gives no pm_deg}} [format %-30s%-16s%-16s pm_deg 73.6 missing]]
+
+test table-wake-step-firings {a wake_step run without its firings fails} -body {
+    set log "wake_step hot: wake_step_ns=86.2, wake_step_firings=0\nwake_step cold: wake_step_ns=112.5, wake_step_overshoot_mv=4.1\n"
+    lassign [crossings::table $log wake_step {hot cold}] text faults
+    list $faults [lindex [split [string trim $text] "\n"] end]
+} -result [list {{crossings: wake_step at cold gives no wake_step_firings}} \
+               [string trimright [format %-30s%-16s%-16s wake_step_overshoot_mv missing 4.1]]]
 
 test table-missing-run {a crossing without a line is a fault} -body {
     lassign [crossings::table "wake hot: wake_ns=310\n" wake {hot cold}] text faults

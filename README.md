@@ -123,8 +123,8 @@ make settle    # the settle bench at tt
 make test      # the above, Tcl tests, then signoff run on each configuration
 ```
 
-`make crossings` runs the loop, detector, wake and short steps benches
-at the skewed crossings outside CI, through `signoff sim` with the
+`make crossings` runs the loop, detector, wake, wake_step and short
+steps benches at the skewed crossings outside CI, through `signoff sim` with the
 configuration `benches/crossings.toml`, and prints a table of every
 figure.
 
