@@ -80,12 +80,28 @@ proc crossings::table {log benches crossings} {
                 dict set figures $name $crossing $value
             }
         }
-        lappend lines "" [format %-30s $bench][join [lmap crossing $crossings {format %-16s $crossing}] ""]
+        set rows [list [list $bench {*}$crossings]]
         foreach name $names {
-            set cells [lmap crossing $crossings {
+            lappend rows [list $name {*}[lmap crossing $crossings {
                 expr {[dict exists $figures $name $crossing] ? [dict get $figures $name $crossing] : "missing"}
-            }]
-            lappend lines [format %-30s $name][join [lmap cell $cells {format %-16s $cell}] ""]
+            }]]
+        }
+
+        # Ranges and the steps deck's case names run past the usual
+        # columns, so a block widens to its longest entry.
+        set name_width 30
+        set cell_width 16
+        foreach row $rows {
+            set name_width [expr {max($name_width, [string length [lindex $row 0]] + 2)}]
+            foreach cell [lrange $row 1 end] {
+                set cell_width [expr {max($cell_width, [string length $cell] + 2)}]
+            }
+        }
+        lappend lines ""
+        foreach row $rows {
+            lappend lines [format %-*s $name_width [lindex $row 0]][join [lmap cell [lrange $row 1 end] {
+                format %-*s $cell_width $cell
+            }] ""]
         }
     }
     return [list [join $lines "\n"] $faults]

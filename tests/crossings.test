@@ -71,6 +71,12 @@ test table-wake-step-firings {a wake_step run without its firings fails} -body {
 } -result [list {{crossings: wake_step at cold gives no wake_step_firings}} \
                [string trimright [format %-30s%-16s%-16s wake_step_overshoot_mv missing 4.1]]]
 
+test table-wide-cells {a range wider than a column widens its block} -body {
+    set log "loop hot: ugf=1.205e+07..1.2837e+07\nloop cold: ugf=1.6737e+07..1.741e+07\n"
+    lassign [crossings::table $log loop {hot cold}] text faults
+    lindex [split [string trim $text] "\n"] end
+} -result [string trimright [format %-30s%-23s%-23s ugf 1.205e+07..1.2837e+07 1.6737e+07..1.741e+07]]
+
 test table-missing-run {a crossing without a line is a fault} -body {
     lassign [crossings::table "wake hot: wake_ns=310\n" wake {hot cold}] text faults
     set faults
