@@ -183,10 +183,10 @@ specification. Both held for the plan.
      - high
      - Every skewed crossing is run at both input ends and at both
        supply ends.
-     - ``make crossings`` runs the loop, detector, wake and short steps
-       benches at every skewed crossing through ``signoff sim``, and the
-       loop bench prints both input ends. The bottom end was mended by
-       the folded first stage (R14, R18).
+     - ``make crossings`` runs the loop, detector, wake, wake_step and
+       short steps benches at every skewed crossing through ``signoff
+       sim``, and the loop bench prints both input ends. The bottom end
+       was mended by the folded first stage (R14, R18).
    * - S2
      - The model has the PD and TRIM pins but no behaviour behind them.
        A chip simulation that releases PD and samples 300 ns later

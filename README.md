@@ -102,7 +102,8 @@ the steps rows are met. After extraction the detectors fire and release
 later: the rising edge overshoots by 79 to 146 mV and the falling one by
 40 to 182 mV, and the two steps rows miss (see the note on the drawn
 core). The crossings outside the locked corners, run through sign-off
-on earlier sources, are in `doc/crossings.rst`.
+on the extracted compact core, are in `doc/crossings.rst`. There the
+gain margin with the switch open falls to 9.99 dB at sf_cold.
 
 Items that are not met or not built yet are listed in `signoff/pending`,
 which CI prints. The design review and its coverage are in
@@ -124,9 +125,9 @@ make test      # the above, Tcl tests, then signoff run on each configuration
 ```
 
 `make crossings` runs the loop, detector, wake, wake_step and short
-steps benches at the skewed crossings outside CI, through `signoff sim` with the
-configuration `benches/crossings.toml`, and prints a table of every
-figure.
+steps benches at the skewed crossings outside CI, through `signoff sim`
+with the configuration `benches/crossings.toml`, and prints a table of
+every figure.
 
 `make firmware` (with `FIRMWARE_CORNER=tt` by default) extracts the
 Verilog-A model's parameters at one corner and runs 100 conversions of
