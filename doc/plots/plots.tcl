@@ -42,8 +42,20 @@ proc plots::simulate {name bench args} {
     variable build
     set out [file join $build $name]
     puts "plots: signoff sim $config $bench $args --out $out"
-    if {[catch {exec -ignorestderr signoff sim $config $bench {*}$args -j $jobs --out $out 2>@1} text]} {
-        error "plots: signoff sim $bench failed\n$text"
+    # signoff sim exits with 1 when a row misses. The plot still needs every
+    # run's figures, which the checks below demand, so only a run that
+    # did not finish stops here.
+    if {[catch {exec -ignorestderr signoff sim $config $bench {*}$args -j $jobs --out $out 2>@1} text options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] != 1
+            || ![regexp -line {^Not a sign-off\.} $text]} {
+            error "plots: signoff sim $bench failed\n$text"
+        }
+        foreach line [split $text "\n"] {
+            if {[string match "row *missed*" $line]} {
+                puts "plots: $line"
+            }
+        }
     }
     set figures [dict create]
     foreach line [split $text "\n"] {
@@ -272,7 +284,7 @@ proc plots::step_response {} {
     # WAKE STEP
     foreach edge {rise fall} {
         append script "set title ''\nset ylabel 'V'\nset xlabel 'time from PD falling (ns)'\n"
-        append script "set xrange \[-50:800\]\nset key [expr {$edge eq {rise} ? {bottom right} : {top right}}]\n"
+        append script "set xrange \[-50:800\]\nset key center right\n"
         set lines [list "'[file join $root $build wake_step_tt_$edge.dat]' using 1:2 with lines dt 2 lc 'black' title 'VIN source'"]
         foreach corner $wake_shown {
             set colour [dict get $colours $corner]
