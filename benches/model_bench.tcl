@@ -203,6 +203,20 @@ proc bench::printed {output names} {
     return $values
 }
 
+# Every name = numbers line of that name, in order.
+proc bench::printed_rows {output name} {
+    set rows {}
+    foreach line [split $output "\n"] {
+        if {[regexp "^\\s*$name\\s*=\\s*(.+)\$" $line -> rest]} {
+            lappend rows [regexp -all -inline {\S+} $rest]
+        }
+    }
+    if {[llength $rows] == 0} {
+        error "model bench: ngspice printed no $name"
+    }
+    return $rows
+}
+
 # MODEL CARD
 
 proc bench::model_card {params} {
@@ -236,7 +250,8 @@ proc bench::extract {directory heads slew_rise slew_fall} {
     set output [ngspice $directory stages.spice \
         [block_deck "okaslew model blocks, X and OUT held" $heads \
              [file join $root benches model_stages.spice] $params]]
-    set ac [printed $output {ac_held_yx ac_held_vm ac_driven_yx ac_driven_yout ac_stage_gm}]
+    set ac [printed $output {ac_held_yx ac_held_vm ac_driven_yx ac_driven_yout ac_stage_gm
+                             ac_tail_inn ac_tail_inp}]
 
     set table [measure::read_table [file join $directory stage1.dat]]
     set stage1 [model::fit_stage1 [measure::column $table vd] [measure::column $table isink_x]]
@@ -253,6 +268,17 @@ proc bench::extract {directory heads slew_rise slew_fall} {
     set table [measure::read_table [file join $directory boost_dn.dat]]
     set dn [model::fit_detector [measure::column $table vd] [measure::column $table dn] \
                 [measure::column $table iout] $half -1]
+    set levels {}
+    set up_steps {}
+    set dn_steps {}
+    foreach row [printed_rows $output boost_out] {
+        lassign $row level up_step dn_step
+        lappend levels $level
+        lappend up_steps $up_step
+        lappend dn_steps $dn_step
+    }
+    set up_line [model::fit_boost_slope $levels $up_steps $vout0]
+    set dn_line [model::fit_boost_slope $levels $dn_steps $vout0]
     set ro1 [dict get $stage2 ro1]
     set levels {0.04 0.06 0.08 0.1 0.12 0.15 0.2 0.3}
     set thresholds {}
@@ -269,22 +295,34 @@ proc bench::extract {directory heads slew_rise slew_fall} {
     dict set dn x [model::fit_boost_x [measure::column $table vx] [measure::column $table miller] \
                        [measure::column $table isink_x] $vx0 $stage1 $ro1 -1]
 
+    set tau_stage [model::fit_stage_pole [dict get $ac ac_stage_gm] 10e6]
+    set c_tail [model::fit_tail [dict get $ac ac_tail_inn] [dict get $ac ac_tail_inp] 0.12 \
+                    $stage1 $tau_stage 10e6]
+
     set compensation [model::fit_compensation [dict get $ac ac_held_yx] [dict get $ac ac_held_vm] \
                           [dict get $ac ac_driven_yx] [dict get $ac ac_driven_yout] 10e6]
 
     set table [measure::read_table [file join $directory transient.dat]]
     set wake_load [model::fit_wake $table iout 0 1.0e-6]
     set wake_stage [model::fit_wake $table isink_x 1.2e-6 2.1e-6]
-    # The boost lines wake last, so their fits start from what the held
-    # currents read with only the stage and load awake.
-    set wake_up_x [model::fit_wake $table isink_x 2.3e-6 3.3e-6 \
-                       [model::stage1_current $stage1 0.3]]
-    set wake_up_out [model::fit_wake $table iout 2.3e-6 3.3e-6 \
-                         [expr {[dict get $up out_total] - [dict get $up out]}]]
-    set wake_dn_x [model::fit_wake $table isink_x 3.5e-6 4.5e-6 \
-                       [model::stage1_current $stage1 -0.3] -1]
-    set wake_dn_out [model::fit_wake $table iout 3.5e-6 4.5e-6 \
-                         [expr {[dict get $dn out_total] + [dict get $dn out]}] -1]
+    set wake_detector [model::fit_wake $table up 2.3e-6 3.3e-6]
+    # Each kick is read over the time the transistors' boost takes to
+    # slew the settle step.
+    set kick_up [model::fit_boost_kick $table iout up $half 4.9e-6 [expr {0.5 / $slew_rise}] \
+                     $up_line $vout0]
+    set kick_dn [model::fit_boost_kick $table iout dn $half 5.5e-6 [expr {0.5 / $slew_fall}] \
+                     $dn_line $vout0 -1]
+    set miller_lag [expr {[dict get $compensation rz] * [dict get $compensation cc]}]
+    foreach name {up dn} sign {1 -1} step {4.9e-6 5.5e-6} slew [list $slew_rise $slew_fall] {
+        set sweep [measure::read_table [file join $directory boost_${name}_x.dat]]
+        set held [model::interpolate [measure::column $sweep vx] [measure::column $sweep isink_x] $vx0]
+        set dc [expr {$sign * ($held - [model::stage1_current $stage1 [expr {$sign * 0.3}]])}]
+        set stage [expr {$sign * [model::stage1_current $stage1 [expr {$sign * 0.5}]]}]
+        set kick_${name}_x [model::fit_boost_x_kick $table $name $half $step [expr {0.5 / $slew}] \
+                                $miller_lag $stage $dc $sign]
+    }
+    set bar_up [model::fit_switch_lags $table up up_b $half 4.85e-6]
+    set bar_dn [model::fit_switch_lags $table dn dn_b $half 5.45e-6]
     set delays_up [model::fit_delays $table up $half [dict get $up vsw] 1 4.85e-6]
     set delays_dn [model::fit_delays $table dn $half [dict get $dn vsw] -1 5.45e-6]
     set isrc [dict get $stage2 isrc]
@@ -301,7 +339,8 @@ proc bench::extract {directory heads slew_rise slew_fall} {
         gm1 [dict get $stage1 gm1] \
         itail_sink [dict get $stage1 itail_sink] \
         itail_source [dict get $stage1 itail_source] \
-        tau_stage [model::fit_stage_pole [dict get $ac ac_stage_gm] 10e6] \
+        tau_stage $tau_stage \
+        c_tail $c_tail \
         ro1 [dict get $stage2 ro1] \
         cx [dict get $compensation cx] \
         vx0 $vx0 \
@@ -325,10 +364,21 @@ proc bench::extract {directory heads slew_rise slew_fall} {
         tau_up_off [dict get $delays_up tau_off] \
         tau_dn_on [dict get $delays_dn tau_on] \
         tau_dn_off [dict get $delays_dn tau_off] \
-        iup_out [dict get $up out] \
+        tau_up_bar_on [expr {max([dict get $bar_up on], 1e-12) / log(2.0)}] \
+        tau_up_bar_off [expr {max([dict get $bar_up off], 1e-12) / log(2.0)}] \
+        tau_dn_bar_on [expr {max([dict get $bar_dn on], 1e-12) / log(2.0)}] \
+        tau_dn_bar_off [expr {max([dict get $bar_dn off], 1e-12) / log(2.0)}] \
+        iup_out [dict get $up_line current] \
         iup_x [dict get $up x] \
-        idn_out [dict get $dn out] \
+        idn_out [dict get $dn_line current] \
         idn_x [dict get $dn x] \
+        vout0 $vout0 \
+        up_slope [dict get $up_line slope] \
+        dn_slope [dict get $dn_line slope] \
+        up_kick [dict get $kick_up kick] \
+        up_x_kick $kick_up_x \
+        dn_x_kick $kick_dn_x \
+        dn_kick [expr {[dict get $kick_dn kick] / [dict get $kick_dn out]}] \
         rbias [expr {[dict get $rest vibias_v] / 10e-6}] \
         iq [expr {[dict get $rest iq_ua] * 1e-6}] \
         ipd [expr {max([dict get $rest ipd_na], 0.0) * 1e-9}] \
@@ -336,21 +386,16 @@ proc bench::extract {directory heads slew_rise slew_fall} {
         wake_load_on [dict get $wake_load on] \
         wake_stage_rate [dict get $wake_stage rate] \
         wake_stage_on [dict get $wake_stage on] \
-        wake_up_x_rate [dict get $wake_up_x rate] \
-        wake_up_x_on [dict get $wake_up_x on] \
-        wake_up_out_rate [dict get $wake_up_out rate] \
-        wake_up_out_on [dict get $wake_up_out on] \
-        wake_dn_x_rate [dict get $wake_dn_x rate] \
-        wake_dn_x_on [dict get $wake_dn_x on] \
-        wake_dn_out_rate [dict get $wake_dn_out rate] \
-        wake_dn_out_on [dict get $wake_dn_out on] \
+        wake_detector_rate [dict get $wake_detector rate] \
+        wake_detector_on [dict get $wake_detector on] \
         vx_pd [dict get $rest vx_pd_v]]
     return [dict create model $model gm2 [dict get $stage2 gm2] \
                 detect_up [dict get $delays_up on] release_up [dict get $delays_up off] \
                 detect_dn [dict get $delays_dn on] release_dn [dict get $delays_dn off] \
+                bar_up_on [dict get $bar_up on] bar_up_off [dict get $bar_up off] \
+                bar_dn_on [dict get $bar_dn on] bar_dn_off [dict get $bar_dn off] \
                 wake_load_t50 [dict get $wake_load t50] wake_stage_t50 [dict get $wake_stage t50] \
-                wake_up_x_t50 [dict get $wake_up_x t50] wake_up_out_t50 [dict get $wake_up_out t50] \
-                wake_dn_x_t50 [dict get $wake_dn_x t50] wake_dn_out_t50 [dict get $wake_dn_out t50]]
+                wake_detector_t50 [dict get $wake_detector t50]]
 }
 
 # Figures of the extraction, in the units that the datasheet uses.
@@ -361,6 +406,7 @@ proc bench::report_parameters {extraction} {
         itail_sink_ua itail_sink 1e6
         itail_source_ua itail_source 1e6
         tau_stage_ns tau_stage 1e9
+        c_tail_pf c_tail 1e12
         ro1_mohm ro1 1e-6
         cx_pf cx 1e12
         cc_pf cc 1e12
@@ -377,6 +423,10 @@ proc bench::report_parameters {extraction} {
         boost_up_x_ua iup_x 1e6
         boost_dn_out_ua idn_out 1e6
         boost_dn_x_ua idn_x 1e6
+        boost_up_kick_pct up_kick 1e2
+        boost_dn_kick_pct_v dn_kick 1e2
+        boost_up_x_kick_pct up_x_kick 1e2
+        boost_dn_x_kick_pct dn_x_kick 1e2
         trim_step_uv trim_step 1e6
         vos_mv vos 1e3
         iq_ua iq 1e6
@@ -389,12 +439,13 @@ proc bench::report_parameters {extraction} {
         release_up_ns release_up 1e9
         detect_dn_ns detect_dn 1e9
         release_dn_ns release_dn 1e9
+        bar_up_on_ns bar_up_on 1e9
+        bar_up_off_ns bar_up_off 1e9
+        bar_dn_on_ns bar_dn_on 1e9
+        bar_dn_off_ns bar_dn_off 1e9
         wake_load_ns wake_load_t50 1e9
         wake_stage_ns wake_stage_t50 1e9
-        wake_up_x_ns wake_up_x_t50 1e9
-        wake_up_out_ns wake_up_out_t50 1e9
-        wake_dn_x_ns wake_dn_x_t50 1e9
-        wake_dn_out_ns wake_dn_out_t50 1e9
+        wake_detector_ns wake_detector_t50 1e9
     } {
         measure::report $name [expr {[dict get $extraction $key] * $scale}]
     }

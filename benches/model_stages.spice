@@ -47,10 +47,26 @@ vhold_out out 0 dc {vout0} ac 0 pwl(0 {vout0} 4.7u {vout0} 4.75u 0.25 5.0u 0.25
 + {5.0e-6 + 0.55 / sr_rise} 0.8 5.3u 0.8 5.35u 0.75 5.6u 0.75 {5.6e-6 + 0.55 / sr_fall} 0.2)
 
 .control
-save v(vdd) v(vin) v(out) v(x) v(pd_src) i(vhold_x) i(vmove_x) i(vhold_out) v(xdut.xcore.up) v(xdut.xcore.dn) v(xdut.xcore.miller)
+save v(vdd) v(vin) v(out) v(x) v(pd_src) i(vhold_x) i(vmove_x) i(vhold_out) v(xdut.xcore.up) v(xdut.xcore.dn)
++ v(xdut.xcore.up_b) v(xdut.xcore.dn_b) v(xdut.xcore.miller)
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
+
+* WAKE AND DETECTOR DELAYS
+* Run first: the transient's start-up notes go to stderr and would
+* otherwise split an echoed figure.
+tran 0.1n 6.2u 0 0.5n
+let pd = v(pd_src)
+let vin = v(vin)
+let out = v(out)
+let up = v(xdut.xcore.up)
+let dn = v(xdut.xcore.dn)
+let up_b = v(xdut.xcore.up_b)
+let dn_b = v(xdut.xcore.dn_b)
+let iout = i(vhold_out)
+let isink_x = -i(vmove_x)
+wrdata transient.dat pd vin out up dn up_b dn_b iout isink_x
 
 * FIRST STAGE
 dc vdiff -0.1 0.1 2m
@@ -100,6 +116,30 @@ let isink_x = -i(vmove_x)
 wrdata boost_dn_x.dat vx miller isink_x
 alter vdiff dc = 0
 
+* OUT-SIDE BOOST AGAINST OUT
+* OUT and VIN move together, 0.3 V apart with either detector fired and
+* level with neither fired, so each step is that boost source's current
+* at the level.
+foreach level 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8
+  alter vsrc dc = $level
+  alter vhold_out dc = $level
+  alter vdiff dc = 0
+  op
+  let idle = i(vhold_out)
+  set idle_value = "$&idle"
+  alter vdiff dc = 0.3
+  op
+  let up_step = i(vhold_out) - ($idle_value)
+  set up_value = "$&up_step"
+  alter vdiff dc = -0.3
+  op
+  let dn_step = i(vhold_out) - ($idle_value)
+  echo "boost_out = $level $up_value $&dn_step"
+end
+alter vdiff dc = 0
+alter vsrc dc = $out_rest_value
+alter vhold_out dc = $out_rest_value
+
 * RISING DETECTOR NEAR VSS
 * Its pair loses headroom as INN, which is OUT, nears VSS, and its
 * threshold falls. Each sweep starts 0.3 V below zero difference.
@@ -139,24 +179,37 @@ let yout_im = imag(yout)
 echo "ac_driven_yx = $&yx_re $&yx_im"
 echo "ac_driven_yout = $&yout_re $&yout_im"
 
-* INP alone: the first stage's transconductance and its phase lag.
+* TAIL NODE
+* OUT, which is INN, driven alone at 0.12 V of input difference each
+* way, below either detector's threshold. With INN conducting the tail
+* follows it, and the quadrature current at X holds the tail's charging
+* current besides the paths through Cc and M2, which the other side
+* shares.
 alter vhold_x acmag = 0
+alter vdiff acmag = 0
+alter vhold_out acmag = 1
+alter vdiff dc = 0.12
+ac lin 1 10meg 10meg
+let y = -i(vmove_x)
+let y_re = real(y)
+let y_im = imag(y)
+echo "ac_tail_inn = $&y_re $&y_im"
+alter vdiff dc = -0.12
+ac lin 1 10meg 10meg
+let y = -i(vmove_x)
+let y_re = real(y)
+let y_im = imag(y)
+echo "ac_tail_inp = $&y_re $&y_im"
+alter vdiff dc = 0
 alter vhold_out acmag = 0
+
+* INP alone: the first stage's transconductance and its phase lag.
+alter vdiff acmag = 1
 ac lin 1 10meg 10meg
 let gm = -i(vmove_x)
 let gm_re = real(gm)
 let gm_im = imag(gm)
 echo "ac_stage_gm = $&gm_re $&gm_im"
 
-* WAKE AND DETECTOR DELAYS
-tran 0.1n 6.2u 0 0.5n
-let pd = v(pd_src)
-let vin = v(vin)
-let out = v(out)
-let up = v(xdut.xcore.up)
-let dn = v(xdut.xcore.dn)
-let iout = i(vhold_out)
-let isink_x = -i(vmove_x)
-wrdata transient.dat pd vin out up dn iout isink_x
 .endc
 .end

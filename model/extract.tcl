@@ -148,6 +148,32 @@ proc model::fit_stage_pole {gm frequency} {
     return [expr {-$gm_im / ($gm_re * 2.0 * acos(-1.0) * $frequency)}]
 }
 
+# The pair's tail node from OUT driven alone at the input difference
+# side and at -side, with X held. The model's tail is a softmin of the
+# inputs of width w = itail_sink / (2 gm1), so OUT moves it by the
+# conducting share f = (1 + tanh(e / 2w)) / 2, and its charging current
+# comes off the stage's output as tanh(e / 2w). The stage's own response
+# to OUT lags by its pole, which is taken out of the quadrature
+# difference through the in-phase one.
+proc model::tail_share {fit vd} {
+    set width [expr {[dict get $fit itail_sink] / (2.0 * [dict get $fit gm1])}]
+    set split [expr {tanh(($vd - [dict get $fit vd0]) / (2.0 * $width))}]
+    set conducting [expr {0.5 * (1.0 + $split)}]
+    return [expr {$conducting * $conducting * $split}]
+}
+
+proc model::fit_tail {conducting idle side stage1 tau_stage frequency} {
+    set omega [expr {2.0 * acos(-1.0) * $frequency}]
+    lassign $conducting on_re on_im
+    lassign $idle off_re off_im
+    set quadrature [expr {($on_im - $off_im) + ($on_re - $off_re) * $omega * $tau_stage}]
+    set share [expr {[tail_share $stage1 $side] - [tail_share $stage1 [expr {-$side}]]}]
+    if {$share <= 0} {
+        error "model: the tail's share does not grow with the input difference ($share)"
+    }
+    return [expr {max(-$quadrature / ($omega * $share), 0.0)}]
+}
+
 # SECOND STAGE
 
 # M2 follows I = I0 (softplus((vx - vt) / s) / softplus((vx0 - vt) / s))^2,
@@ -229,6 +255,92 @@ proc model::fit_boost_x {vx miller isink_x vx0 stage1 ro1 sign} {
     set current [interpolate $vx $isink_x $x_level]
     set stage [expr {[stage1_current $stage1 [expr {$sign * 0.3}]] + ($x_level - $vx0) / $ro1}]
     return [expr {abs($current - $stage)}]
+}
+
+# The OUT-side boost against OUT, a least-squares line through the
+# held steps, given at the reference level with its relative slope.
+proc model::fit_boost_slope {levels currents reference} {
+    set count [llength $levels]
+    if {$count < 2} {
+        error "model: the boost is read at fewer than two levels of OUT"
+    }
+    set sum_x 0.0
+    set sum_y 0.0
+    set sum_xx 0.0
+    set sum_xy 0.0
+    foreach x $levels y $currents {
+        set y [expr {abs($y)}]
+        set sum_x [expr {$sum_x + $x}]
+        set sum_y [expr {$sum_y + $y}]
+        set sum_xx [expr {$sum_xx + $x * $x}]
+        set sum_xy [expr {$sum_xy + $x * $y}]
+    }
+    set spread [expr {$count * $sum_xx - $sum_x * $sum_x}]
+    if {$spread <= 0} {
+        error "model: the levels of OUT have no spread"
+    }
+    set slope [expr {($count * $sum_xy - $sum_x * $sum_y) / $spread}]
+    set current [expr {($sum_y + $slope * ($count * $reference - $sum_x)) / $count}]
+    if {$current <= 0} {
+        error "model: the boost at $reference V of OUT is $current"
+    }
+    return [dict create current $current slope [expr {$slope / $current}]]
+}
+
+# The held step's boost in the transient against the DC line (from
+# fit_boost_slope, given at reference) at the same level of OUT. Firing
+# kicks the sources' gate lines, which recover far more slowly than an
+# edge lasts, so the held current is averaged over width from the
+# detector's firing, less what it held before the step. sign -1 reads a
+# current out of OUT as positive.
+proc model::fit_boost_kick {table column fire_name half step width line reference {sign 1}} {
+    set time [measure::column $table time]
+    set current {}
+    foreach value [measure::column $table $column] {
+        lappend current [expr {$sign * $value}]
+    }
+    set before [measure::mean $time $current [expr {$step - 50e-9}] $step]
+    set fired [measure::first_crossing $time [measure::column $table $fire_name] $half rise $step]
+    set during [measure::mean $time $current $fired [expr {$fired + $width}]]
+    set level [measure::mean $time [measure::column $table out] $fired [expr {$fired + $width}]]
+    set dc [expr {[dict get $line current] * (1.0 + [dict get $line slope] * ($level - $reference))}]
+    return [dict create kick [expr {($during - $before) / $dc - 1.0}] out $level]
+}
+
+# The X-side sources' kicks likewise, from X's held current. With X and
+# OUT held that current reaches X through Rz with MILLER on Cc, a lag of
+# Rz Cc, which is taken out before the average. stage is the first
+# stage's own share of the step and dc the source's DC current with X
+# at the same level.
+proc model::fit_boost_x_kick {table fire_name half step width lag stage dc {sign 1}} {
+    set time [measure::column $table time]
+    set current {}
+    foreach value [measure::column $table isink_x] {
+        lappend current [expr {$sign * $value}]
+    }
+    set before [measure::mean $time $current [expr {$step - 50e-9}] $step]
+    set source [undo_lag $time [running_mean $time $current 0.5e-9] $lag]
+    set fired [measure::first_crossing $time [measure::column $table $fire_name] $half rise $step]
+    set during [measure::mean $time $source $fired [expr {$fired + $width}]]
+    if {$dc <= 0} {
+        error "model: the X-side boost's DC current is $dc"
+    }
+    return [expr {($during - $before - $stage) / $dc - 1.0}]
+}
+
+# A signal seen through a first-order lag tau is the seen one plus tau
+# times its slope.
+proc model::undo_lag {times values tau} {
+    set count [llength $times]
+    set result {}
+    for {set i 0} {$i < $count} {incr i} {
+        set low [expr {max($i - 1, 0)}]
+        set high [expr {min($i + 1, $count - 1)}]
+        set span [expr {[lindex $times $high] - [lindex $times $low]}]
+        set slope [expr {$span > 0 ? ([lindex $values $high] - [lindex $values $low]) / $span : 0.0}]
+        lappend result [expr {[lindex $values $i] + $tau * $slope}]
+    }
+    return $result
 }
 
 # The rising detector's threshold against the level of OUT. A detector
@@ -320,6 +432,21 @@ proc model::fit_delays {table fire_name half vsw sign from} {
     return [dict create on [expr {$fired - $armed}] off [expr {$released - $disarmed}] \
                 tau_on [expr {($fired - $armed) / log(2.0)}] \
                 tau_off [expr {($released - $disarmed) / log(2.0)}]]
+}
+
+# The X-side switches are driven by FIRE_B, one inverter after FIRE,
+# so they close and open later than the OUT-side ones. Each lag runs
+# from FIRE crossing half the supply to FIRE_B crossing it the other
+# way, at firing and at release.
+proc model::fit_switch_lags {table fire_name bar_name half from} {
+    set time [measure::column $table time]
+    set fire [measure::column $table $fire_name]
+    set bar [measure::column $table $bar_name]
+    set fired [measure::first_crossing $time $fire $half rise $from]
+    set closed [measure::first_crossing $time $bar $half fall $from]
+    set released [measure::first_crossing $time $fire $half fall $fired]
+    set opened [measure::first_crossing $time $bar $half rise $closed]
+    return [dict create on [expr {$closed - $fired}] off [expr {$opened - $released}]]
 }
 
 # LOAD LINE

@@ -13,14 +13,15 @@
 module okaslew_buffer(VDD, VSS, IBIAS, PD, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VIN, VOUT);
     inout VDD, VSS, IBIAS, PD, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VIN, VOUT;
     electrical VDD, VSS, IBIAS, PD, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VIN, VOUT;
-    electrical x, stage, miller, load_line, up, dn;
-    electrical wake_stage, wake_load, wake_up_x, wake_up_out, wake_dn_x, wake_dn_out;
+    electrical x, stage, tail, miller, load_line, up_sense, dn_sense, up, dn, up_bar, dn_bar;
+    electrical wake_stage, wake_detector, wake_load;
 
     // FIRST STAGE
     parameter real gm1 = 150e-6 from (0:inf);         // pair transconductance
     parameter real itail_sink = 16e-6 from (0:inf);   // largest current out of x
     parameter real itail_source = 8e-6 from (0:inf);  // largest current into x
     parameter real tau_stage = 2e-9 from [0:inf);     // tail and fold nodes
+    parameter real c_tail = 0 from [0:inf);           // pair's tail node, following the lower input
     parameter real ro1 = 4e6 from (0:inf);            // resistance at x
     parameter real cx = 1e-12 from [0:inf);           // x to VSS
     parameter real vx0 = 0.57;                        // x at rest, from VSS
@@ -51,11 +52,22 @@ module okaslew_buffer(VDD, VSS, IBIAS, PD, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TR
     parameter real tau_up_off = 10e-9 from (0:inf);
     parameter real tau_dn_on = 10e-9 from (0:inf);
     parameter real tau_dn_off = 10e-9 from (0:inf);
-    parameter real tau_fast = 1e-9 from (0:inf);      // past half swing
-    parameter real iup_out = 200e-6 from [0:inf);     // into OUT
+    parameter real tau_fast = 0.3e-9 from (0:inf);    // past half swing
+    parameter real tau_up_bar_on = 0.3e-9 from (0:inf);   // FIRE_B after FIRE
+    parameter real tau_up_bar_off = 0.3e-9 from (0:inf);
+    parameter real tau_dn_bar_on = 0.3e-9 from (0:inf);
+    parameter real tau_dn_bar_off = 0.3e-9 from (0:inf);
+    parameter real iup_out = 200e-6 from [0:inf);     // into OUT, OUT at vout0
     parameter real iup_x = 80e-6 from [0:inf);        // out of miller
     parameter real idn_x = 90e-6 from [0:inf);        // into miller
-    parameter real idn_out = 240e-6 from [0:inf);     // out of OUT
+    parameter real idn_out = 240e-6 from [0:inf);     // out of OUT, OUT at vout0
+    parameter real vout0 = 0.5;                       // OUT at rest
+    parameter real up_slope = 0;                      // relative change per volt of OUT
+    parameter real dn_slope = 0;
+    parameter real up_kick = 0 from (-1:inf);         // source lines kicked by firing
+    parameter real dn_kick = 0 from [0:inf);          // per volt of OUT
+    parameter real up_x_kick = 0 from (-1:inf);
+    parameter real dn_x_kick = 0 from (-1:inf);
 
     // BIAS, POWER-DOWN AND WAKE
     // Each rate is in full scale per second; each threshold is the level
@@ -65,23 +77,18 @@ module okaslew_buffer(VDD, VSS, IBIAS, PD, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TR
     parameter real ipd = 10e-9 from [0:inf);          // VDD current in power-down
     parameter real vx_pd = 1.8;                       // x parked in power-down, from VSS
     parameter real ipark = 1e-6 from (0:inf);
-    parameter real wake_stage_rate = 1e7 from (0:inf);   // first stage and detectors
+    parameter real wake_stage_rate = 1e7 from (0:inf);   // first stage
     parameter real wake_stage_on = 0.5 from [0:1);
+    parameter real wake_detector_rate = 1e7 from (0:inf);  // detectors' decisions
+    parameter real wake_detector_on = 0.5 from [0:1);
     parameter real wake_load_rate = 1e7 from (0:inf);    // second stage's load
     parameter real wake_load_on = 0.5 from [0:1);
-    parameter real wake_up_x_rate = 1e7 from (0:inf);    // each boost source's line
-    parameter real wake_up_x_on = 0.5 from [0:1);
-    parameter real wake_up_out_rate = 1e7 from (0:inf);
-    parameter real wake_up_out_on = 0.5 from [0:1);
-    parameter real wake_dn_x_rate = 1e7 from (0:inf);
-    parameter real wake_dn_x_on = 0.5 from [0:1);
-    parameter real wake_dn_out_rate = 1e7 from (0:inf);
-    parameter real wake_dn_out_on = 0.5 from [0:1);
 
     real vdd, vhalf, pd_level, target, scale;
-    real bias, load, up_x, up_out, dn_x, dn_out;
-    real code, offset, error, stage1, isink, headroom_top, headroom_bottom;
+    real bias, detector, load;
+    real code, offset, error, stage1, split_width, split, vtail, isink, headroom_top, headroom_bottom;
     real fire_up, fire_dn, lag_up, lag_dn, gate_up, gate_dn, collapse_up, collapse_dn;
+    real boost_up, boost_dn, gate_up_x, gate_dn_x;
 
     // Softplus, written so that exp never overflows.
     analog function real softplus;
@@ -109,9 +116,18 @@ module okaslew_buffer(VDD, VSS, IBIAS, PD, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TR
         real target, level, tau_on, tau_off, tau_fast, charging, beyond;
         begin
             charging = 0.5 * (1.0 + tanh((target - level) / 0.02));
-            beyond = 0.5 * (1.0 + tanh((level - 0.5) / 0.05));
+            beyond = 0.5 * (1.0 + tanh((level - 0.5) / 0.01));
             detector_lag = charging * (tau_fast + (tau_on - tau_fast) * (1.0 - beyond))
                          + (1.0 - charging) * (tau_fast + (tau_off - tau_fast) * beyond);
+        end
+    endfunction
+
+    analog function real switch_lag;
+        input target, level, tau_on, tau_off;
+        real target, level, tau_on, tau_off, closing;
+        begin
+            closing = 0.5 * (1.0 + tanh((target - level) / 0.02));
+            switch_lag = closing * tau_on + (1.0 - closing) * tau_off;
         end
     endfunction
 
@@ -123,20 +139,14 @@ module okaslew_buffer(VDD, VSS, IBIAS, PD, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TR
         pd_level = logic_level(V(PD, VSS), vhalf);
         target = 1.0 - pd_level;
         `WAKE_NODE(wake_stage, wake_stage_rate)
+        `WAKE_NODE(wake_detector, wake_detector_rate)
         `WAKE_NODE(wake_load, wake_load_rate)
-        `WAKE_NODE(wake_up_x, wake_up_x_rate)
-        `WAKE_NODE(wake_up_out, wake_up_out_rate)
-        `WAKE_NODE(wake_dn_x, wake_dn_x_rate)
-        `WAKE_NODE(wake_dn_out, wake_dn_out_rate)
 
         I(IBIAS, VSS) <+ V(IBIAS, VSS) / rbias;
         scale = V(IBIAS, VSS) / (rbias * 10e-6);
         bias = scale * wake_level(V(wake_stage, VSS), wake_stage_on);
+        detector = wake_level(V(wake_detector, VSS), wake_detector_on);
         load = scale * wake_level(V(wake_load, VSS), wake_load_on);
-        up_x = scale * wake_level(V(wake_up_x, VSS), wake_up_x_on);
-        up_out = scale * wake_level(V(wake_up_out, VSS), wake_up_out_on);
-        dn_x = scale * wake_level(V(wake_dn_x, VSS), wake_dn_x_on);
-        dn_out = scale * wake_level(V(wake_dn_out, VSS), wake_dn_out_on);
 
         // TRIM CODE
         code = 32.0 * logic_level(V(TRIM5, VSS), vhalf) + 16.0 * logic_level(V(TRIM4, VSS), vhalf)
@@ -154,6 +164,20 @@ module okaslew_buffer(VDD, VSS, IBIAS, PD, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TR
             stage1 = bias * itail_sink * tanh(gm1 * error / itail_sink);
         else
             stage1 = bias * itail_source * tanh(gm1 * error / itail_source);
+        // The PMOS pair's tail follows the lower input, a softmin of the
+        // pair's own width. Charging it takes current from the tail
+        // source, so while OUT slews up the stage sinks less than its
+        // tail. Discharging it through INP would add to what the stage
+        // puts into X, but that side is held at the fold current, so only
+        // the sinking side is affected. The charging current is held on
+        // the tail node at 10 uA per volt.
+        split_width = itail_sink / (2.0 * gm1);
+        split = tanh(error / (2.0 * split_width));
+        vtail = min(V(VIN, VSS), V(VOUT, VSS))
+              - split_width * ln(1.0 + exp(-abs(V(VIN, VOUT)) / split_width));
+        I(tail, VSS) <+ V(tail, VSS) * 1e-3;
+        I(tail, VSS) <+ -ddt(c_tail * 1e2 * vtail);
+        stage1 = stage1 - bias * V(tail, VSS) * 1e-5 * 0.5 * (1.0 + split) * split;
         I(stage, VSS) <+ (V(stage, VSS) - stage1 * 1e5) * 1e-3;
         I(stage, VSS) <+ tau_stage * ddt(V(stage, VSS)) * 1e-3;
         I(x, VSS) <+ V(stage, VSS) * 1e-5;
@@ -191,24 +215,55 @@ module okaslew_buffer(VDD, VSS, IBIAS, PD, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TR
         // after its own delay whatever the length of the firing.
         // Near VSS each pair runs out of headroom and its threshold falls.
         // The rising detector's INN is OUT and the falling one's is VIN.
+        // A comparator decides at full swing on a fraction of its tail
+        // current, so on wake the detectors fire before the first stage
+        // has its full current.
         collapse_up = vsw_drop / (1.0 + exp(min(max((V(VOUT, VSS) - vsw_knee) / vsw_knee_width, -50.0), 50.0)));
         collapse_dn = vsw_drop / (1.0 + exp(min(max((V(VIN, VSS) - vsw_knee) / vsw_knee_width, -50.0), 50.0)));
-        fire_up = bias * 0.5 * (1.0 + tanh((V(VIN, VOUT) - vsw_up + collapse_up) / vsw_width));
-        fire_dn = bias * 0.5 * (1.0 + tanh((V(VOUT, VIN) - vsw_dn + collapse_dn) / vsw_width));
-        lag_up = detector_lag(fire_up, V(up, VSS), tau_up_on, tau_up_off, tau_fast);
-        lag_dn = detector_lag(fire_dn, V(dn, VSS), tau_dn_on, tau_dn_off, tau_fast);
-        I(up, VSS) <+ (V(up, VSS) - fire_up) * 1e-3;
+        fire_up = detector * 0.5 * (1.0 + tanh((V(VIN, VOUT) - vsw_up + collapse_up) / vsw_width));
+        fire_dn = detector * 0.5 * (1.0 + tanh((V(VOUT, VIN) - vsw_dn + collapse_dn) / vsw_width));
+        // Each test reaches its lag through a 20 ps node. A step that
+        // would jump that node is refused by the simulator's step
+        // control, so the instant that a detector trips or clears is
+        // resolved rather than rounded to the step.
+        I(up_sense, VSS) <+ (V(up_sense, VSS) - fire_up) * 1e-3;
+        I(up_sense, VSS) <+ 20e-12 * ddt(V(up_sense, VSS)) * 1e-3;
+        I(dn_sense, VSS) <+ (V(dn_sense, VSS) - fire_dn) * 1e-3;
+        I(dn_sense, VSS) <+ 20e-12 * ddt(V(dn_sense, VSS)) * 1e-3;
+        lag_up = detector_lag(V(up_sense, VSS), V(up, VSS), tau_up_on, tau_up_off, tau_fast);
+        lag_dn = detector_lag(V(dn_sense, VSS), V(dn, VSS), tau_dn_on, tau_dn_off, tau_fast);
+        I(up, VSS) <+ (V(up, VSS) - V(up_sense, VSS)) * 1e-3;
         I(up, VSS) <+ lag_up * ddt(V(up, VSS)) * 1e-3;
-        I(dn, VSS) <+ (V(dn, VSS) - fire_dn) * 1e-3;
+        I(dn, VSS) <+ (V(dn, VSS) - V(dn_sense, VSS)) * 1e-3;
         I(dn, VSS) <+ lag_dn * ddt(V(dn, VSS)) * 1e-3;
         gate_up = 0.5 * (1.0 + tanh((V(up, VSS) - 0.5) / 0.05));
         gate_dn = 0.5 * (1.0 + tanh((V(dn, VSS) - 0.5) / 0.05));
 
+        // FIRE_B follows FIRE through one more inverter, so the X-side
+        // switches close and open later than the OUT-side ones.
+        I(up_bar, VSS) <+ (V(up_bar, VSS) - gate_up) * 1e-3;
+        I(up_bar, VSS) <+ switch_lag(gate_up, V(up_bar, VSS), tau_up_bar_on, tau_up_bar_off)
+                        * ddt(V(up_bar, VSS)) * 1e-3;
+        I(dn_bar, VSS) <+ (V(dn_bar, VSS) - gate_dn) * 1e-3;
+        I(dn_bar, VSS) <+ switch_lag(gate_dn, V(dn_bar, VSS), tau_dn_bar_on, tau_dn_bar_off)
+                        * ddt(V(dn_bar, VSS)) * 1e-3;
+        gate_up_x = 0.5 * (1.0 + tanh((V(up_bar, VSS) - 0.5) / 0.05));
+        gate_dn_x = 0.5 * (1.0 + tanh((V(dn_bar, VSS) - 0.5) / 0.05));
+
         // BOOST SOURCES
-        I(VDD, VOUT) <+ up_out * iup_out * gate_up * headroom_top;
-        I(miller, VSS) <+ up_x * iup_x * gate_up * tanh(max(V(miller, VSS), 0.0) / 0.1);
-        I(VOUT, VSS) <+ dn_out * idn_out * gate_dn * headroom_bottom;
-        I(VDD, miller) <+ dn_x * idn_x * gate_dn * tanh(max(V(VDD, miller), 0.0) / 0.1);
+        // Firing swings each OUT-side source's drain, which kicks the
+        // source's gate line through its gate-drain capacitance, and the
+        // line is too slow to recover within an edge. The rising source's drain sits behind its
+        // switch, which runs saturated, so its kick holds whatever OUT
+        // does. The falling sink's switch is in triode, so its drain and
+        // kick follow OUT down.
+        boost_up = iup_out * (1.0 + up_slope * (V(VOUT, VSS) - vout0)) * (1.0 + up_kick);
+        boost_dn = idn_out * (1.0 + dn_slope * (V(VOUT, VSS) - vout0))
+                 * (1.0 + dn_kick * V(VOUT, VSS));
+        I(VDD, VOUT) <+ scale * boost_up * gate_up * headroom_top;
+        I(miller, VSS) <+ scale * iup_x * (1.0 + up_x_kick) * gate_up_x * tanh(max(V(miller, VSS), 0.0) / 0.1);
+        I(VOUT, VSS) <+ scale * boost_dn * gate_dn * headroom_bottom;
+        I(VDD, miller) <+ scale * idn_x * (1.0 + dn_x_kick) * gate_dn_x * tanh(max(V(VDD, miller), 0.0) / 0.1);
 
         // SUPPLY
         // The load and boost currents are drawn through VDD above, so the

@@ -75,6 +75,29 @@ test stage1-pole-leading {a leading phase fails} -body {
     model::fit_stage_pole {150e-6 1e-6} 10e6
 } -returnCodes error -match glob -result {*transconductance reads*}
 
+test tail-known {the tail's capacitance comes back from the two sides' admittances} -body {
+    # 120 fF of tail, a 2 ns stage pole and a common 40 uS + j 60 uS path
+    set omega [expr {2.0 * acos(-1.0) * 10e6}]
+    set a [expr {$omega * 2e-9}]
+    set readings {}
+    foreach side {0.12 -0.12} gm {40e-6 35e-6} {
+        set share [model::tail_share $stage1_fit $side]
+        set re [expr {$gm / (1.0 + $a * $a) + 40e-6}]
+        set im [expr {-$gm * $a / (1.0 + $a * $a) + 60e-6 - $omega * 120e-15 * $share}]
+        lappend readings [list $re $im]
+    }
+    lassign $readings conducting idle
+    near [model::fit_tail $conducting $idle 0.12 $stage1_fit 2e-9 10e6] 120e-15 0.001
+} -result 1
+
+test tail-pole-only {a stage pole alone reads no tail} -body {
+    set omega [expr {2.0 * acos(-1.0) * 10e6}]
+    set a [expr {$omega * 2e-9}]
+    set conducting [list [expr {40e-6 / (1.0 + $a * $a)}] [expr {-40e-6 * $a / (1.0 + $a * $a)}]]
+    set idle [list [expr {35e-6 / (1.0 + $a * $a)}] [expr {-35e-6 * $a / (1.0 + $a * $a)}]]
+    expr {abs([model::fit_tail $conducting $idle 0.12 $stage1_fit 2e-9 10e6]) < 1e-18}
+} -result 1
+
 # SECOND STAGE
 
 proc stage2_curves {softness vt vx0 source} {
@@ -158,6 +181,85 @@ test boost-x-at-rest {X-side current is read where MILLER sits at vx0} -body {
     near [model::fit_boost_x $vx $miller $isink 0.575 $fit 1e12 1] 80e-6 0.02
 } -result 1
 
+test boost-slope-known {the boost line is given at the reference level with its relative slope} -body {
+    set levels [sweep 0.2 0.8 0.05]
+    set currents {}
+    foreach level $levels {
+        lappend currents [expr {-246e-6 * (1.0 + 0.2 * ($level - 0.5))}]
+    }
+    set fit [model::fit_boost_slope $levels $currents 0.5]
+    list [near [dict get $fit current] 246e-6 1e-6] [near [dict get $fit slope] 0.2 1e-6]
+} -result {1 1}
+
+test boost-slope-one-level {a single level of OUT fails} -body {
+    model::fit_boost_slope {0.5} {225e-6} 0.5
+} -returnCodes error -match glob -result {*fewer than two levels*}
+
+# Held current of a boost that fires at 105 ns, 5 ns after its step, and
+# stays at dc (1 + kick) over an OUT of 0.75 V.
+proc kick_table {dc kick sign} {
+    set time [sweep 0 200e-9 0.1e-9]
+    set fire {}
+    set iout {}
+    set out {}
+    foreach t $time {
+        set on [expr {$t > 105e-9 ? 1 : 0}]
+        lappend fire [expr {1.8 * $on}]
+        lappend iout [expr {$sign * (2e-6 + $on * $dc * (1.0 + $kick))}]
+        lappend out 0.75
+    }
+    return [table [list time $time dn $fire iout $iout out $out]]
+}
+
+test boost-kick-known {the held step over its DC line at the same level gives the kick} -body {
+    set line [dict create current 240e-6 slope 0.2]
+    set dc [expr {240e-6 * (1.0 + 0.2 * 0.25)}]
+    set fit [model::fit_boost_kick [kick_table $dc 0.18 -1] iout dn 0.9 100e-9 7.5e-9 $line 0.5 -1]
+    list [near [dict get $fit kick] 0.18 0.05] [near [dict get $fit out] 0.75 1e-6]
+} -result {1 1}
+
+test boost-kick-none {a held step at its DC value has no kick} -body {
+    set line [dict create current 225e-6 slope 0.0]
+    set fit [model::fit_boost_kick [kick_table 225e-6 0.0 1] iout dn 0.9 100e-9 7.5e-9 $line 0.5]
+    expr {abs([dict get $fit kick]) < 0.01}
+} -result 1
+
+# X's held current after a step at 100 ns: the first stage's 15 uA at
+# once, then a boost of dc (1 + kick) from its firing at 105 ns, seen
+# through Rz Cc of 5 ns.
+proc x_kick_table {dc kick} {
+    set time [sweep 0 200e-9 0.05e-9]
+    set fire {}
+    set isink {}
+    foreach t $time {
+        set stage [expr {$t > 100e-9 ? 15e-6 : 0.0}]
+        set boost [expr {$t > 105e-9 ? $dc * (1.0 + $kick) * (1.0 - exp(-($t - 105e-9) / 5e-9)) : 0.0}]
+        lappend fire [expr {$t > 105e-9 ? 1.8 : 0.0}]
+        lappend isink [expr {$stage + $boost}]
+    }
+    return [table [list time $time up $fire isink_x $isink]]
+}
+
+test boost-x-kick-known {the lag through Rz and Cc is taken out before the kick is read} -body {
+    set kick [model::fit_boost_x_kick [x_kick_table 73e-6 -0.08] up 0.9 100e-9 7.5e-9 5e-9 15e-6 73e-6]
+    expr {abs($kick + 0.08) < 0.02}
+} -result 1
+
+test boost-x-kick-lag-kept {read without taking out the lag, the boost looks weaker} -body {
+    set kick [model::fit_boost_x_kick [x_kick_table 73e-6 0.0] up 0.9 100e-9 7.5e-9 0.0 15e-6 73e-6]
+    expr {$kick < -0.3}
+} -result 1
+
+test undo-lag-known {a first-order lag is taken out of a step response} -body {
+    set time [sweep 0 50e-9 0.01e-9]
+    set seen {}
+    foreach t $time {
+        lappend seen [expr {1.0 - exp(-$t / 5e-9)}]
+    }
+    set source [model::undo_lag $time $seen 5e-9]
+    list [near [lindex $source 1000] 1.0 1e-3] [near [lindex $source 4000] 1.0 1e-3]
+} -result {1 1}
+
 # COMPENSATION
 
 # Admittances at 10 MHz of Rz 5 kOhm with Cc 1.6 pF, Cgd 56 fF and Cx 1 pF
@@ -227,6 +329,26 @@ test delays-unequal {a slower release is told from the detection} -body {
 test delays-never-fires {a detector that never fires fails} -body {
     set table [delay_table 20e-9 300e-9 300e-9 300e-9]
     model::fit_delays $table up 0.9 0.17 1 0
+} -returnCodes error -match glob -result {*no rise crossing*}
+
+proc bar_table {fired closed released opened} {
+    set time [sweep 0 200e-9 0.05e-9]
+    set fire {}
+    set bar {}
+    foreach t $time {
+        lappend fire [expr {($t > $fired && $t < $released) ? 1.8 : 0.0}]
+        lappend bar [expr {($t > $closed && $t < $opened) ? 0.0 : 1.8}]
+    }
+    return [table [list time $time dn $fire dn_b $bar]]
+}
+
+test switch-lags-known {FIRE_B's lags behind FIRE at firing and at release} -body {
+    set fit [model::fit_switch_lags [bar_table 50.02e-9 50.22e-9 120.02e-9 120.37e-9] dn dn_b 0.9 10e-9]
+    list [near [dict get $fit on] 0.2e-9 0.2] [near [dict get $fit off] 0.35e-9 0.2]
+} -result {1 1}
+
+test switch-lags-never-fires {a detector that never fires fails} -body {
+    model::fit_switch_lags [bar_table 300e-9 300e-9 300e-9 300e-9] dn dn_b 0.9 10e-9
 } -returnCodes error -match glob -result {*no rise crossing*}
 
 # WAKE
