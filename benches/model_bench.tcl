@@ -364,10 +364,10 @@ proc bench::extract {directory heads slew_rise slew_fall} {
         tau_up_off [dict get $delays_up tau_off] \
         tau_dn_on [dict get $delays_dn tau_on] \
         tau_dn_off [dict get $delays_dn tau_off] \
-        tau_up_bar_on [expr {max([dict get $bar_up on], 1e-12) / log(2.0)}] \
-        tau_up_bar_off [expr {max([dict get $bar_up off], 1e-12) / log(2.0)}] \
-        tau_dn_bar_on [expr {max([dict get $bar_dn on], 1e-12) / log(2.0)}] \
-        tau_dn_bar_off [expr {max([dict get $bar_dn off], 1e-12) / log(2.0)}] \
+        tau_up_bar_on [expr {max([dict get $bar_up on], 10e-12) / log(2.0)}] \
+        tau_up_bar_off [expr {max([dict get $bar_up off], 10e-12) / log(2.0)}] \
+        tau_dn_bar_on [expr {max([dict get $bar_dn on], 10e-12) / log(2.0)}] \
+        tau_dn_bar_off [expr {max([dict get $bar_dn off], 10e-12) / log(2.0)}] \
         iup_out [dict get $up_line current] \
         iup_x [dict get $up x] \
         idn_out [dict get $dn_line current] \

@@ -434,10 +434,9 @@ proc model::fit_delays {table fire_name half vsw sign from} {
                 tau_off [expr {($released - $disarmed) / log(2.0)}]]
 }
 
-# The X-side switches are driven by FIRE_B, one inverter after FIRE,
-# so they close and open later than the OUT-side ones. Each lag runs
-# from FIRE crossing half the supply to FIRE_B crossing it the other
-# way, at firing and at release.
+# FIRE_B is FIRE through one more inverter, so the switches it drives
+# close and open later. Each lag runs from FIRE crossing half the supply
+# to FIRE_B crossing it the other way, at firing and at release.
 proc model::fit_switch_lags {table fire_name bar_name half from} {
     set time [measure::column $table time]
     set fire [measure::column $table $fire_name]

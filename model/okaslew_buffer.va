@@ -13,7 +13,7 @@
 module okaslew_buffer(VDD, VSS, IBIAS, PD, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VIN, VOUT);
     inout VDD, VSS, IBIAS, PD, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VIN, VOUT;
     electrical VDD, VSS, IBIAS, PD, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VIN, VOUT;
-    electrical x, stage, tail, miller, load_line, up_sense, dn_sense, up, dn, up_bar, dn_bar;
+    electrical x, stage, tail, miller, load_line, up, dn, up_bar, dn_bar;
     electrical wake_stage, wake_detector, wake_load;
 
     // FIRST STAGE
@@ -52,7 +52,7 @@ module okaslew_buffer(VDD, VSS, IBIAS, PD, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TR
     parameter real tau_up_off = 10e-9 from (0:inf);
     parameter real tau_dn_on = 10e-9 from (0:inf);
     parameter real tau_dn_off = 10e-9 from (0:inf);
-    parameter real tau_fast = 0.3e-9 from (0:inf);    // past half swing
+    parameter real tau_fast = 1e-9 from (0:inf);      // past half swing
     parameter real tau_up_bar_on = 0.3e-9 from (0:inf);   // FIRE_B after FIRE
     parameter real tau_up_bar_off = 0.3e-9 from (0:inf);
     parameter real tau_dn_bar_on = 0.3e-9 from (0:inf);
@@ -87,8 +87,8 @@ module okaslew_buffer(VDD, VSS, IBIAS, PD, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TR
     real vdd, vhalf, pd_level, target, scale;
     real bias, detector, load;
     real code, offset, error, stage1, split_width, split, vtail, isink, headroom_top, headroom_bottom;
-    real fire_up, fire_dn, lag_up, lag_dn, gate_up, gate_dn, collapse_up, collapse_dn;
-    real boost_up, boost_dn, gate_up_x, gate_dn_x;
+    real fire_up, fire_dn, lag_up, lag_dn, gate_up, gate_dn, collapse_up, collapse_dn, near_up, near_dn;
+    real boost_up, boost_dn, gate_up_bar, gate_dn_bar;
 
     // Softplus, written so that exp never overflows.
     analog function real softplus;
@@ -222,33 +222,33 @@ module okaslew_buffer(VDD, VSS, IBIAS, PD, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TR
         collapse_dn = vsw_drop / (1.0 + exp(min(max((V(VIN, VSS) - vsw_knee) / vsw_knee_width, -50.0), 50.0)));
         fire_up = detector * 0.5 * (1.0 + tanh((V(VIN, VOUT) - vsw_up + collapse_up) / vsw_width));
         fire_dn = detector * 0.5 * (1.0 + tanh((V(VOUT, VIN) - vsw_dn + collapse_dn) / vsw_width));
-        // Each test reaches its lag through a 20 ps node. A step that
-        // would jump that node is refused by the simulator's step
-        // control, so the instant that a detector trips or clears is
-        // resolved rather than rounded to the step.
-        I(up_sense, VSS) <+ (V(up_sense, VSS) - fire_up) * 1e-3;
-        I(up_sense, VSS) <+ 20e-12 * ddt(V(up_sense, VSS)) * 1e-3;
-        I(dn_sense, VSS) <+ (V(dn_sense, VSS) - fire_dn) * 1e-3;
-        I(dn_sense, VSS) <+ 20e-12 * ddt(V(dn_sense, VSS)) * 1e-3;
-        lag_up = detector_lag(V(up_sense, VSS), V(up, VSS), tau_up_on, tau_up_off, tau_fast);
-        lag_dn = detector_lag(V(dn_sense, VSS), V(dn, VSS), tau_dn_on, tau_dn_off, tau_fast);
-        I(up, VSS) <+ (V(up, VSS) - V(up_sense, VSS)) * 1e-3;
-        I(up, VSS) <+ lag_up * ddt(V(up, VSS)) * 1e-3;
-        I(dn, VSS) <+ (V(dn, VSS) - V(dn_sense, VSS)) * 1e-3;
-        I(dn, VSS) <+ lag_dn * ddt(V(dn, VSS)) * 1e-3;
+        lag_up = detector_lag(fire_up, V(up, VSS), tau_up_on, tau_up_off, tau_fast);
+        lag_dn = detector_lag(fire_dn, V(dn, VSS), tau_dn_on, tau_dn_off, tau_fast);
+        I(up, VSS) <+ 1e-12 * ((V(up, VSS) - fire_up) / lag_up + ddt(V(up, VSS)));
+        I(dn, VSS) <+ 1e-12 * ((V(dn, VSS) - fire_dn) / lag_dn + ddt(V(dn, VSS)));
+
+        // The simulator's step is bounded while a detector is within
+        // 50 mV of its threshold or between states, so that the instant
+        // it trips or clears is not rounded to a step of the testbench.
+        near_up = V(VIN, VOUT) - vsw_up + collapse_up;
+        near_dn = V(VOUT, VIN) - vsw_dn + collapse_dn;
+        if (abs(near_up) < 0.05 || abs(near_dn) < 0.05
+            || abs(V(up, VSS) - 0.5) < 0.45 || abs(V(dn, VSS) - 0.5) < 0.45)
+            $bound_step(50e-12);
         gate_up = 0.5 * (1.0 + tanh((V(up, VSS) - 0.5) / 0.05));
         gate_dn = 0.5 * (1.0 + tanh((V(dn, VSS) - 0.5) / 0.05));
 
-        // FIRE_B follows FIRE through one more inverter, so the X-side
-        // switches close and open later than the OUT-side ones.
-        I(up_bar, VSS) <+ (V(up_bar, VSS) - gate_up) * 1e-3;
-        I(up_bar, VSS) <+ switch_lag(gate_up, V(up_bar, VSS), tau_up_bar_on, tau_up_bar_off)
-                        * ddt(V(up_bar, VSS)) * 1e-3;
-        I(dn_bar, VSS) <+ (V(dn_bar, VSS) - gate_dn) * 1e-3;
-        I(dn_bar, VSS) <+ switch_lag(gate_dn, V(dn_bar, VSS), tau_dn_bar_on, tau_dn_bar_off)
-                        * ddt(V(dn_bar, VSS)) * 1e-3;
-        gate_up_x = 0.5 * (1.0 + tanh((V(up_bar, VSS) - 0.5) / 0.05));
-        gate_dn_x = 0.5 * (1.0 + tanh((V(dn_bar, VSS) - 0.5) / 0.05));
+        // FIRE_B follows FIRE through one more inverter. It drives the
+        // rising boost's OUT-side switch and the falling boost's X-side
+        // switch, which so close and open later than their partners.
+        I(up_bar, VSS) <+ 1e-12 * ((V(up_bar, VSS) - gate_up)
+                        / switch_lag(gate_up, V(up_bar, VSS), tau_up_bar_on, tau_up_bar_off)
+                        + ddt(V(up_bar, VSS)));
+        I(dn_bar, VSS) <+ 1e-12 * ((V(dn_bar, VSS) - gate_dn)
+                        / switch_lag(gate_dn, V(dn_bar, VSS), tau_dn_bar_on, tau_dn_bar_off)
+                        + ddt(V(dn_bar, VSS)));
+        gate_up_bar = 0.5 * (1.0 + tanh((V(up_bar, VSS) - 0.5) / 0.05));
+        gate_dn_bar = 0.5 * (1.0 + tanh((V(dn_bar, VSS) - 0.5) / 0.05));
 
         // BOOST SOURCES
         // Firing swings each OUT-side source's drain, which kicks the
@@ -260,10 +260,10 @@ module okaslew_buffer(VDD, VSS, IBIAS, PD, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TR
         boost_up = iup_out * (1.0 + up_slope * (V(VOUT, VSS) - vout0)) * (1.0 + up_kick);
         boost_dn = idn_out * (1.0 + dn_slope * (V(VOUT, VSS) - vout0))
                  * (1.0 + dn_kick * V(VOUT, VSS));
-        I(VDD, VOUT) <+ scale * boost_up * gate_up * headroom_top;
-        I(miller, VSS) <+ scale * iup_x * (1.0 + up_x_kick) * gate_up_x * tanh(max(V(miller, VSS), 0.0) / 0.1);
+        I(VDD, VOUT) <+ scale * boost_up * gate_up_bar * headroom_top;
+        I(miller, VSS) <+ scale * iup_x * (1.0 + up_x_kick) * gate_up * tanh(max(V(miller, VSS), 0.0) / 0.1);
         I(VOUT, VSS) <+ scale * boost_dn * gate_dn * headroom_bottom;
-        I(VDD, miller) <+ scale * idn_x * (1.0 + dn_x_kick) * gate_dn_x * tanh(max(V(VDD, miller), 0.0) / 0.1);
+        I(VDD, miller) <+ scale * idn_x * (1.0 + dn_x_kick) * gate_dn_bar * tanh(max(V(VDD, miller), 0.0) / 0.1);
 
         // SUPPLY
         // The load and boost currents are drawn through VDD above, so the
