@@ -329,6 +329,7 @@ proc bench::extract {directory heads slew_rise slew_fall} {
     set rise_end [expr {5.0e-6 + 0.55 / $slew_rise}]
     set fall_end [expr {5.6e-6 + 0.55 / $slew_fall}]
     set kick_rise [model::fit_load_kick $table $rise_end 0.55 [expr {$rise_end + 40e-9}] 5.29e-6 $isrc]
+    set load_pd [model::fit_load_pd $table 300e-9 5.0e-6 $rise_end]
     set kick_fall [model::fit_load_kick $table $fall_end -0.55 [expr {$fall_end + 40e-9}] 6.19e-6 $isrc]
 
     set vos [expr {[dict get $rest vos_mv] * 1e-3}]
@@ -355,6 +356,7 @@ proc bench::extract {directory heads slew_rise slew_fall} {
         cout [dict get $compensation cout] \
         load_kick [expr {0.5 * ([dict get $kick_rise gain] + [dict get $kick_fall gain])}] \
         tau_load [expr {0.5 * ([dict get $kick_rise tau] + [dict get $kick_fall tau])}] \
+        load_pd $load_pd \
         vsw_up [dict get $up vsw] \
         vsw_dn [dict get $dn vsw] \
         vsw_knee [dict get $collapse knee] \
@@ -416,6 +418,7 @@ proc bench::report_parameters {extraction} {
         cout_pf cout 1e12
         load_kick_pct_v load_kick 1e2
         tau_load_ns tau_load 1e9
+        load_pd_v load_pd 1
         vsw_up_mv vsw_up 1e3
         vsw_dn_mv vsw_dn 1e3
         vsw_knee_mv vsw_knee 1e3

@@ -10,7 +10,9 @@ vdd vdd 0 {vdd}
 iref vdd ibias 10u
 
 * POWER-DOWN
-* Awake in the sweeps. The transient releases PD four times: at 300 ns
+* Awake in the sweeps. The transient starts in power-down, as the wake
+* deck does, so that the load's gate line starts from its keeper's
+* level, and releases PD four times: at 300 ns
 * with X held at 0 V, so M2 is off and OUT's current is the load alone;
 * at 1.4 us with X at rest and 0.1 V of input difference, so X's current
 * is the first stage's; at 2.5 us with 0.3 V, so the rising detector
@@ -48,7 +50,7 @@ vhold_out out 0 dc {vout0} ac 0 pwl(0 {vout0} 4.7u {vout0} 4.75u 0.25 5.0u 0.25
 
 .control
 save v(vdd) v(vin) v(out) v(x) v(pd_src) i(vhold_x) i(vmove_x) i(vhold_out) v(xdut.xcore.up) v(xdut.xcore.dn)
-+ v(xdut.xcore.up_b) v(xdut.xcore.dn_b) v(xdut.xcore.miller)
++ v(xdut.xcore.up_b) v(xdut.xcore.dn_b) v(xdut.xcore.miller) v(xdut.pload2)
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
@@ -56,6 +58,10 @@ option numdgt=8
 * WAKE AND DETECTOR DELAYS
 * Run first: the transient's start-up notes go to stderr and would
 * otherwise split an echoed figure.
+op
+let vdd_level = v(vdd)
+set vdd_value = "$&vdd_level"
+alter vpdsrc dc = $vdd_value
 tran 0.1n 6.2u 0 0.5n
 let pd = v(pd_src)
 let vin = v(vin)
@@ -64,9 +70,11 @@ let up = v(xdut.xcore.up)
 let dn = v(xdut.xcore.dn)
 let up_b = v(xdut.xcore.up_b)
 let dn_b = v(xdut.xcore.dn_b)
+let pload2 = v(xdut.pload2)
 let iout = i(vhold_out)
 let isink_x = -i(vmove_x)
-wrdata transient.dat pd vin out up dn up_b dn_b iout isink_x
+wrdata transient.dat pd vin out up dn up_b dn_b pload2 iout isink_x
+alter vpdsrc dc = 0
 
 * FIRST STAGE
 dc vdiff -0.1 0.1 2m

@@ -6,7 +6,11 @@ it. It has the macro's pins (VDD, VSS, IBIAS, PD, TRIM5 to TRIM0, VIN,
 VOUT), is compiled by OpenVAF into ``build/model/okaslew_buffer.osdi``
 (``make model``) and is loaded through ``[spice] osdi``. OpenVAF is
 continuous-time only, so the model has no events: every switch is a
-tanh or a softplus and every delay is a lag on an internal node.
+tanh or a softplus and every delay is a lag on an internal node. While a
+detector is within 50 mV of its threshold or between states the model
+bounds the simulator's step to 50 ps, because the settle and wake decks
+allow steps of 0.5 and 1 ns, which would otherwise move a detector's
+release by up to a step.
 
 Structure
 ---------
@@ -17,6 +21,11 @@ Structure
   tail current but sources only the fold current). Its current reaches X
   through a single pole, tau_stage, for the tail and fold nodes. X has
   ro1 to its rest level vx0, cx to VSS, and is clamped to the rails.
+  The pair's tail follows the lower input (a softmin of the pair's own
+  width), and charging its capacitance c_tail takes current from the
+  tail source. While OUT slews up the stage so sinks less than its tail
+  current and X rises further. Only the sinking side is affected,
+  because the sourcing side is held at the fold current.
 - Compensation. Rz from X to MILLER, Cc from MILLER to OUT, and M2's
   gate-drain capacitance cgd from X to OUT.
 - Second stage. M2 is I = isrc (softplus((Vx - vt2)/s) /
@@ -28,18 +37,34 @@ Structure
   threshold. Its inner node follows through a lag that runs at tau_on up
   to half swing, at tau_off down to it and at tau_fast beyond, and is
   squared at half swing, so a detector fires and releases after its own
-  delays whatever the length of the firing. Each threshold falls by a
-  logistic in the level of that detector's INN (OUT for the rising one,
-  VIN for the falling one) below vsw_knee.
+  delays whatever the length of the firing. The lag keeps its value
+  right up to half swing, so that these delays are exactly the extracted
+  ones. Each threshold falls by a logistic in the level of that
+  detector's INN (OUT for the rising one, VIN for the falling one) below
+  vsw_knee.
 - Boost. The rising pair puts iup_out into OUT and takes iup_x out of
   MILLER; the falling pair puts idn_x into MILLER and takes idn_out out
-  of OUT, each with a headroom factor.
-- Power-down and wake. PD is a tanh at half the supply. Six wake nodes
-  (first stage with the detectors, load, and one for each boost source)
-  recharge at a limited rate after PD falls and discharge ten times
-  faster when it rises, and each group's currents start once its node
-  passes its threshold. In power-down X is parked at vx_pd, M2 holds OUT
-  low, and VDD draws ipd; awake it draws iq.
+  of OUT, each with a headroom factor. The OUT-side currents change with
+  OUT by up_slope and dn_slope. Firing swings each source's drain, which
+  kicks its gate line through the gate-drain capacitance, and the lines
+  are decoupled and held, so the kick lasts the whole edge: the
+  currents are raised by up_kick, dn_kick, up_x_kick and dn_x_kick. The
+  rising OUT-side source sits behind a switch that runs saturated, so
+  its kick does not depend on OUT, while the falling sink's switch is in
+  triode and its kick follows OUT (dn_kick is per volt of OUT). The
+  rising boost's OUT-side switch and the falling boost's X-side switch
+  are driven by FIRE_B, one inverter after FIRE, so each follows its
+  detector through a further lag (tau_up_bar_on and so on).
+- Power-down and wake. PD is a tanh at half the supply. Three wake nodes
+  (first stage, detectors and load) recharge at a limited rate after PD
+  falls and discharge ten times faster when it rises, and each group's
+  currents start once its node passes its threshold. The detectors have
+  a group of their own because a comparator decides at full swing on a
+  fraction of its tail current, so they fire before the first stage is
+  fully awake. The boost sources have no wake of their own: their lines
+  are held through power-down, so they are on as soon as a detector
+  fires. In power-down X is parked at vx_pd, M2 holds OUT low, and VDD
+  draws ipd; awake it draws iq.
 - Trim and bias. The code is the sum of the six pins as logic levels,
   and the offset is vos + (code - 32) trim_step. IBIAS is a resistor,
   rbias, and every current follows V(IBIAS) / (rbias 10 uA).
@@ -65,15 +90,23 @@ in its own run:
        tanh fitted on each side of the zero
    * - tau_stage
      - the phase of the same transconductance at 10 MHz
+   * - c_tail
+     - AC at 10 MHz with OUT driven alone at 0.12 V of input difference
+       each way: the quadrature current at X that the conducting side
+       adds, less the stage's own pole
    * - isrc, gm2, vt2, m2_softness, ro1
      - X swept with OUT held: the load current with M2 off, M2's
        transconductance at rest and its current 80 mV above
    * - Rz, Cc, cgd, cx, cout
      - AC at 10 MHz with X driven and OUT held, then with X, OUT and INP
        driven together
-   * - vsw_up, vsw_dn, iup_out, idn_out
+   * - vsw_up, vsw_dn
      - input difference swept to 0.45 V each way: the detector's output at
-       half the supply and the step in OUT's held current
+       half the supply
+   * - iup_out, idn_out, up_slope, dn_slope
+     - OUT and VIN moved together from 0.2 to 0.8 V, 0.3 V apart each way
+       and level: a line through the steps in OUT's held current, given at
+       rest
    * - iup_x, idn_x
      - X swept at 0.3 V of input difference, read where MILLER sits at rest
    * - vsw_knee and its width
@@ -83,18 +116,28 @@ in its own run:
      - a 0.5 V input step with OUT held, then OUT ramped through the
        release at the transistors' own 20 to 80% slew rate from the settle
        deck of the same run
+   * - tau_up_bar_on and the other three FIRE_B lags
+     - the same steps: FIRE_B against FIRE at half the supply, at firing
+       and at release
+   * - up_kick, dn_kick
+     - the same steps: OUT's held current, averaged from the firing over
+       the time the transistors' boost takes to slew 0.5 V, against the
+       DC line at the same level of OUT
+   * - up_x_kick, dn_x_kick
+     - X's held current likewise, with the lag of Rz and Cc taken out,
+       against its DC value with X at rest
    * - load_kick, tau_load
      - OUT's held current after those two ramps, three window means fitted
        with an exponential
-   * - the six wake rates and thresholds
-     - PD released four times with X and OUT held: the load current with
-       M2 off, the first stage's current at 0.1 V, and the currents at
-       0.3 V and -0.3 V of input difference for the boost sources. Each
-       current is averaged over 10 ns, because the held source's current
-       rings at the simulator's step, and the times at which it passes
-       10, 50 and 90% of its rise give the rate and the threshold. A
-       current that rises from the PD edge more slowly than the ramp gets
-       a threshold of zero and the rate that keeps its half-way time
+   * - the three wake rates and thresholds
+     - PD released with X and OUT held: the load current with
+       M2 off, the first stage's current at 0.1 V, and the rising
+       detector's output at 0.3 V. Each is averaged over 10 ns, because
+       the held source's current rings at the simulator's step, and the
+       times at which it passes 10, 50 and 90% of its rise give the rate
+       and the threshold. A current that rises from the PD edge more
+       slowly than the ramp gets a threshold of zero and the rate that
+       keeps its half-way time
 
 The bench then runs the settle deck (``benches/settle.spice``) and the
 wake deck (``benches/wake.spice``) once around the transistors and once

@@ -477,6 +477,28 @@ proc model::fit_load_kick {table step_end step from to source} {
     return [dict create tau $tau gain [expr {-$at_step / ($source * $step)}]]
 }
 
+# In power-down the load's gate line rests on its keeper, and PD's edge
+# lifts it most of the way back through the head switch. Where it then
+# stands against its awake level, at release + 10 ns, is given in volts
+# of OUT by the line's own rise over the rising ramp of OUT.
+proc model::fit_load_pd {table release ramp_start ramp_end} {
+    set time [measure::column $table time]
+    set line [measure::column $table pload2]
+    set out [measure::column $table out]
+    set swing [expr {[measure::value_at $time $out $ramp_end] - [measure::value_at $time $out $ramp_start]}]
+    if {$swing <= 0} {
+        error "model: OUT does not rise over the ramp ($swing V)"
+    }
+    set coupling [expr {([measure::value_at $time $line $ramp_end]
+                         - [measure::value_at $time $line $ramp_start]) / $swing}]
+    if {$coupling <= 0} {
+        error "model: the load's gate line does not follow OUT ($coupling V/V)"
+    }
+    set awake [measure::mean $time $line [expr {$release + 600e-9}] [expr {$release + 700e-9}]]
+    set after [measure::value_at $time $line [expr {$release + 10e-9}]]
+    return [expr {($after - $awake) / $coupling}]
+}
+
 # WAKE
 
 # Each of the model's bias levels ramps at its rate once PD falls, and

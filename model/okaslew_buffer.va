@@ -40,6 +40,7 @@ module okaslew_buffer(VDD, VSS, IBIAS, PD, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TR
     parameter real cout = 0.2e-12 from [0:inf);       // OUT to VSS, ADC load excluded
     parameter real load_kick = 0 from [0:inf);        // relative load current per volt of OUT step
     parameter real tau_load = 50e-9 from (0:inf);     // the load's gate line recovering
+    parameter real load_pd = 0;                       // that line after power-down, in volts of OUT
 
     // DETECTORS AND BOOST
     parameter real vsw_up = 0.17 from (0:inf);
@@ -196,13 +197,16 @@ module okaslew_buffer(VDD, VSS, IBIAS, PD, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TR
         // SECOND STAGE
         // OUT's swing couples into the load's gate line, which recovers
         // slowly, so the load current follows OUT's steps through a
-        // high-pass of time constant tau_load.
+        // high-pass of time constant tau_load. In power-down the line
+        // rests on its keeper below its awake level, and it returns from
+        // there when PD falls, so the load starts stronger.
         headroom_top = tanh(max(V(VDD, VOUT), 0.0) / 0.1);
         headroom_bottom = tanh(max(V(VOUT, VSS), 0.0) / 0.05);
         isink = isrc * pow(softplus((V(x, VSS) - vt2) / m2_softness)
                            / softplus((vx0 - vt2) / m2_softness), 2);
         I(load_line, VSS) <+ V(load_line, VSS) * 1e-3;
         I(load_line, VSS) <+ ddt(tau_load * 1e-3 * (V(load_line, VSS) - V(VOUT, VSS)));
+        I(load_line, VSS) <+ -pd_level * load_pd * 1e-3;
         I(VDD, VOUT) <+ load * isrc * headroom_top * (1.0 - load_kick * V(load_line, VSS));
         I(VOUT, VSS) <+ isink * headroom_bottom;
         I(VOUT, VSS) <+ cout * ddt(V(VOUT, VSS));

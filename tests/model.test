@@ -351,6 +351,38 @@ test switch-lags-never-fires {a detector that never fires fails} -body {
     model::fit_switch_lags [bar_table 300e-9 300e-9 300e-9 300e-9] dn dn_b 0.9 10e-9
 } -returnCodes error -match glob -result {*no rise crossing*}
 
+# The load's gate line: 0.6 V in power-down, lifted to 0.70 V by PD's
+# edge at 300 ns and back to 0.74 V over 100 ns, then 12 mV per volt of
+# OUT over a ramp from 0.25 to 0.8 V between 5.0 and 5.008 us.
+proc load_line_table {} {
+    set time [sweep 0 5.1e-6 1e-9]
+    set line {}
+    set out {}
+    foreach t $time {
+        set level [expr {$t < 300e-9 ? 0.6 : 0.74 - 0.04 * exp(-($t - 300e-9) / 100e-9)}]
+        set fraction [expr {min(max(($t - 5.0e-6) / 8e-9, 0.0), 1.0)}]
+        lappend out [expr {0.25 + 0.55 * $fraction}]
+        lappend line [expr {$level + 0.012 * 0.55 * $fraction}]
+    }
+    return [table [list time $time pload2 $line out $out]]
+}
+
+test load-pd-known {the line after power-down is read in volts of OUT} -body {
+    # -0.04 exp(-0.1) / 0.012 at 10 ns after the edge
+    set level [model::fit_load_pd [load_line_table] 300e-9 5.0e-6 5.008e-6]
+    near $level [expr {-0.04 * exp(-0.1) / 0.012}] 0.01
+} -result 1
+
+test load-pd-no-coupling {a line that does not follow OUT fails} -body {
+    set table [load_line_table]
+    set flat {}
+    foreach t [dict get $table time] {
+        lappend flat [expr {0.74 - 0.04 * exp(-max($t - 300e-9, 0.0) / 100e-9)}]
+    }
+    dict set table pload2 $flat
+    model::fit_load_pd $table 300e-9 5.0e-6 5.008e-6
+} -returnCodes error -match glob -result {*does not follow OUT*}
+
 # WAKE
 
 # Bias ramps at rate from the PD edge at 100 ns; currents start at on.
