@@ -305,7 +305,6 @@ proc bench::extract {directory heads slew_rise slew_fall} {
     set table [measure::read_table [file join $directory transient.dat]]
     set wake_load [model::fit_wake $table iout 0 1.0e-6]
     set wake_stage [model::fit_wake $table isink_x 1.2e-6 2.1e-6]
-    set wake_detector [model::fit_wake $table up 2.3e-6 3.3e-6]
     # Each kick is read over the time the transistors' boost takes to
     # slew the settle step.
     set kick_up [model::fit_boost_kick $table iout up $half 4.9e-6 [expr {0.5 / $slew_rise}] \
@@ -325,6 +324,9 @@ proc bench::extract {directory heads slew_rise slew_fall} {
     set bar_dn [model::fit_switch_lags $table dn dn_b $half 5.45e-6]
     set delays_up [model::fit_delays $table up $half [dict get $up vsw] 1 4.85e-6]
     set delays_dn [model::fit_delays $table dn $half [dict get $dn vsw] -1 5.45e-6]
+    # The model adds the rising detector's own delay after its group's
+    # level, so that delay is taken off the group's times.
+    set wake_detector [model::fit_wake $table up 2.3e-6 3.3e-6 1 [dict get $delays_up on]]
     set isrc [dict get $stage2 isrc]
     set rise_end [expr {5.0e-6 + 0.55 / $slew_rise}]
     set fall_end [expr {5.6e-6 + 0.55 / $slew_fall}]

@@ -505,10 +505,9 @@ proc model::fit_load_pd {table release ramp_start ramp_end} {
 # its currents rise in proportion beyond its threshold (on). Between 10
 # and 90% the current rises over 0.8 (1 - on) / rate, and it reaches half
 # at (on + 0.5 (1 - on)) / rate.
-# base, where given, is the level that the current would hold with only
-# the earlier lines awake; the levels are then fractions of the swing
-# from base.
-# sign -1 reads a current that falls on wake as one that rises.
+# sign -1 reads a current that falls on wake as one that rises. advance
+# is a lag that the model adds after the group's level, such as a
+# detector's own detection delay, and is taken off each time.
 # The held source's current rings at the simulator's step, so it is
 # averaged over a window of 10 ns before its levels are timed; the
 # levels themselves come from the samples as they are.
@@ -554,7 +553,7 @@ proc model::integral_at {times integral index t} {
     return [expr {$i0 + ($i1 - $i0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
-proc model::fit_wake {table column from to {base ""} {sign 1}} {
+proc model::fit_wake {table column from to {sign 1} {advance 0.0}} {
     set time [measure::column $table time]
     set pd [measure::column $table pd]
     set current {}
@@ -566,7 +565,7 @@ proc model::fit_wake {table column from to {base ""} {sign 1}} {
     set release [measure::first_crossing $time $pd [expr {0.5 * ($pd_low + $pd_high)}] fall $from]
     # Asleep is read 10 ns before the PD edge, because the edge itself
     # kicks the held currents.
-    set asleep [expr {$base eq "" ? [measure::value_at $time $current [expr {$release - 10e-9}]] : $sign * $base}]
+    set asleep [measure::value_at $time $current [expr {$release - 10e-9}]]
     set awake [measure::mean $time $current [expr {$to - 50e-9}] $to]
     set swing [expr {$awake - $asleep}]
     if {$swing <= 0} {
@@ -582,7 +581,7 @@ proc model::fit_wake {table column from to {base ""} {sign 1}} {
         if {[llength $found] == 0} {
             error "model: $column never crosses $fraction of its swing on wake"
         }
-        set at($fraction) [expr {max([lindex $found end] - $release, 0.0)}]
+        set at($fraction) [expr {max([lindex $found end] - $release - $advance, 0.0)}]
     }
     if {$at(0.5) < 2e-9} {
         return [dict create rate 5e8 on 0.0 t50 $at(0.5)]

@@ -239,8 +239,12 @@ module okaslew_buffer(VDD, VSS, IBIAS, PD, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TR
         if (abs(near_up) < 0.05 || abs(near_dn) < 0.05
             || abs(V(up, VSS) - 0.5) < 0.45 || abs(V(dn, VSS) - 0.5) < 0.45)
             $bound_step(50e-12);
-        gate_up = 0.5 * (1.0 + tanh((V(up, VSS) - 0.5) / 0.05));
-        gate_dn = 0.5 * (1.0 + tanh((V(dn, VSS) - 0.5) / 0.05));
+
+        // A switch carries its source's whole current until its gate
+        // nears its threshold, so it turns over within a small part of
+        // the output's swing.
+        gate_up = 0.5 * (1.0 + tanh((V(up, VSS) - 0.5) / 0.01));
+        gate_dn = 0.5 * (1.0 + tanh((V(dn, VSS) - 0.5) / 0.01));
 
         // FIRE_B follows FIRE through one more inverter. It drives the
         // rising boost's OUT-side switch and the falling boost's X-side
@@ -251,16 +255,16 @@ module okaslew_buffer(VDD, VSS, IBIAS, PD, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TR
         I(dn_bar, VSS) <+ 1e-12 * ((V(dn_bar, VSS) - gate_dn)
                         / switch_lag(gate_dn, V(dn_bar, VSS), tau_dn_bar_on, tau_dn_bar_off)
                         + ddt(V(dn_bar, VSS)));
-        gate_up_bar = 0.5 * (1.0 + tanh((V(up_bar, VSS) - 0.5) / 0.05));
-        gate_dn_bar = 0.5 * (1.0 + tanh((V(dn_bar, VSS) - 0.5) / 0.05));
+        gate_up_bar = 0.5 * (1.0 + tanh((V(up_bar, VSS) - 0.5) / 0.01));
+        gate_dn_bar = 0.5 * (1.0 + tanh((V(dn_bar, VSS) - 0.5) / 0.01));
 
         // BOOST SOURCES
         // Firing swings each OUT-side source's drain, which kicks the
         // source's gate line through its gate-drain capacitance, and the
-        // line is too slow to recover within an edge. The rising source's drain sits behind its
-        // switch, which runs saturated, so its kick holds whatever OUT
-        // does. The falling sink's switch is in triode, so its drain and
-        // kick follow OUT down.
+        // line is too slow to recover within an edge. The rising source's
+        // drain sits behind its switch, which runs saturated, so its kick
+        // holds whatever OUT does. The falling sink's switch is in triode,
+        // so its drain and kick follow OUT down.
         boost_up = iup_out * (1.0 + up_slope * (V(VOUT, VSS) - vout0)) * (1.0 + up_kick);
         boost_dn = idn_out * (1.0 + dn_slope * (V(VOUT, VSS) - vout0))
                  * (1.0 + dn_kick * V(VOUT, VSS));

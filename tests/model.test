@@ -404,6 +404,13 @@ test wake-known {ramp rate and threshold of a planted wake} -body {
         [near [dict get $fit t50] 200e-9 0.01]
 } -result {1 1 1}
 
+test wake-advance {a lag that the model adds later is taken off the times} -body {
+    set fit [model::fit_wake [wake_table 4e6 0.6 36e-6] iout 0 1e-6 1 20e-9]
+    # the same 100 ns rise, reaching half 20 ns sooner
+    set rise [expr {(1.0 - [dict get $fit on]) / [dict get $fit rate]}]
+    list [near [dict get $fit t50] 180e-9 0.01] [near $rise 100e-9 0.02]
+} -result {1 1}
+
 test wake-falling {a current that falls on wake is read with sign -1} -body {
     set table [wake_table 2e6 0.2 36e-6]
     set negative {}
@@ -411,7 +418,7 @@ test wake-falling {a current that falls on wake is read with sign -1} -body {
         lappend negative [expr {-$i}]
     }
     dict set table iout $negative
-    set fit [model::fit_wake $table iout 0 1e-6 "" -1]
+    set fit [model::fit_wake $table iout 0 1e-6 -1]
     list [near [dict get $fit rate] 2e6 0.01] [near [dict get $fit on] 0.2 0.02]
 } -result {1 1}
 
