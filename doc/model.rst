@@ -150,7 +150,8 @@ Agreement
 ---------
 
 Model bench at each corner (``signoff sim signoff/okaslew.toml model
---corner C`` on the sources of commit cefe6cf, extracted core):
+--corner C`` on the sources of commit 54c9a6f, extracted core, with
+PLOAD2 decoupled and kept through power-down):
 
 .. list-table::
    :header-rows: 1
@@ -162,44 +163,98 @@ Model bench at each corner (``signoff sim signoff/okaslew.toml model
      - Wake, transistors / model (ns)
      - wake_error_pct
    * - tt
-     - 86.2 / 91.4
-     - 85.5 / 88.3
-     - 6.0
-     - 415 / 389
-     - 6.4
+     - 72.2 / 74.3
+     - 24.1 / 26.6
+     - 10.7
+     - 150.7 / 150.2
+     - 0.3
    * - ss_cold
-     - 109.5 / 105.0
-     - 90.8 / 90.3
-     - 4.1
-     - 531 / 518
-     - 2.5
-   * - ss_hot
-     - 113.7 / 103.1
-     - 107.9 / 100.9
+     - 92.6 / 93.6
+     - 48.7 / 51.0
+     - 4.7
+     - 183.3 / 200.4
      - 9.3
-     - 447 / 425
-     - 5.0
+   * - ss_hot
+     - 100.9 / 101.1
+     - 53.5 / 58.6
+     - 9.5
+     - 178.9 / 171.2
+     - 4.3
    * - ff_hot
-     - 81.7 / 79.3
-     - 79.0 / 74.4
-     - 5.9
-     - 340 / 306
-     - 9.8
+     - 67.1 / 70.5
+     - 49.5 / 53.2
+     - 7.5
+     - 149.0 / 150.7
+     - 1.1
    * - fs_hot
-     - 121.6 / 112.0
-     - 122.1 / 108.4
-     - 11.2
-     - 462 / 481
-     - 4.1
+     - 108.0 / 109.6
+     - 86.7 / 69.9
+     - 19.3
+     - 185.5 / 175.4
+     - 5.4
 
-model_settle (at most 15%) and model_wake (at most 15%, a project row)
-are met at all five corners.
+model_wake is met at all five corners and model_settle at four of them.
+At fs_hot the falling step undershoots to about 130 mV, below the
+rising detector's knee (134 mV there). The transistors' rising detector
+then holds off for about 15 ns although its DC threshold has fallen
+well below the input difference, and fires once at 31 ns, lifting the
+output by about 0.2 V. The model's detector fires within about 3 ns of
+the undershoot, twice and briefly, and the model settles that edge 19%
+sooner. The model's detector has the same delay near VSS as at 0.25 V,
+which is where this miss comes from.
 
-At fs_hot the falling step still undershoots, to 67 mV on the
-transistors and 55 mV on the model, where the rising detector's
-threshold falls (see the note on the rising detector below 0.12 V), and
-the transistors' rising detector fires 14 ns after the model's. The
-model then settles that edge 11% sooner.
+After the load line was decoupled
+---------------------------------
+
+With PLOAD2 decoupled by 1 pF, the boost lines kept through power-down
+and the compact core, the model as it stood read 8.4 to 62.4%
+(settle) and 8.9 to 23.6% (wake). The tt edges showed what was
+missing:
+
+- The held transient's OUT-side boost currents were 18% (rising, OUT at
+  0.25 V) and 24% (falling, OUT at 0.75 V) above the DC steps at the
+  same level. Firing swings each source's drain and kicks its decoupled
+  gate line, which then holds for the whole edge, so the kicks are read
+  from the held transient. With them and c_tail the falling slew went
+  from 57.5 to 67.5 V/us (transistors 66.7).
+- During the rising boost X rose to 0.64 V on the transistors and
+  0.59 V on the model, because charging the pair's tail takes part of
+  the tail current. c_tail brought the model to 0.61 V and, with the
+  X-side kicks, to within 1 mV.
+- The detectors' release was rounded to the testbench step (0.5 ns in
+  the settle deck, 1 ns in the wake deck), which moved it by up to
+  0.4 ns. A 20 ps input node to the lag did not make the simulator take
+  smaller steps, so the step is now bounded near a threshold instead. With the lag written
+  without implicit equations and kept to its extracted delay, the
+  release came within 0.3 ns of the transistors' at tt.
+- On wake the model's detectors fired only once the first stage was
+  half awake, about 15 ns after the transistors', and the boost
+  sources woke on ramps fitted to X's current, which Rz and Cc delay.
+  The detectors now have a wake of their own, and the boost sources
+  none.
+- The wake still overshot by 5 mV, because the model's load line saw
+  only OUT's rise. On the transistors PLOAD2 comes out of power-down
+  about 35 mV below its level and the load starts stronger. load_pd
+  took the tt wake from 19.3 to 1.6%.
+
+Tried and not kept, at tt unless stated:
+
+- load_kick set to zero (the earlier trial): 9.9% settle and 15.8% wake
+  at one stage, but the transistors' rising edge does show the load
+  line's slow return (a 5.6 mV overshoot), so the kick stays.
+- The falling kick read at two levels of OUT (0.75 and 0.45 V), as a
+  line through zero at 0.34 V: the falling slew dropped to 57.5 V/us
+  and the fall settled in 44 ns at that stage. The kick is taken in proportion to OUT
+  instead.
+- No FIRE_B lag on either side (on commit fa85525 with the lag, 28.4 ns
+  on the tt fall): 39.8 ns (65%), although fs_hot then read 11.6%. The
+  lag is FIRE_B's own, measured in the same run, so it stays.
+- The FIRE_B-driven switches following the lag node directly rather
+  than through the squarer: 37.8 ns on the tt fall.
+- The boost's squarer 50 mV wide, as before, with the changes above:
+  28.4 ns on the tt fall (18.0%). The transistors' switch carries its
+  source's whole current until its gate nears its threshold, so the
+  squarer is now 10 mV wide.
 
 Before the detectors were redrawn
 ---------------------------------
@@ -240,8 +295,11 @@ What the model leaves out
 
 - The boost switches' charge kicks at firing and release, which show as
   steps of 30 to 140 mV on the transistors' edges at tt, are not
-  modelled. Charges added by hand to an earlier state of the model, at
-  tt only, moved its falling edge by 6 to 9 ns, and were not kept.
+  modelled as such, and their charge is in the kicks, spread over the
+  edge. Charges added by hand to an earlier state of the model, at tt
+  only, moved its falling edge by 6 to 9 ns, and were not kept.
+- The rising detector's delay near VSS, below its knee, which sets the
+  fs_hot fall (see above).
 - Mismatch. The model is extracted at each corner without samples, so
   its offset is the systematic one at code 32, -0.32 to -0.97 mV over the
   corners. A chip simulation that needs a part's offset sets vos.
