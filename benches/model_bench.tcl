@@ -324,6 +324,8 @@ proc bench::extract {directory heads slew_rise slew_fall} {
     set bar_dn [model::fit_switch_lags $table dn dn_b $half 5.45e-6]
     set delays_up [model::fit_delays $table up $half [dict get $up vsw] 1 4.85e-6]
     set delays_dn [model::fit_delays $table dn $half [dict get $dn vsw] -1 5.45e-6]
+    set tau_knee [model::fit_knee_lag $table $half $collapse [dict get $up vsw] \
+                      [dict get $delays_up on] 6.25e-6 6.5e-6]
     # The model adds the rising detector's own delay after its group's
     # level, so that delay is taken off the group's times.
     set wake_detector [model::fit_wake $table up 2.3e-6 3.3e-6 1 [dict get $delays_up on]]
@@ -364,6 +366,7 @@ proc bench::extract {directory heads slew_rise slew_fall} {
         vsw_knee [dict get $collapse knee] \
         vsw_knee_width [dict get $collapse width] \
         vsw_drop [dict get $collapse drop] \
+        tau_knee $tau_knee \
         tau_up_on [dict get $delays_up tau_on] \
         tau_up_off [dict get $delays_up tau_off] \
         tau_dn_on [dict get $delays_dn tau_on] \
@@ -424,6 +427,7 @@ proc bench::report_parameters {extraction} {
         vsw_up_mv vsw_up 1e3
         vsw_dn_mv vsw_dn 1e3
         vsw_knee_mv vsw_knee 1e3
+        tau_knee_ns tau_knee 1e9
         boost_up_out_ua iup_out 1e6
         boost_up_x_ua iup_x 1e6
         boost_dn_out_ua idn_out 1e6

@@ -42,11 +42,14 @@ xdut vdd 0 ibias pd trim5 trim4 trim3 trim2 trim1 trim0 vin out out x okaslew_am
 * The sweeps move vdiff and vmove_x from the operating point. OUT ramps
 * at the boosted slew rate through each detector's release and stops
 * 50 mV past the input. It then holds still, so the slow recovery of the
-* load's current after each step can be read.
+* load's current after each step can be read. Last, with VIN at 0.25 V,
+* OUT is taken from 0.2 to 0.05 V over 30 ns, past the rising detector's
+* knee at the corners that have one.
 vhold_x x_base 0 dc {vx0} ac 0 pwl(0 0 1.05u 0 1.1u {vx0})
 vmove_x x x_base 0
 vhold_out out 0 dc {vout0} ac 0 pwl(0 {vout0} 4.7u {vout0} 4.75u 0.25 5.0u 0.25
-+ {5.0e-6 + 0.55 / sr_rise} 0.8 5.3u 0.8 5.35u 0.75 5.6u 0.75 {5.6e-6 + 0.55 / sr_fall} 0.2)
++ {5.0e-6 + 0.55 / sr_rise} 0.8 5.3u 0.8 5.35u 0.75 5.6u 0.75 {5.6e-6 + 0.55 / sr_fall} 0.2
++ 6.25u 0.2 6.28u 0.05)
 
 .control
 save v(vdd) v(vin) v(out) v(x) v(pd_src) i(vhold_x) i(vmove_x) i(vhold_out) v(xdut.xcore.up) v(xdut.xcore.dn)
@@ -62,7 +65,7 @@ op
 let vdd_level = v(vdd)
 set vdd_value = "$&vdd_level"
 alter vpdsrc dc = $vdd_value
-tran 0.1n 6.2u 0 0.5n
+tran 0.1n 6.5u 0 0.5n
 let pd = v(pd_src)
 let vin = v(vin)
 let out = v(out)

@@ -41,7 +41,8 @@ Structure
   right up to half swing, so that these delays are exactly the extracted
   ones. Each threshold falls by a logistic in the level of that
   detector's INN (OUT for the rising one, VIN for the falling one) below
-  vsw_knee.
+  vsw_knee, and the fall takes hold through a lag, tau_knee, because
+  the pair's inner nodes must first follow.
 - Boost. The rising pair puts iup_out into OUT and takes iup_x out of
   MILLER; the falling pair puts idn_x into MILLER and takes idn_out out
   of OUT, each with a headroom factor. The OUT-side currents change with
@@ -112,6 +113,11 @@ in its own run:
    * - vsw_knee and its width
      - the rising detector's threshold with OUT held at eight levels from
        40 to 300 mV
+   * - tau_knee
+     - OUT taken from 0.2 to 0.05 V over 30 ns with VIN at 0.25 V: the lag
+       with which the fitted threshold is passed one detection delay
+       before the detector fires. Where the detector fires on its full
+       threshold the lag is nil
    * - detection and release lags
      - a 0.5 V input step with OUT held, then OUT ramped through the
        release at the transistors' own 20 to 80% slew rate from the settle

@@ -343,6 +343,64 @@ proc model::undo_lag {times values tau} {
     return $result
 }
 
+# The threshold's collapse near VSS takes hold through a lag: OUT is
+# taken down past the knee with VIN held, and the lag is the one with
+# which the model's threshold is passed the detection delay before the
+# detector fires. A detector that fires on its full threshold leaves the
+# lag unseen, and it is then taken as nil.
+proc model::knee_crossing {time vin out collapse vsw tau from to} {
+    set drop [dict get $collapse drop]
+    set lagged ""
+    set previous ""
+    foreach t $time a $vin b $out {
+        if {$t < $from} {
+            continue
+        }
+        if {$t > $to} {
+            break
+        }
+        set share [expr {$drop / (1.0 + exp(min(max(($b - [dict get $collapse knee]) / [dict get $collapse width], -50.0), 50.0)))}]
+        if {$lagged eq ""} {
+            set lagged $share
+        } else {
+            set lagged [expr {$lagged + ($share - $lagged) * (1.0 - exp(-($t - $previous) / $tau))}]
+        }
+        set previous $t
+        if {$a - $b > $vsw - $lagged} {
+            return $t
+        }
+    }
+    return $to
+}
+
+proc model::fit_knee_lag {table half collapse vsw detect from to} {
+    set time [measure::column $table time]
+    set vin [measure::column $table vin]
+    set out [measure::column $table out]
+    set fired [measure::crossings $time [measure::column $table up] $half rise $from $to]
+    if {[llength $fired] == 0} {
+        error "model: the rising detector never fires as OUT is taken past the knee"
+    }
+    set target [expr {[lindex $fired 0] - $detect}]
+    set low 1e-12
+    set high 1e-6
+    if {[knee_crossing $time $vin $out $collapse $vsw $low $from $to] >= $target} {
+        return $low
+    }
+    if {[knee_crossing $time $vin $out $collapse $vsw $high $from $to] <= $target} {
+        return $low
+    }
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[knee_crossing $time $vin $out $collapse $vsw $middle $from $to] < $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {sqrt($low * $high)}]
+}
+
 # The rising detector's threshold against the level of OUT. A detector
 # already fired at the start of a sweep has its threshold at or below
 # the sweep's start, which is taken as the threshold.

@@ -13,7 +13,7 @@
 module okaslew_buffer(VDD, VSS, IBIAS, PD, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VIN, VOUT);
     inout VDD, VSS, IBIAS, PD, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VIN, VOUT;
     electrical VDD, VSS, IBIAS, PD, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VIN, VOUT;
-    electrical x, stage, tail, miller, load_line, up, dn, up_bar, dn_bar;
+    electrical x, stage, tail, miller, load_line, knee_up, knee_dn, up, dn, up_bar, dn_bar;
     electrical wake_stage, wake_detector, wake_load;
 
     // FIRST STAGE
@@ -49,6 +49,7 @@ module okaslew_buffer(VDD, VSS, IBIAS, PD, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TR
     parameter real vsw_knee = -0.2;                   // level of a detector's INN where its
     parameter real vsw_knee_width = 0.01 from (0:inf);  // threshold collapses
     parameter real vsw_drop = 0.47 from [0:inf);
+    parameter real tau_knee = 1e-12 from (0:inf);     // collapse taking hold
     parameter real tau_up_on = 10e-9 from (0:inf);    // detection and release lags
     parameter real tau_up_off = 10e-9 from (0:inf);
     parameter real tau_dn_on = 10e-9 from (0:inf);
@@ -217,15 +218,19 @@ module okaslew_buffer(VDD, VSS, IBIAS, PD, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TR
         // The lag runs at tau_on up to half swing and at tau_off down to
         // it, and fast beyond, so a comparator that has fired releases
         // after its own delay whatever the length of the firing.
-        // Near VSS each pair runs out of headroom and its threshold falls.
-        // The rising detector's INN is OUT and the falling one's is VIN.
+        // Near VSS each pair runs out of headroom and its threshold falls,
+        // but only as its inner nodes follow, so the fall takes hold
+        // through a lag of tau_knee. The rising detector's INN is OUT
+        // and the falling one's is VIN.
         // A comparator decides at full swing on a fraction of its tail
         // current, so on wake the detectors fire before the first stage
         // has its full current.
         collapse_up = vsw_drop / (1.0 + exp(min(max((V(VOUT, VSS) - vsw_knee) / vsw_knee_width, -50.0), 50.0)));
         collapse_dn = vsw_drop / (1.0 + exp(min(max((V(VIN, VSS) - vsw_knee) / vsw_knee_width, -50.0), 50.0)));
-        fire_up = detector * 0.5 * (1.0 + tanh((V(VIN, VOUT) - vsw_up + collapse_up) / vsw_width));
-        fire_dn = detector * 0.5 * (1.0 + tanh((V(VOUT, VIN) - vsw_dn + collapse_dn) / vsw_width));
+        I(knee_up, VSS) <+ 1e-12 * ((V(knee_up, VSS) - collapse_up) / tau_knee + ddt(V(knee_up, VSS)));
+        I(knee_dn, VSS) <+ 1e-12 * ((V(knee_dn, VSS) - collapse_dn) / tau_knee + ddt(V(knee_dn, VSS)));
+        fire_up = detector * 0.5 * (1.0 + tanh((V(VIN, VOUT) - vsw_up + V(knee_up, VSS)) / vsw_width));
+        fire_dn = detector * 0.5 * (1.0 + tanh((V(VOUT, VIN) - vsw_dn + V(knee_dn, VSS)) / vsw_width));
         lag_up = detector_lag(fire_up, V(up, VSS), tau_up_on, tau_up_off, tau_fast);
         lag_dn = detector_lag(fire_dn, V(dn, VSS), tau_dn_on, tau_dn_off, tau_fast);
         I(up, VSS) <+ 1e-12 * ((V(up, VSS) - fire_up) / lag_up + ddt(V(up, VSS)));
@@ -234,8 +239,8 @@ module okaslew_buffer(VDD, VSS, IBIAS, PD, TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TR
         // The simulator's step is bounded while a detector is within
         // 50 mV of its threshold or between states, so that the instant
         // it trips or clears is not rounded to a step of the testbench.
-        near_up = V(VIN, VOUT) - vsw_up + collapse_up;
-        near_dn = V(VOUT, VIN) - vsw_dn + collapse_dn;
+        near_up = V(VIN, VOUT) - vsw_up + V(knee_up, VSS);
+        near_dn = V(VOUT, VIN) - vsw_dn + V(knee_dn, VSS);
         if (abs(near_up) < 0.05 || abs(near_dn) < 0.05
             || abs(V(up, VSS) - 0.5) < 0.45 || abs(V(dn, VSS) - 0.5) < 0.45)
             $bound_step(50e-12);

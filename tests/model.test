@@ -260,6 +260,41 @@ test undo-lag-known {a first-order lag is taken out of a step response} -body {
     list [near [lindex $source 1000] 1.0 1e-3] [near [lindex $source 4000] 1.0 1e-3]
 } -result {1 1}
 
+# OUT taken from 0.2 to 0.05 V over 30 ns from 100 ns with VIN at
+# 0.25 V, and a detector that fires at fired.
+proc knee_table {fired} {
+    set time [sweep 0 300e-9 0.1e-9]
+    set vin {}
+    set out {}
+    set up {}
+    foreach t $time {
+        lappend vin 0.25
+        lappend out [expr {0.2 - 0.15 * min(max(($t - 100e-9) / 30e-9, 0.0), 1.0)}]
+        lappend up [expr {$t > $fired ? 1.8 : 0.0}]
+    }
+    return [table [list time $time vin $vin out $out up $up]]
+}
+
+set knee_fit [dict create knee 0.134 width 0.015 drop 0.465]
+
+test knee-lag-known {a planted lag on the collapse comes back} -body {
+    set table [knee_table 0]
+    set crossing [model::knee_crossing [dict get $table time] [dict get $table vin] \
+                      [dict get $table out] $knee_fit 0.165 40e-9 100e-9 300e-9]
+    set table [knee_table [expr {$crossing + 3e-9}]]
+    near [model::fit_knee_lag $table 0.9 $knee_fit 0.165 3e-9 100e-9 300e-9] 40e-9 0.05
+} -result 1
+
+test knee-lag-full-threshold {a detector firing on its full threshold gives no lag} -body {
+    # the collapse is out of reach, so the crossing is at 0.165 V
+    set far [dict create knee -0.1 width 0.05 drop 0.465]
+    set table [knee_table 0]
+    set crossing [model::knee_crossing [dict get $table time] [dict get $table vin] \
+                      [dict get $table out] $far 0.165 1e-12 100e-9 300e-9]
+    set table [knee_table [expr {$crossing + 3e-9}]]
+    expr {[model::fit_knee_lag $table 0.9 $far 0.165 3e-9 100e-9 300e-9] < 1e-9}
+} -result 1
+
 # COMPENSATION
 
 # Admittances at 10 MHz of Rz 5 kOhm with Cc 1.6 pF, Cgd 56 fF and Cx 1 pF
