@@ -320,6 +320,8 @@ proc bench::extract {directory heads slew_rise slew_fall} {
         set kick_${name}_x [model::fit_boost_x_kick $table $name $half $step [expr {0.5 / $slew}] \
                                 $miller_lag $stage $dc $sign]
     }
+    # A FIRE_B lag at or below zero, where FIRE_B moves with FIRE, is
+    # taken as 10 ps.
     set bar_up [model::fit_switch_lags $table up up_b $half 4.85e-6]
     set bar_dn [model::fit_switch_lags $table dn dn_b $half 5.45e-6]
     set delays_up [model::fit_delays $table up $half [dict get $up vsw] 1 4.85e-6]

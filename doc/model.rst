@@ -156,7 +156,7 @@ Agreement
 ---------
 
 Model bench at each corner (``signoff sim signoff/okaslew.toml model
---corner C`` on the sources of commit 54c9a6f, extracted core, with
+--corner C`` on the sources of commit b40978c, extracted core, with
 PLOAD2 decoupled and kept through power-down):
 
 .. list-table::
@@ -194,20 +194,21 @@ PLOAD2 decoupled and kept through power-down):
      - 1.1
    * - fs_hot
      - 108.0 / 109.6
-     - 86.7 / 69.9
-     - 19.3
-     - 185.5 / 175.4
-     - 5.4
+     - 86.7 / 75.0
+     - 13.5
+     - 185.5 / 200.6
+     - 8.2
 
-model_wake is met at all five corners and model_settle at four of them.
+model_settle and model_wake are met at all five corners.
+
 At fs_hot the falling step undershoots to about 130 mV, below the
 rising detector's knee (134 mV there). The transistors' rising detector
 then holds off for about 15 ns although its DC threshold has fallen
 well below the input difference, and fires once at 31 ns, lifting the
-output by about 0.2 V. The model's detector fires within about 3 ns of
-the undershoot, twice and briefly, and the model settles that edge 19%
-sooner. The model's detector has the same delay near VSS as at 0.25 V,
-which is where this miss comes from.
+output by about 0.2 V. With the collapse taking hold through tau_knee
+(50 ns there) the model's detector fires briefly at 21 ns and again at
+29 ns, and the model settles that edge 13% sooner. At the other four
+corners the knee lies below 0 V and tau_knee is nil.
 
 After the load line was decoupled
 ---------------------------------
@@ -242,6 +243,11 @@ missing:
   only OUT's rise. On the transistors PLOAD2 comes out of power-down
   about 35 mV below its level and the load starts stronger. load_pd
   took the tt wake from 19.3 to 1.6%.
+- At fs_hot the model's rising detector fired within 3 ns of the
+  falling step's undershoot, where the transistors' waits 15 ns. A DC
+  threshold that falls at once cannot hold off, so the collapse now
+  takes hold through tau_knee: 19.3 to 13.5% at fs_hot, the other
+  corners unchanged.
 
 Tried and not kept, at tt unless stated:
 
@@ -257,6 +263,11 @@ Tried and not kept, at tt unless stated:
   lag is FIRE_B's own, measured in the same run, so it stays.
 - The FIRE_B-driven switches following the lag node directly rather
   than through the squarer: 37.8 ns on the tt fall.
+- The rising detector's detection lag lengthened below the knee,
+  timed from the instant the fitted threshold is passed as OUT is taken
+  past the knee: 11.7% settle at fs_hot but 24.5% wake, because the
+  detector then also decided slowly on wake, with OUT at 0 V and 0.5 V
+  of input difference, which the transistors do not.
 - The boost's squarer 50 mV wide, as before, with the changes above:
   28.4 ns on the tt fall (18.0%). The transistors' switch carries its
   source's whole current until its gate nears its threshold, so the
@@ -304,8 +315,6 @@ What the model leaves out
   modelled as such, and their charge is in the kicks, spread over the
   edge. Charges added by hand to an earlier state of the model, at tt
   only, moved its falling edge by 6 to 9 ns, and were not kept.
-- The rising detector's delay near VSS, below its knee, which sets the
-  fs_hot fall (see above).
 - Mismatch. The model is extracted at each corner without samples, so
   its offset is the systematic one at code 32, -0.32 to -0.97 mV over the
   corners. A chip simulation that needs a part's offset sets vos.

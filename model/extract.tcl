@@ -148,13 +148,13 @@ proc model::fit_stage_pole {gm frequency} {
     return [expr {-$gm_im / ($gm_re * 2.0 * acos(-1.0) * $frequency)}]
 }
 
-# The pair's tail node from OUT driven alone at the input difference
-# side and at -side, with X held. The model's tail is a softmin of the
+# The pair's tail node, from OUT driven alone with X held, at an input
+# difference of side and of -side. The model's tail is a softmin of the
 # inputs of width w = itail_sink / (2 gm1), so OUT moves it by the
 # conducting share f = (1 + tanh(e / 2w)) / 2, and its charging current
-# comes off the stage's output as tanh(e / 2w). The stage's own response
-# to OUT lags by its pole, which is taken out of the quadrature
-# difference through the in-phase one.
+# comes off the sinking side only, weighted f tanh(e / 2w). The stage's
+# own response to OUT lags by its pole, which is taken out of the
+# quadrature difference through the in-phase one.
 proc model::tail_share {fit vd} {
     set width [expr {[dict get $fit itail_sink] / (2.0 * [dict get $fit gm1])}]
     set split [expr {tanh(($vd - [dict get $fit vd0]) / (2.0 * $width))}]
