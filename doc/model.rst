@@ -32,14 +32,17 @@ Structure
   softplus((vx0 - vt2)/s))^2, square law above vt2 and exponential below,
   against a load of isrc. OUT steps couple into the load's gate line,
   which recovers slowly: the load current is scaled by
-  1 - load_kick q, where q is OUT through a high-pass of tau_load.
+  1 - load_kick q, where q is OUT through a high-pass of tau_load. In
+  power-down the line rests on its keeper, below its awake level, so q
+  starts from load_pd when PD falls and the load starts stronger.
 - Detectors. Each fires on a tanh of the input difference past its
   threshold. Its inner node follows through a lag that runs at tau_on up
   to half swing, at tau_off down to it and at tau_fast beyond, and is
-  squared at half swing, so a detector fires and releases after its own
-  delays whatever the length of the firing. The lag keeps its value
-  right up to half swing, so that these delays are exactly the extracted
-  ones. Each threshold falls by a logistic in the level of that
+  squared at half swing, 10 mV wide because a switch carries its
+  source's whole current until its gate nears its threshold. A detector
+  so fires and releases after its own delays whatever the length of the
+  firing. The lag keeps its value right up to half swing, so that these
+  delays are exactly the extracted ones. Each threshold falls by a logistic in the level of that
   detector's INN (OUT for the rising one, VIN for the falling one) below
   vsw_knee, and the fall takes hold through a lag, tau_knee, because
   the pair's inner nodes must first follow.
@@ -135,6 +138,10 @@ in its own run:
    * - load_kick, tau_load
      - OUT's held current after those two ramps, three window means fitted
        with an exponential
+   * - load_pd
+     - PLOAD2 10 ns after the first PD release, against its awake level,
+       over its rise per volt of OUT on the rising ramp. The held
+       transient starts in power-down, as the wake deck does
    * - the three wake rates and thresholds
      - PD released with X and OUT held: the load current with
        M2 off, the first stage's current at 0.1 V, and the rising
