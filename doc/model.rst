@@ -6,7 +6,11 @@ it. It has the macro's pins (VDD, VSS, IBIAS, PD, TRIM5 to TRIM0, VIN,
 VOUT), is compiled by OpenVAF into ``build/model/okaslew_buffer.osdi``
 (``make model``) and is loaded through ``[spice] osdi``. OpenVAF is
 continuous-time only, so the model has no events: every switch is a
-tanh or a softplus and every delay is a lag on an internal node.
+tanh or a softplus and every delay is a lag on an internal node. While a
+detector is within 50 mV of its threshold or between states the model
+bounds the simulator's step to 50 ps, because the settle and wake decks
+allow steps of 0.5 and 1 ns, which would otherwise move a detector's
+release by up to a step.
 
 Structure
 ---------
@@ -17,29 +21,54 @@ Structure
   tail current but sources only the fold current). Its current reaches X
   through a single pole, tau_stage, for the tail and fold nodes. X has
   ro1 to its rest level vx0, cx to VSS, and is clamped to the rails.
+  The pair's tail follows the lower input (a softmin of the pair's own
+  width), and charging its capacitance c_tail takes current from the
+  tail source. While OUT slews up the stage so sinks less than its tail
+  current and X rises further. Only the sinking side is affected,
+  because the sourcing side is held at the fold current.
 - Compensation. Rz from X to MILLER, Cc from MILLER to OUT, and M2's
   gate-drain capacitance cgd from X to OUT.
 - Second stage. M2 is I = isrc (softplus((Vx - vt2)/s) /
   softplus((vx0 - vt2)/s))^2, square law above vt2 and exponential below,
   against a load of isrc. OUT steps couple into the load's gate line,
   which recovers slowly: the load current is scaled by
-  1 - load_kick q, where q is OUT through a high-pass of tau_load.
+  1 - load_kick q, where q is OUT through a high-pass of tau_load. In
+  power-down the line rests on its keeper, below its awake level, so q
+  starts from load_pd when PD falls and the load starts stronger.
 - Detectors. Each fires on a tanh of the input difference past its
   threshold. Its inner node follows through a lag that runs at tau_on up
   to half swing, at tau_off down to it and at tau_fast beyond, and is
-  squared at half swing, so a detector fires and releases after its own
-  delays whatever the length of the firing. Each threshold falls by a
-  logistic in the level of that detector's INN (OUT for the rising one,
-  VIN for the falling one) below vsw_knee.
+  squared at half swing, 10 mV wide because a switch carries its
+  source's whole current until its gate nears its threshold. A detector
+  so fires and releases after its own delays whatever the length of the
+  firing. The lag keeps its value right up to half swing, so that these
+  delays are exactly the extracted ones. Each threshold falls by a logistic in the level of that
+  detector's INN (OUT for the rising one, VIN for the falling one) below
+  vsw_knee, and the fall takes hold through a lag, tau_knee, because
+  the pair's inner nodes must first follow.
 - Boost. The rising pair puts iup_out into OUT and takes iup_x out of
   MILLER; the falling pair puts idn_x into MILLER and takes idn_out out
-  of OUT, each with a headroom factor.
-- Power-down and wake. PD is a tanh at half the supply. Six wake nodes
-  (first stage with the detectors, load, and one for each boost source)
-  recharge at a limited rate after PD falls and discharge ten times
-  faster when it rises, and each group's currents start once its node
-  passes its threshold. In power-down X is parked at vx_pd, M2 holds OUT
-  low, and VDD draws ipd; awake it draws iq.
+  of OUT, each with a headroom factor. The OUT-side currents change with
+  OUT by up_slope and dn_slope. Firing swings each source's drain, which
+  kicks its gate line through the gate-drain capacitance, and the lines
+  are decoupled and held, so the kick lasts the whole edge: the
+  currents are raised by up_kick, dn_kick, up_x_kick and dn_x_kick. The
+  rising OUT-side source sits behind a switch that runs saturated, so
+  its kick does not depend on OUT, while the falling sink's switch is in
+  triode and its kick follows OUT (dn_kick is per volt of OUT). The
+  rising boost's OUT-side switch and the falling boost's X-side switch
+  are driven by FIRE_B, one inverter after FIRE, so each follows its
+  detector through a further lag (tau_up_bar_on and so on).
+- Power-down and wake. PD is a tanh at half the supply. Three wake nodes
+  (first stage, detectors and load) recharge at a limited rate after PD
+  falls and discharge ten times faster when it rises, and each group's
+  currents start once its node passes its threshold. The detectors have
+  a group of their own because a comparator decides at full swing on a
+  fraction of its tail current, so they fire before the first stage is
+  fully awake. The boost sources have no wake of their own: their lines
+  are held through power-down, so they are on as soon as a detector
+  fires. In power-down X is parked at vx_pd, M2 holds OUT low, and VDD
+  draws ipd; awake it draws iq.
 - Trim and bias. The code is the sum of the six pins as logic levels,
   and the offset is vos + (code - 32) trim_step. IBIAS is a resistor,
   rbias, and every current follows V(IBIAS) / (rbias 10 uA).
@@ -65,36 +94,63 @@ in its own run:
        tanh fitted on each side of the zero
    * - tau_stage
      - the phase of the same transconductance at 10 MHz
+   * - c_tail
+     - AC at 10 MHz with OUT driven alone at 0.12 V of input difference
+       each way: the quadrature current at X that the conducting side
+       adds, less the stage's own pole
    * - isrc, gm2, vt2, m2_softness, ro1
      - X swept with OUT held: the load current with M2 off, M2's
        transconductance at rest and its current 80 mV above
    * - Rz, Cc, cgd, cx, cout
      - AC at 10 MHz with X driven and OUT held, then with X, OUT and INP
        driven together
-   * - vsw_up, vsw_dn, iup_out, idn_out
+   * - vsw_up, vsw_dn
      - input difference swept to 0.45 V each way: the detector's output at
-       half the supply and the step in OUT's held current
+       half the supply
+   * - iup_out, idn_out, up_slope, dn_slope
+     - OUT and VIN moved together from 0.2 to 0.8 V, 0.3 V apart each way
+       and level: a line through the steps in OUT's held current, given at
+       rest
    * - iup_x, idn_x
      - X swept at 0.3 V of input difference, read where MILLER sits at rest
    * - vsw_knee and its width
      - the rising detector's threshold with OUT held at eight levels from
        40 to 300 mV
+   * - tau_knee
+     - OUT taken from 0.2 to 0.05 V over 30 ns with VIN at 0.25 V: the lag
+       with which the fitted threshold is passed one detection delay
+       before the detector fires. Where the detector fires on its full
+       threshold the lag is nil
    * - detection and release lags
      - a 0.5 V input step with OUT held, then OUT ramped through the
        release at the transistors' own 20 to 80% slew rate from the settle
        deck of the same run
+   * - tau_up_bar_on and the other three FIRE_B lags
+     - the same steps: FIRE_B against FIRE at half the supply, at firing
+       and at release
+   * - up_kick, dn_kick
+     - the same steps: OUT's held current, averaged from the firing over
+       the time the transistors' boost takes to slew 0.5 V, against the
+       DC line at the same level of OUT
+   * - up_x_kick, dn_x_kick
+     - X's held current likewise, with the lag of Rz and Cc taken out,
+       against its DC value with X at rest
    * - load_kick, tau_load
      - OUT's held current after those two ramps, three window means fitted
        with an exponential
-   * - the six wake rates and thresholds
-     - PD released four times with X and OUT held: the load current with
-       M2 off, the first stage's current at 0.1 V, and the currents at
-       0.3 V and -0.3 V of input difference for the boost sources. Each
-       current is averaged over 10 ns, because the held source's current
-       rings at the simulator's step, and the times at which it passes
-       10, 50 and 90% of its rise give the rate and the threshold. A
-       current that rises from the PD edge more slowly than the ramp gets
-       a threshold of zero and the rate that keeps its half-way time
+   * - load_pd
+     - PLOAD2 10 ns after the first PD release, against its awake level,
+       over its rise per volt of OUT on the rising ramp. The held
+       transient starts in power-down, as the wake deck does
+   * - the three wake rates and thresholds
+     - PD released with X and OUT held: the load current with
+       M2 off, the first stage's current at 0.1 V, and the rising
+       detector's output at 0.3 V. Each is averaged over 10 ns, because
+       the held source's current rings at the simulator's step, and the
+       times at which it passes 10, 50 and 90% of its rise give the rate
+       and the threshold. A current that rises from the PD edge more
+       slowly than the ramp gets a threshold of zero and the rate that
+       keeps its half-way time
 
 The bench then runs the settle deck (``benches/settle.spice``) and the
 wake deck (``benches/wake.spice``) once around the transistors and once
@@ -107,7 +163,8 @@ Agreement
 ---------
 
 Model bench at each corner (``signoff sim signoff/okaslew.toml model
---corner C`` on the sources of commit cefe6cf, extracted core):
+--corner C`` on the sources of commit b40978c, extracted core, with
+PLOAD2 decoupled and kept through power-down):
 
 .. list-table::
    :header-rows: 1
@@ -119,44 +176,109 @@ Model bench at each corner (``signoff sim signoff/okaslew.toml model
      - Wake, transistors / model (ns)
      - wake_error_pct
    * - tt
-     - 86.2 / 91.4
-     - 85.5 / 88.3
-     - 6.0
-     - 415 / 389
-     - 6.4
+     - 72.2 / 74.3
+     - 24.1 / 26.6
+     - 10.7
+     - 150.7 / 150.2
+     - 0.3
    * - ss_cold
-     - 109.5 / 105.0
-     - 90.8 / 90.3
-     - 4.1
-     - 531 / 518
-     - 2.5
-   * - ss_hot
-     - 113.7 / 103.1
-     - 107.9 / 100.9
+     - 92.6 / 93.6
+     - 48.7 / 51.0
+     - 4.7
+     - 183.3 / 200.4
      - 9.3
-     - 447 / 425
-     - 5.0
+   * - ss_hot
+     - 100.9 / 101.1
+     - 53.5 / 58.6
+     - 9.5
+     - 178.9 / 171.2
+     - 4.3
    * - ff_hot
-     - 81.7 / 79.3
-     - 79.0 / 74.4
-     - 5.9
-     - 340 / 306
-     - 9.8
+     - 67.1 / 70.5
+     - 49.5 / 53.2
+     - 7.5
+     - 149.0 / 150.7
+     - 1.1
    * - fs_hot
-     - 121.6 / 112.0
-     - 122.1 / 108.4
-     - 11.2
-     - 462 / 481
-     - 4.1
+     - 108.0 / 109.6
+     - 86.7 / 75.0
+     - 13.5
+     - 185.5 / 200.6
+     - 8.2
 
-model_settle (at most 15%) and model_wake (at most 15%, a project row)
-are met at all five corners.
+model_settle and model_wake are met at all five corners.
 
-At fs_hot the falling step still undershoots, to 67 mV on the
-transistors and 55 mV on the model, where the rising detector's
-threshold falls (see the note on the rising detector below 0.12 V), and
-the transistors' rising detector fires 14 ns after the model's. The
-model then settles that edge 11% sooner.
+At fs_hot the falling step undershoots to about 130 mV, below the
+rising detector's knee (134 mV there). The transistors' rising detector
+then holds off for about 15 ns although its DC threshold has fallen
+well below the input difference, and fires once at 31 ns, lifting the
+output by about 0.2 V. With the collapse taking hold through tau_knee
+(50 ns there) the model's detector fires briefly at 21 ns and again at
+29 ns, and the model settles that edge 13% sooner. At the other four
+corners the knee lies below 0 V and tau_knee is nil.
+
+After the load line was decoupled
+---------------------------------
+
+With PLOAD2 decoupled by 1 pF, the boost lines kept through power-down
+and the compact core, the model as it stood read 8.4 to 62.4%
+(settle) and 8.9 to 23.6% (wake). The tt edges showed what was
+missing:
+
+- The held transient's OUT-side boost currents were 18% (rising, OUT at
+  0.25 V) and 24% (falling, OUT at 0.75 V) above the DC steps at the
+  same level. Firing swings each source's drain and kicks its decoupled
+  gate line, which then holds for the whole edge, so the kicks are read
+  from the held transient. With them and c_tail the falling slew went
+  from 57.5 to 67.5 V/us (transistors 66.7).
+- During the rising boost X rose to 0.64 V on the transistors and
+  0.59 V on the model, because charging the pair's tail takes part of
+  the tail current. c_tail brought the model to 0.61 V and, with the
+  X-side kicks, to within 1 mV.
+- The detectors' release was rounded to the testbench step (0.5 ns in
+  the settle deck, 1 ns in the wake deck), which moved it by up to
+  0.4 ns. A 20 ps input node to the lag did not make the simulator take
+  smaller steps, so the step is now bounded near a threshold instead. With the lag written
+  without implicit equations and kept to its extracted delay, the
+  release came within 0.3 ns of the transistors' at tt.
+- On wake the model's detectors fired only once the first stage was
+  half awake, about 15 ns after the transistors', and the boost
+  sources woke on ramps fitted to X's current, which Rz and Cc delay.
+  The detectors now have a wake of their own, and the boost sources
+  none.
+- The wake still overshot by 5 mV, because the model's load line saw
+  only OUT's rise. On the transistors PLOAD2 comes out of power-down
+  about 35 mV below its level and the load starts stronger. load_pd
+  took the tt wake from 19.3 to 1.6%.
+- At fs_hot the model's rising detector fired within 3 ns of the
+  falling step's undershoot, where the transistors' waits 15 ns. A DC
+  threshold that falls at once cannot hold off, so the collapse now
+  takes hold through tau_knee: 19.3 to 13.5% at fs_hot, the other
+  corners unchanged.
+
+Tried and not kept, at tt unless stated:
+
+- load_kick set to zero (the earlier trial): 9.9% settle and 15.8% wake
+  at one stage, but the transistors' rising edge does show the load
+  line's slow return (a 5.6 mV overshoot), so the kick stays.
+- The falling kick read at two levels of OUT (0.75 and 0.45 V), as a
+  line through zero at 0.34 V: the falling slew dropped to 57.5 V/us
+  and the fall settled in 44 ns at that stage. The kick is taken in proportion to OUT
+  instead.
+- No FIRE_B lag on either side (on commit fa85525 with the lag, 28.4 ns
+  on the tt fall): 39.8 ns (65%), although fs_hot then read 11.6%. The
+  lag is FIRE_B's own, measured in the same run, so it stays.
+- The FIRE_B-driven switches following the lag node directly rather
+  than through the squarer: 37.8 ns on the tt fall.
+- The rising detector's detection lag lengthened below the knee,
+  timed from the instant the fitted threshold is passed as OUT is taken
+  past the knee: 11.7% settle at fs_hot but 24.5% wake, because the
+  detector then also decided slowly on wake, with OUT at 0 V and 0.5 V
+  of input difference, which the transistors do not.
+- The boost's squarer 50 mV wide, as before, with the changes above:
+  28.4 ns on the tt fall (18.0%). The transistors' switch carries its
+  source's whole current until its gate nears its threshold, so the
+  squarer is now 10 mV wide.
 
 Before the detectors were redrawn
 ---------------------------------
@@ -197,8 +319,9 @@ What the model leaves out
 
 - The boost switches' charge kicks at firing and release, which show as
   steps of 30 to 140 mV on the transistors' edges at tt, are not
-  modelled. Charges added by hand to an earlier state of the model, at
-  tt only, moved its falling edge by 6 to 9 ns, and were not kept.
+  modelled as such, and their charge is in the kicks, spread over the
+  edge. Charges added by hand to an earlier state of the model, at tt
+  only, moved its falling edge by 6 to 9 ns, and were not kept.
 - Mismatch. The model is extracted at each corner without samples, so
   its offset is the systematic one at code 32, -0.32 to -0.97 mV over the
   corners. A chip simulation that needs a part's offset sets vos.

@@ -148,6 +148,32 @@ proc model::fit_stage_pole {gm frequency} {
     return [expr {-$gm_im / ($gm_re * 2.0 * acos(-1.0) * $frequency)}]
 }
 
+# The pair's tail node, from OUT driven alone with X held, at an input
+# difference of side and of -side. The model's tail is a softmin of the
+# inputs of width w = itail_sink / (2 gm1), so OUT moves it by the
+# conducting share f = (1 + tanh(e / 2w)) / 2, and its charging current
+# comes off the sinking side only, weighted f tanh(e / 2w). The stage's
+# own response to OUT lags by its pole, which is taken out of the
+# quadrature difference through the in-phase one.
+proc model::tail_share {fit vd} {
+    set width [expr {[dict get $fit itail_sink] / (2.0 * [dict get $fit gm1])}]
+    set split [expr {tanh(($vd - [dict get $fit vd0]) / (2.0 * $width))}]
+    set conducting [expr {0.5 * (1.0 + $split)}]
+    return [expr {$conducting * $conducting * $split}]
+}
+
+proc model::fit_tail {conducting idle side stage1 tau_stage frequency} {
+    set omega [expr {2.0 * acos(-1.0) * $frequency}]
+    lassign $conducting on_re on_im
+    lassign $idle off_re off_im
+    set quadrature [expr {($on_im - $off_im) + ($on_re - $off_re) * $omega * $tau_stage}]
+    set share [expr {[tail_share $stage1 $side] - [tail_share $stage1 [expr {-$side}]]}]
+    if {$share <= 0} {
+        error "model: the tail's share does not grow with the input difference ($share)"
+    }
+    return [expr {max(-$quadrature / ($omega * $share), 0.0)}]
+}
+
 # SECOND STAGE
 
 # M2 follows I = I0 (softplus((vx - vt) / s) / softplus((vx0 - vt) / s))^2,
@@ -229,6 +255,150 @@ proc model::fit_boost_x {vx miller isink_x vx0 stage1 ro1 sign} {
     set current [interpolate $vx $isink_x $x_level]
     set stage [expr {[stage1_current $stage1 [expr {$sign * 0.3}]] + ($x_level - $vx0) / $ro1}]
     return [expr {abs($current - $stage)}]
+}
+
+# The OUT-side boost against OUT, a least-squares line through the
+# held steps, given at the reference level with its relative slope.
+proc model::fit_boost_slope {levels currents reference} {
+    set count [llength $levels]
+    if {$count < 2} {
+        error "model: the boost is read at fewer than two levels of OUT"
+    }
+    set sum_x 0.0
+    set sum_y 0.0
+    set sum_xx 0.0
+    set sum_xy 0.0
+    foreach x $levels y $currents {
+        set y [expr {abs($y)}]
+        set sum_x [expr {$sum_x + $x}]
+        set sum_y [expr {$sum_y + $y}]
+        set sum_xx [expr {$sum_xx + $x * $x}]
+        set sum_xy [expr {$sum_xy + $x * $y}]
+    }
+    set spread [expr {$count * $sum_xx - $sum_x * $sum_x}]
+    if {$spread <= 0} {
+        error "model: the levels of OUT have no spread"
+    }
+    set slope [expr {($count * $sum_xy - $sum_x * $sum_y) / $spread}]
+    set current [expr {($sum_y + $slope * ($count * $reference - $sum_x)) / $count}]
+    if {$current <= 0} {
+        error "model: the boost at $reference V of OUT is $current"
+    }
+    return [dict create current $current slope [expr {$slope / $current}]]
+}
+
+# The held step's boost in the transient against the DC line (from
+# fit_boost_slope, given at reference) at the same level of OUT. Firing
+# kicks the sources' gate lines, which recover far more slowly than an
+# edge lasts, so the held current is averaged over width from the
+# detector's firing, less what it held before the step. sign -1 reads a
+# current out of OUT as positive.
+proc model::fit_boost_kick {table column fire_name half step width line reference {sign 1}} {
+    set time [measure::column $table time]
+    set current {}
+    foreach value [measure::column $table $column] {
+        lappend current [expr {$sign * $value}]
+    }
+    set before [measure::mean $time $current [expr {$step - 50e-9}] $step]
+    set fired [measure::first_crossing $time [measure::column $table $fire_name] $half rise $step]
+    set during [measure::mean $time $current $fired [expr {$fired + $width}]]
+    set level [measure::mean $time [measure::column $table out] $fired [expr {$fired + $width}]]
+    set dc [expr {[dict get $line current] * (1.0 + [dict get $line slope] * ($level - $reference))}]
+    return [dict create kick [expr {($during - $before) / $dc - 1.0}] out $level]
+}
+
+# The X-side sources' kicks likewise, from X's held current. With X and
+# OUT held that current reaches X through Rz with MILLER on Cc, a lag of
+# Rz Cc, which is taken out before the average. stage is the first
+# stage's own share of the step and dc the source's DC current with X
+# at the same level.
+proc model::fit_boost_x_kick {table fire_name half step width lag stage dc {sign 1}} {
+    set time [measure::column $table time]
+    set current {}
+    foreach value [measure::column $table isink_x] {
+        lappend current [expr {$sign * $value}]
+    }
+    set before [measure::mean $time $current [expr {$step - 50e-9}] $step]
+    set source [undo_lag $time [running_mean $time $current 0.5e-9] $lag]
+    set fired [measure::first_crossing $time [measure::column $table $fire_name] $half rise $step]
+    set during [measure::mean $time $source $fired [expr {$fired + $width}]]
+    if {$dc <= 0} {
+        error "model: the X-side boost's DC current is $dc"
+    }
+    return [expr {($during - $before - $stage) / $dc - 1.0}]
+}
+
+# A signal seen through a first-order lag tau is the seen one plus tau
+# times its slope.
+proc model::undo_lag {times values tau} {
+    set count [llength $times]
+    set result {}
+    for {set i 0} {$i < $count} {incr i} {
+        set low [expr {max($i - 1, 0)}]
+        set high [expr {min($i + 1, $count - 1)}]
+        set span [expr {[lindex $times $high] - [lindex $times $low]}]
+        set slope [expr {$span > 0 ? ([lindex $values $high] - [lindex $values $low]) / $span : 0.0}]
+        lappend result [expr {[lindex $values $i] + $tau * $slope}]
+    }
+    return $result
+}
+
+# The threshold's collapse near VSS takes hold through a lag: OUT is
+# taken down past the knee with VIN held, and the lag is the one with
+# which the model's threshold is passed the detection delay before the
+# detector fires. A detector that fires on its full threshold leaves the
+# lag unseen, and it is then taken as nil.
+proc model::knee_crossing {time vin out collapse vsw tau from to} {
+    set drop [dict get $collapse drop]
+    set lagged ""
+    set previous ""
+    foreach t $time a $vin b $out {
+        if {$t < $from} {
+            continue
+        }
+        if {$t > $to} {
+            break
+        }
+        set share [expr {$drop / (1.0 + exp(min(max(($b - [dict get $collapse knee]) / [dict get $collapse width], -50.0), 50.0)))}]
+        if {$lagged eq ""} {
+            set lagged $share
+        } else {
+            set lagged [expr {$lagged + ($share - $lagged) * (1.0 - exp(-($t - $previous) / $tau))}]
+        }
+        set previous $t
+        if {$a - $b > $vsw - $lagged} {
+            return $t
+        }
+    }
+    return $to
+}
+
+proc model::fit_knee_lag {table half collapse vsw detect from to} {
+    set time [measure::column $table time]
+    set vin [measure::column $table vin]
+    set out [measure::column $table out]
+    set fired [measure::crossings $time [measure::column $table up] $half rise $from $to]
+    if {[llength $fired] == 0} {
+        error "model: the rising detector never fires as OUT is taken past the knee"
+    }
+    set target [expr {[lindex $fired 0] - $detect}]
+    set low 1e-12
+    set high 1e-6
+    if {[knee_crossing $time $vin $out $collapse $vsw $low $from $to] >= $target} {
+        return $low
+    }
+    if {[knee_crossing $time $vin $out $collapse $vsw $high $from $to] <= $target} {
+        return $low
+    }
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[knee_crossing $time $vin $out $collapse $vsw $middle $from $to] < $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {sqrt($low * $high)}]
 }
 
 # The rising detector's threshold against the level of OUT. A detector
@@ -322,6 +492,20 @@ proc model::fit_delays {table fire_name half vsw sign from} {
                 tau_off [expr {($released - $disarmed) / log(2.0)}]]
 }
 
+# FIRE_B is FIRE through one more inverter, so the switches it drives
+# close and open later. Each lag runs from FIRE crossing half the supply
+# to FIRE_B crossing it the other way, at firing and at release.
+proc model::fit_switch_lags {table fire_name bar_name half from} {
+    set time [measure::column $table time]
+    set fire [measure::column $table $fire_name]
+    set bar [measure::column $table $bar_name]
+    set fired [measure::first_crossing $time $fire $half rise $from]
+    set closed [measure::first_crossing $time $bar $half fall $from]
+    set released [measure::first_crossing $time $fire $half fall $fired]
+    set opened [measure::first_crossing $time $bar $half rise $closed]
+    return [dict create on [expr {$closed - $fired}] off [expr {$opened - $released}]]
+}
+
 # LOAD LINE
 
 # After a step of OUT the load's current returns as c + A exp(-t / tau).
@@ -351,16 +535,37 @@ proc model::fit_load_kick {table step_end step from to source} {
     return [dict create tau $tau gain [expr {-$at_step / ($source * $step)}]]
 }
 
+# In power-down the load's gate line rests on its keeper, and PD's edge
+# lifts it most of the way back through the head switch. Where it then
+# stands against its awake level, at release + 10 ns, is given in volts
+# of OUT by the line's own rise over the rising ramp of OUT.
+proc model::fit_load_pd {table release ramp_start ramp_end} {
+    set time [measure::column $table time]
+    set line [measure::column $table pload2]
+    set out [measure::column $table out]
+    set swing [expr {[measure::value_at $time $out $ramp_end] - [measure::value_at $time $out $ramp_start]}]
+    if {$swing <= 0} {
+        error "model: OUT does not rise over the ramp ($swing V)"
+    }
+    set coupling [expr {([measure::value_at $time $line $ramp_end]
+                         - [measure::value_at $time $line $ramp_start]) / $swing}]
+    if {$coupling <= 0} {
+        error "model: the load's gate line does not follow OUT ($coupling V/V)"
+    }
+    set awake [measure::mean $time $line [expr {$release + 600e-9}] [expr {$release + 700e-9}]]
+    set after [measure::value_at $time $line [expr {$release + 10e-9}]]
+    return [expr {($after - $awake) / $coupling}]
+}
+
 # WAKE
 
 # Each of the model's bias levels ramps at its rate once PD falls, and
 # its currents rise in proportion beyond its threshold (on). Between 10
 # and 90% the current rises over 0.8 (1 - on) / rate, and it reaches half
 # at (on + 0.5 (1 - on)) / rate.
-# base, where given, is the level that the current would hold with only
-# the earlier lines awake; the levels are then fractions of the swing
-# from base.
-# sign -1 reads a current that falls on wake as one that rises.
+# sign -1 reads a current that falls on wake as one that rises. advance
+# is a lag that the model adds after the group's level, such as a
+# detector's own detection delay, and is taken off each time.
 # The held source's current rings at the simulator's step, so it is
 # averaged over a window of 10 ns before its levels are timed; the
 # levels themselves come from the samples as they are.
@@ -406,7 +611,7 @@ proc model::integral_at {times integral index t} {
     return [expr {$i0 + ($i1 - $i0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
-proc model::fit_wake {table column from to {base ""} {sign 1}} {
+proc model::fit_wake {table column from to {sign 1} {advance 0.0}} {
     set time [measure::column $table time]
     set pd [measure::column $table pd]
     set current {}
@@ -418,7 +623,7 @@ proc model::fit_wake {table column from to {base ""} {sign 1}} {
     set release [measure::first_crossing $time $pd [expr {0.5 * ($pd_low + $pd_high)}] fall $from]
     # Asleep is read 10 ns before the PD edge, because the edge itself
     # kicks the held currents.
-    set asleep [expr {$base eq "" ? [measure::value_at $time $current [expr {$release - 10e-9}]] : $sign * $base}]
+    set asleep [measure::value_at $time $current [expr {$release - 10e-9}]]
     set awake [measure::mean $time $current [expr {$to - 50e-9}] $to]
     set swing [expr {$awake - $asleep}]
     if {$swing <= 0} {
@@ -434,7 +639,7 @@ proc model::fit_wake {table column from to {base ""} {sign 1}} {
         if {[llength $found] == 0} {
             error "model: $column never crosses $fraction of its swing on wake"
         }
-        set at($fraction) [expr {max([lindex $found end] - $release, 0.0)}]
+        set at($fraction) [expr {max([lindex $found end] - $release - $advance, 0.0)}]
     }
     if {$at(0.5) < 2e-9} {
         return [dict create rate 5e8 on 0.0 t50 $at(0.5)]
