@@ -311,14 +311,17 @@ mismatch) unless they name the mismatch run.
      - high
      - The core redrawn compact (20,711 um2), the detectors' inner nets
        at 4 to 7 fF of wiring and their tails at 14 to 16 fF. A boost
-       tapered by the detector's own steered current was simulated and
-       not adopted (note on the tapered boost trial). The release is
-       still set by the detectors' speed.
+       tapered by the detector's own steered current and a clamp on the
+       detectors' comparison node were simulated and not adopted (notes
+       on the tapered boost trial and on the detector clamp trial). The
+       release is still set by the detectors' speed.
      - Settle bench, nominal: overshoot 5.6 (tt), 21.0 (ss_cold), 15.3
        (ss_hot), 35.2 (ff_hot) and 122 mV (fs_hot, falling edge, with
-       one other-edge firing). Project rows overshoot and settle_firings
-       over 20 samples and steps_overshoot miss and are listed in
-       ``signoff/pending``.
+       one other-edge firing). Over 20 samples (``make plots`` run on
+       the same sources) the overshoot reaches 218 mV and the other
+       detector fires in 11 of 100 runs, both at fs_hot. Project rows
+       overshoot, settle_firings and steps_overshoot miss and are listed
+       in ``signoff/pending``.
    * - R21
      - OUT's swing kicked PLOAD2 by 10 mV and PTAIL by 7 mV through
        gate-drain capacitance, and VOUT followed their 45 ns recovery
