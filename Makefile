@@ -53,8 +53,9 @@ build/model/okaslew_buffer.osdi: model/okaslew_buffer.va
 
 # MAIN JOB
 # The configuration names the extracted core and the model, so both are built first.
+# A quick nominal look: the sampled rows run in make test.
 settle: netlist layout model
-	signoff sim signoff/okaslew.toml settle --corner tt
+	signoff sim signoff/okaslew.toml settle --corner tt --samples 0
 
 # CHECKS
 unit:

@@ -120,7 +120,7 @@ list.
 
 ```
 make           # netlist the leaves, draw and extract the core, compile the model
-make settle    # the settle bench at tt
+make settle    # the settle bench at tt, nominal (no mismatch samples)
 make test      # the above, Tcl tests, then signoff run on each configuration
 ```
 
