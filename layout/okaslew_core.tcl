@@ -478,10 +478,10 @@ set tables(slew_detector) {
     det_n     MINV2N   nfet_01v8        0.42  0.15  1   N2     N1     VSS    VSS    contacts 20
     det_n     MINV1N   nfet_01v8        0.42  0.15  1   N1     Z      VSS    VSS    contacts 20
     det_n     MPDZ     nfet_01v8        0.42  0.15  1   Z      PD     VSS    VSS    contacts 20
-    det_n     MSINK    nfet_01v8_lvt    1.5   0.5   2   Z      MIRP   VSS    VSS    contacts 20
-    det_n     MTURN    nfet_01v8_lvt    2     0.5   1   PM     MIRN   VSS    VSS    contacts 20
-    det_n     MDIODEN  nfet_01v8_lvt    2     0.5   1   MIRN   MIRN   VSS    VSS    contacts 20
-    det_n     MDIODEP  nfet_01v8_lvt    1.5   0.5   1   MIRP   MIRP   VSS    VSS    contacts 20
+    det_n     MSINK    nfet_01v8_lvt    3     0.25  2   Z      MIRP   VSS    VSS    contacts 20
+    det_n     MTURN    nfet_01v8_lvt    4     0.25  1   PM     MIRN   VSS    VSS    contacts 20
+    det_n     MDIODEN  nfet_01v8_lvt    4     0.25  1   MIRN   MIRN   VSS    VSS    contacts 20
+    det_n     MDIODEP  nfet_01v8_lvt    3     0.25  1   MIRP   MIRP   VSS    VSS    contacts 20
 }
 
 set ports(slew_boost) {VDD VSS MILLER OUT UP UP_B DN DN_B PBU PBD NBU NBD}

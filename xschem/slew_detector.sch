@@ -72,8 +72,8 @@ C {devices/lab_pin.sym} 180 -390 0 0 {name=l19 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 180 -360 0 0 {name=l20 sig_type=std_logic lab=VDD}
 T {L 0.52 sets Vsw, 10.1 um2} 200 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -220 0 0 {name=MDIODEP
-W=1.5
-L=0.5
+W=3
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -89,10 +89,10 @@ C {devices/lab_pin.sym} -80 -250 0 0 {name=l21 sig_type=std_logic lab=MIRP}
 C {devices/lab_pin.sym} -120 -220 2 0 {name=l22 sig_type=std_logic lab=MIRP}
 C {devices/lab_pin.sym} -80 -190 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -80 -220 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {lvt for pair headroom at 0.25 V, narrow for a fast MIRP} -60 -200 0 0 0.2 0.2 {}
+T {lvt and W 3 for pair headroom at 0.25 V, L 0.25 keeps the gate area} -60 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 -220 0 0 {name=MDIODEN
-W=2
-L=0.5
+W=4
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -149,8 +149,8 @@ C {devices/lab_pin.sym} 640 -510 0 0 {name=l35 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 640 -480 0 0 {name=l36 sig_type=std_logic lab=VDD}
 T {twice the INN current into Z} 660 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 -360 0 0 {name=MTURN
-W=2
-L=0.5
+W=4
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -168,8 +168,8 @@ C {devices/lab_pin.sym} 440 -330 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 -360 0 0 {name=l40 sig_type=std_logic lab=VSS}
 T {copies the INN current} 460 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 -360 0 0 {name=MSINK
-W=3
-L=0.5
+W=6
+L=0.25
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
