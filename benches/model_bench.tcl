@@ -310,7 +310,12 @@ proc bench::extract {directory heads slew_rise slew_fall} {
     set kick_up [model::fit_boost_kick $table iout up $half 4.9e-6 [expr {0.5 / $slew_rise}] \
                      $up_line $vout0]
     set kick_dn [model::fit_boost_kick $table iout dn $half 5.5e-6 [expr {0.5 / $slew_fall}] \
-                     $dn_line $vout0 -1]
+                     $dn_line $vout0 -1 [expr {0.5 / $slew_fall}]]
+    set level [dict get $kick_dn out]
+    set held_dn [expr {[dict get $dn_line current] * (1.0 + [dict get $dn_line slope] * ($level - $vout0))
+                       * (1.0 + [dict get $kick_dn kick])}]
+    set edge_dn [model::fit_edge_slope $table 5.6e-6 0.3 0.65 $vout0 -1]
+    set sink_dn [model::fit_sink_kick [dict get $dn_line current] $level $vout0 $edge_dn $held_dn]
     set miller_lag [expr {[dict get $compensation rz] * [dict get $compensation cc]}]
     foreach name {up dn} sign {1 -1} step {4.9e-6 5.5e-6} slew [list $slew_rise $slew_fall] {
         set sweep [measure::read_table [file join $directory boost_${name}_x.dat]]
@@ -383,11 +388,11 @@ proc bench::extract {directory heads slew_rise slew_fall} {
         idn_x [dict get $dn x] \
         vout0 $vout0 \
         up_slope [dict get $up_line slope] \
-        dn_slope [dict get $dn_line slope] \
+        dn_slope [dict get $sink_dn slope] \
         up_kick [dict get $kick_up kick] \
         up_x_kick $kick_up_x \
         dn_x_kick $kick_dn_x \
-        dn_kick [expr {[dict get $kick_dn kick] / [dict get $kick_dn out]}] \
+        dn_kick [dict get $sink_dn kick] \
         rbias [expr {[dict get $rest vibias_v] / 10e-6}] \
         iq [expr {[dict get $rest iq_ua] * 1e-6}] \
         ipd [expr {max([dict get $rest ipd_na], 0.0) * 1e-9}] \

@@ -55,7 +55,10 @@ Structure
   currents are raised by up_kick, dn_kick, up_x_kick and dn_x_kick. The
   rising OUT-side source sits behind a switch that runs saturated, so
   its kick does not depend on OUT, while the falling sink's switch is in
-  triode and its kick follows OUT (dn_kick is per volt of OUT). The
+  triode and its kick follows OUT (dn_kick is per volt of OUT). While it
+  is kicked, the falling sink also loses current with OUT about twice as
+  fast as its DC line shows, so dn_slope is taken from a held ramp of
+  OUT rather than from the DC steps. The
   rising boost's OUT-side switch and the falling boost's X-side switch
   are driven by FIRE_B, one inverter after FIRE, so each follows its
   detector through a further lag (tau_up_bar_on and so on).
@@ -107,7 +110,7 @@ in its own run:
    * - vsw_up, vsw_dn
      - input difference swept to 0.45 V each way: the detector's output at
        half the supply
-   * - iup_out, idn_out, up_slope, dn_slope
+   * - iup_out, idn_out, up_slope
      - OUT and VIN moved together from 0.2 to 0.8 V, 0.3 V apart each way
        and level: a line through the steps in OUT's held current, given at
        rest
@@ -128,10 +131,18 @@ in its own run:
    * - tau_up_bar_on and the other three FIRE_B lags
      - the same steps: FIRE_B against FIRE at half the supply, at firing
        and at release
-   * - up_kick, dn_kick
+   * - up_kick
      - the same steps: OUT's held current, averaged from the firing over
        the time the transistors' boost takes to slew 0.5 V, against the
        DC line at the same level of OUT
+   * - dn_kick, dn_slope
+     - the falling step: OUT's held current averaged over the same time,
+       but starting one such time after the firing, once the kick has
+       built up. Then OUT ramped from 0.65 to 0.3 V at the transistors'
+       falling slew rate: the slope of OUT's held current less X's (the
+       current that MILLER sends into Cc leaves X's), relative to the
+       sink's level at rest. dn_kick and dn_slope are solved so that the
+       model's sink has that held level and that slope
    * - up_x_kick, dn_x_kick
      - X's held current likewise, with the lag of Rz and Cc taken out,
        against its DC value with X at rest
@@ -163,8 +174,8 @@ Agreement
 ---------
 
 Model bench at each corner (``signoff sim signoff/okaslew.toml model
---corner C`` on the sources of commit b40978c, extracted core, with
-PLOAD2 decoupled and kept through power-down):
+--corner C`` on the sources of commit 39bdb55, detector loads at W 3
+and 4, L 0.25, with the falling sink's slope taken from the held ramp):
 
 .. list-table::
    :header-rows: 1
@@ -176,46 +187,94 @@ PLOAD2 decoupled and kept through power-down):
      - Wake, transistors / model (ns)
      - wake_error_pct
    * - tt
-     - 72.2 / 74.3
-     - 24.1 / 26.6
-     - 10.7
-     - 150.7 / 150.2
-     - 0.3
+     - 72.5 / 74.9
+     - 28.3 / 29.7
+     - 5.2
+     - 151.1 / 165.0
+     - 9.2
    * - ss_cold
-     - 92.6 / 93.6
-     - 48.7 / 51.0
-     - 4.7
-     - 183.3 / 200.4
-     - 9.3
+     - 92.8 / 93.6
+     - 48.8 / 43.0
+     - 12.0
+     - 176.4 / 199.9
+     - 13.3
    * - ss_hot
-     - 100.9 / 101.1
-     - 53.5 / 58.6
-     - 9.5
-     - 178.9 / 171.2
-     - 4.3
+     - 102.1 / 101.9
+     - 51.8 / 58.9
+     - 13.8
+     - 179.9 / 171.0
+     - 4.9
    * - ff_hot
-     - 67.1 / 70.5
-     - 49.5 / 53.2
-     - 7.5
-     - 149.0 / 150.7
-     - 1.1
+     - 67.4 / 70.3
+     - 37.0 / 40.6
+     - 9.8
+     - 149.1 / 144.3
+     - 3.2
    * - fs_hot
-     - 108.0 / 109.6
-     - 86.7 / 75.0
-     - 13.5
-     - 185.5 / 200.6
-     - 8.2
+     - 108.7 / 110.8
+     - 67.2 / 79.1
+     - 17.7
+     - 185.3 / 175.5
+     - 5.3
 
-model_settle and model_wake are met at all five corners.
+model_wake is met at all five corners. model_settle is met at four and
+missed at fs_hot.
 
-At fs_hot the falling step undershoots to about 130 mV, below the
-rising detector's knee (134 mV there). The transistors' rising detector
-then holds off for about 15 ns although its DC threshold has fallen
-well below the input difference, and fires once at 31 ns, lifting the
-output by about 0.2 V. With the collapse taking hold through tau_knee
-(50 ns there) the model's detector fires briefly at 21 ns and again at
-29 ns, and the model settles that edge 13% sooner. At the other four
-corners the knee lies below 0 V and tau_knee is nil.
+At fs_hot the falling detector releases about 5.7 ns after the input
+difference passes its threshold, so OUT undershoots the input before
+the sink lets go. The transistors undershoot by 47 mV, the model by
+81 mV with the DC slope and by 93 mV with the ramp's slope, and the
+model then takes longer to come back. The transistors' rising detector
+no longer fires on that undershoot.
+
+After the detector loads were widened
+-------------------------------------
+
+With the detectors' loads at W 3 and 4, L 0.25 (commit 39bdb55), the
+model as it stood read 40.4% on the settle row at tt. Both buffers
+released near 9 ns into the falling edge, but the model's OUT then
+turned back by 44 mV against the transistors' 27 mV and recovered more
+slowly. Over the last 3 ns before release the transistors slewed at 49
+to 55 V/us and the model at 55 to 58 V/us, and the model's X sat 13 to
+16 mV lower (0.536 V against 0.552 V at release). X is set by OUT's
+balance, so a low X means that the model's sink was too strong late in
+the edge, and M2 had further to recover once the boost let go.
+
+The held ramp shows why. While the sink is kicked its switch runs in
+triode, so its drain follows OUT down and the sink loses about
+215 uA/V at tt, where the DC line and the kick together gave the model
+about 125 uA/V. dn_slope is now read from that ramp. The kick builds up
+over the first few nanoseconds after firing (the held current rises
+from 317 to 342 uA at tt), so dn_kick is read over the following
+window, and the two are solved together so that the model holds that
+level at 0.75 V. This took tt from 40.4 to 5.2%. At the ss corners the
+model slews more slowly than the transistors in the middle of the edge,
+releases later and undershoots, which moved ss_cold from 1.2 to 12.0%
+(the model now settles sooner) and left ss_hot at 13.8%. At fs_hot,
+where the release comes late, the steeper sink delays it further and
+deepens the undershoot (5.6 to 17.7%).
+
+Tried and not kept, at tt unless stated:
+
+- The ramp's slope with the kick read from the firing, as before:
+  the sink was 11% weaker in the middle of the edge, the falling slew
+  fell from 60.6 to 51.8 V/us and the fall settled in 44.0 ns.
+- Half the difference between the ramp's slope and the old one
+  (as a probe only): 35.6 ns.
+- FIRE_B's release lag read where FIRE_B leaves its rail (10% of the
+  supply) instead of at half: 0.125 ns in place of 0.245 ns, 42.3 ns.
+  With no lag at all the fall took 44.3 ns. A 0.5 ns lag gave 28.1 ns,
+  but with a 55 mV turn-back and a fast recovery instead of the
+  transistors' shape, and it has no measurement behind it.
+- The falling OUT-side switch's squarer 50 mV wide: 40.0 ns.
+- The X-side kick of the falling boost raised by 10 points (a probe):
+  44.1 ns.
+- The X conductance scaled by the first stage's own slope, so that it
+  goes when the stage saturates (the held sweeps at 0.3 V of input
+  difference read 1 to 9 nS against 230 nS at rest): no change, since
+  ro1 carries only about 10 nA during an edge.
+- The first stage's sourcing limit 1.5 times the fitted one (a probe
+  only, the sweep holds it at 8.0 uA from 80 mV on): 30.7 ns.
 
 After the load line was decoupled
 ---------------------------------

@@ -293,18 +293,66 @@ proc model::fit_boost_slope {levels currents reference} {
 # edge lasts, so the held current is averaged over width from the
 # detector's firing, less what it held before the step. sign -1 reads a
 # current out of OUT as positive.
-proc model::fit_boost_kick {table column fire_name half step width line reference {sign 1}} {
+proc model::fit_boost_kick {table column fire_name half step width line reference {sign 1} {delay 0.0}} {
     set time [measure::column $table time]
     set current {}
     foreach value [measure::column $table $column] {
         lappend current [expr {$sign * $value}]
     }
     set before [measure::mean $time $current [expr {$step - 50e-9}] $step]
-    set fired [measure::first_crossing $time [measure::column $table $fire_name] $half rise $step]
+    set fired [expr {[measure::first_crossing $time [measure::column $table $fire_name] $half rise $step]
+                     + $delay}]
     set during [measure::mean $time $current $fired [expr {$fired + $width}]]
     set level [measure::mean $time [measure::column $table out] $fired [expr {$fired + $width}]]
     set dc [expr {[dict get $line current] * (1.0 + [dict get $line slope] * ($level - $reference))}]
     return [dict create kick [expr {($during - $before) / $dc - 1.0}] out $level]
+}
+
+# The falling sink's switch runs in triode, so while the sink is kicked
+# its drain follows OUT down and it loses current faster than its DC
+# line shows. The held ramp of OUT at the transistors' slew rate gives
+# that slope. With X held, MILLER's current divides between Rz and Cc,
+# so the sink is OUT's held current less X's, up to the constant
+# currents of the ramp's capacitances. The slope is given relative to
+# the sink at reference, taking the held current just before the ramp
+# as the sink at the ramp's start.
+proc model::fit_edge_slope {table start low high reference {sign 1}} {
+    set time [measure::column $table time]
+    set out [measure::column $table out]
+    set iout [measure::column $table iout]
+    set levels {}
+    set sink {}
+    foreach t $time level $out a $iout b [measure::column $table isink_x] {
+        if {$t < $start || $level < $low || $level > $high} {
+            continue
+        }
+        lappend levels $level
+        lappend sink [expr {$sign * ($a - $b)}]
+    }
+    set slope [local_slope $levels $sink [expr {0.5 * ($low + $high)}] [expr {0.5 * ($high - $low)}]]
+    set held [expr {$sign * [measure::mean $time $iout [expr {$start - 10e-9}] $start]}]
+    set level [expr {$held + $slope * ($reference - [measure::value_at $time $out $start])}]
+    if {$level <= 0} {
+        error "model: the sink at $reference V of OUT reads $level A"
+    }
+    return [expr {$slope / $level}]
+}
+
+# The falling sink is idn_out (1 + slope (V - reference)) (1 + kick V).
+# Given its current held at level of OUT and its relative slope edge at
+# reference, the kick is solved for and the line's slope is what the
+# edge leaves to it.
+proc model::sink_current {current level reference edge kick} {
+    set slope [expr {$edge - $kick / (1.0 + $kick * $reference)}]
+    return [expr {$current * (1.0 + $slope * ($level - $reference)) * (1.0 + $kick * $level)}]
+}
+
+proc model::fit_sink_kick {current level reference edge held} {
+    if {[sink_current $current $level $reference $edge 0.0] >= $held} {
+        return [dict create kick 0.0 slope [expr {($held / $current - 1.0) / ($level - $reference)}]]
+    }
+    set kick [solve [list model::sink_current $current $level $reference $edge] $held 0.0 20.0]
+    return [dict create kick $kick slope [expr {$edge - $kick / (1.0 + $kick * $reference)}]]
 }
 
 # The X-side sources' kicks likewise, from X's held current. With X and

@@ -224,6 +224,59 @@ test boost-kick-none {a held step at its DC value has no kick} -body {
     expr {abs([dict get $fit kick]) < 0.01}
 } -result 1
 
+test boost-kick-delayed {a kick read one window after the firing skips its build-up} -body {
+    set line [dict create current 240e-6 slope 0.0]
+    set table [kick_table 240e-6 0.2 -1]
+    set early {}
+    foreach t [dict get $table time] value [dict get $table iout] {
+        lappend early [expr {$t > 105e-9 && $t < 110e-9 ? 0.5 * $value : $value}]
+    }
+    dict set table iout $early
+    set direct [model::fit_boost_kick $table iout dn 0.9 100e-9 5e-9 $line 0.5 -1]
+    set delayed [model::fit_boost_kick $table iout dn 0.9 100e-9 5e-9 $line 0.5 -1 5e-9]
+    list [expr {[dict get $direct kick] < 0.0}] [near [dict get $delayed kick] 0.2 0.05]
+} -result {1 1}
+
+# A falling sink held at 280 uA, then OUT ramped from 0.75 to 0.2 V
+# from 100 ns at 60 V/us while the sink falls by slope per volt. OUT's
+# fast capacitance and Cc, whose current X gives up, add their own
+# currents to OUT's.
+proc edge_table {slope} {
+    set time [sweep 0 112e-9 0.1e-9]
+    set out {}
+    set iout {}
+    set isink_x {}
+    foreach t $time {
+        set level [expr {max(0.75 - max($t - 100e-9, 0.0) * 60e6, 0.2)}]
+        set ramp [expr {$t > 100e-9 && $level > 0.2 ? 1.0 : 0.0}]
+        set cc [expr {$ramp * 96e-6 * (1.0 - exp(-max($t - 100e-9, 0.0) / 5e-9))}]
+        lappend out $level
+        lappend iout [expr {-(280e-6 + $slope * ($level - 0.75)) + $ramp * 30e-6 + $cc}]
+        lappend isink_x [expr {-100e-6 + $cc}]
+    }
+    return [table [list time $time out $out iout $iout isink_x $isink_x]]
+}
+
+test edge-slope-known {the sink's slope on the ramp comes back relative to its level} -body {
+    set relative [model::fit_edge_slope [edge_table 200e-6] 100e-9 0.3 0.65 0.5 -1]
+    near $relative [expr {200e-6 / (280e-6 - 0.25 * 200e-6)}] 1e-3
+} -result 1
+
+test edge-slope-flat {a sink that holds its current on the ramp has no slope} -body {
+    expr {abs([model::fit_edge_slope [edge_table 0.0] 100e-9 0.3 0.65 0.5 -1]) < 1e-3}
+} -result 1
+
+test sink-kick-known {a planted kick and line slope come back from the held level and edge slope} -body {
+    set held [model::sink_current 240e-6 0.75 0.5 0.9 0.1]
+    set fit [model::fit_sink_kick 240e-6 0.75 0.5 0.9 $held]
+    list [near [dict get $fit kick] 0.1 1e-6] [near [dict get $fit slope] [expr {0.9 - 0.1 / 1.05}] 1e-6]
+} -result {1 1}
+
+test sink-kick-none {a held level the edge slope alone reaches gives no kick} -body {
+    set fit [model::fit_sink_kick 240e-6 0.75 0.5 0.9 [expr {240e-6 * 1.2}]]
+    list [dict get $fit kick] [near [dict get $fit slope] 0.8 1e-6]
+} -result {0.0 1}
+
 # X's held current after a step at 100 ns: the first stage's 15 uA at
 # once, then a boost of dc (1 + kick) from its firing at 105 ns, seen
 # through Rz Cc of 5 ns.
