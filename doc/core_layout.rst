@@ -143,7 +143,10 @@ Results
 -------
 
 ``signoff run signoff/okaslew_core.toml -j 2`` passes on the sources
-of commit d56a187:
+of commit d56a187. The load's head switch MHEAD2 and its 1 pF
+decoupling MDECAP_PLOAD2 were drawn after that run (commit 3234511),
+and the detectors' loads were widened (commit 39bdb55), which took the
+core to 20,910 um2 (99.4 by 210.3 um, ``make area``):
 
 .. list-table::
    :header-rows: 1

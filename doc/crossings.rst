@@ -71,10 +71,11 @@ Run
 ---
 
 The tables are from ``make netlist layout model && make crossings
-CROSSINGS_JOBS=2`` on the sources of commit 9336e37, which is a208701
-with the wake_step bench added to the run. The 45 runs took 1 min 51 s
-on two cores. The core is its extracted layout, with the compact drawing
-and the power-down keepers. Bias, trim DAC and the detector bench's lone
+CROSSINGS_JOBS=3`` on commit 39bdb55, in which the detectors'
+nfet_01v8_lvt loads (MDIODEP, MDIODEN, MTURN, MSINK) are 3, 4, 4 and
+6 um wide at L 0.25 um. The 45 runs took 1 min 18 s on three cores.
+The core is its extracted layout, with the compact drawing and the
+power-down keepers. Bias, trim DAC and the detector bench's lone
 detector are schematics. Note that signoff labels the rows of this run
 "on the schematic" although the core is extracted (``netlist_label`` in
 ``signoff/pending``).
@@ -83,7 +84,8 @@ Loop, detector and wake
 -----------------------
 
 Phase margin is the worst over CM 0.25, 0.5 and 0.75 V with the switch
-closed, and gain margin the worst over both switch states.
+closed, and gain margin the worst over both switch states. Vsw, delay
+and release come from the detector bench at CM 0.5 V.
 
 .. list-table::
    :header-rows: 1
@@ -102,92 +104,92 @@ closed, and gain margin the worst over both switch states.
      - 218.1
      - 736
      - 63.1
-     - 14.3
+     - 14.4
      - 12.8
-     - 188.9
-     - 3.55
-     - 2.14
-     - 182.2
+     - 194.9
+     - 3.79
+     - 2.15
+     - 182.7
    * - ff_cold
      - 521.4
      - 846
      - 65.0
-     - 13.0
+     - 13.1
      - 17.2
-     - 186.9
-     - 3.00
-     - 1.96
-     - 145.2
+     - 190.9
+     - 3.13
+     - 1.91
+     - 150.0
    * - fs_cold
      - 441.1
      - 580
      - 73.0
-     - 12.6
+     - 12.7
      - 11.2
-     - 180.8
-     - 3.46
-     - 2.15
-     - 220.6
+     - 187.9
+     - 4.00
+     - 2.30
+     - 218.6
    * - sf_cold
      - 701.9
      - 308
      - 74.2
-     - 9.99
+     - 10.15
      - 15.0
-     - 160.2
-     - 2.96
-     - 2.09
-     - 135.3
+     - 165.0
+     - 3.31
+     - 2.18
+     - 155.5
    * - sf_hot
      - 415.0
      - 516
      - 61.1
-     - 13.4
+     - 13.5
      - 14.0
-     - 168.2
-     - 3.41
-     - 2.18
+     - 171.8
+     - 3.66
+     - 2.22
      - 180.6
    * - ss_cold_rc_low
      - 651.9
      - 353
      - 61.9
-     - 13.5
+     - 13.6
      - 14.7
-     - 159.8
-     - 3.27
-     - 2.21
-     - 169.0
+     - 166.3
+     - 3.77
+     - 2.39
+     - 169.9
    * - ss_hot_rc_low
      - 365.5
      - 560
      - 59.8
-     - 14.0
+     - 14.1
      - 12.3
-     - 165.8
-     - 3.73
-     - 2.28
-     - 166.1
+     - 170.3
+     - 4.12
+     - 2.38
+     - 169.0
    * - ff_hot_rc_high
      - 246.5
      - 1050
      - 71.9
-     - 11.8
+     - 12.0
      - 11.6
-     - 192.7
-     - 3.58
-     - 2.16
-     - 182.5
+     - 196.4
+     - 3.69
+     - 2.11
+     - 182.3
    * - fs_hot_rc_low
      - 168.8
      - 783
      - 61.8
-     - 14.9
+     - 15.0
      - 11.1
-     - 183.2
-     - 3.77
-     - 2.25
-     - 185.8
+     - 189.4
+     - 4.21
+     - 2.32
+     - 186.1
 
 Every wake fires the rising detector once and the falling one never.
 
@@ -211,85 +213,85 @@ and firings count the other edge's detector over both steps.
      - X min, rise (V)
      - X min, fall (V)
    * - ff_hot_1v62
-     - 72.2
-     - 65.2
-     - 72.2
+     - 67.8
+     - 66.5
+     - 67.8
      - 0
-     - 87.8
-     - 58.4
-     - 0.435
-     - 0.235
+     - 67.8
+     - 59.5
+     - 0.430
+     - 0.234
    * - ff_cold
-     - 66.1
-     - 54.0
-     - 66.1
+     - 70.7
+     - 55.4
+     - 70.7
      - 0
-     - 36.7
-     - 91.3
+     - 37.7
+     - 92.9
      - 0.517
      - 0.287
    * - fs_cold
-     - 117.7
-     - 104.6
-     - 117.7
+     - 119.7
+     - 104.7
+     - 119.7
      - 0
-     - 38.4
-     - 93.7
-     - 0.540
+     - 29.9
+     - 94.3
+     - 0.534
      - 0.277
    * - sf_cold
-     - 79.8
-     - 62.2
-     - 79.8
+     - 84.4
+     - 61.8
+     - 84.4
      - 0
-     - 64.1
-     - 98.8
-     - 0.498
+     - 85.5
+     - 98.9
+     - 0.489
      - 0.226
    * - sf_hot
-     - 74.7
-     - 49.3
-     - 74.7
+     - 79.9
+     - 56.6
+     - 79.9
      - 0
-     - 129.9
-     - 58.6
-     - 0.419
-     - 0.227
+     - 141.6
+     - 59.3
+     - 0.412
+     - 0.226
    * - ss_cold_rc_low
-     - 79.6
-     - 67.0
-     - 79.6
+     - 85.1
+     - 68.7
+     - 85.1
      - 0
-     - 113.6
-     - 57.9
-     - 0.535
-     - 0.333
+     - 137.0
+     - 58.1
+     - 0.528
+     - 0.332
    * - ss_hot_rc_low
-     - 85.3
-     - 70.9
-     - 85.3
+     - 82.2
+     - 69.9
+     - 82.2
      - 0
-     - 151.3
-     - 45.0
-     - 0.454
+     - 123.3
+     - 45.9
+     - 0.450
      - 0.268
    * - ff_hot_rc_high
-     - 95.1
-     - 73.0
-     - 95.1
+     - 99.4
+     - 74.7
+     - 99.4
      - 0
-     - 8.5
-     - 101.2
+     - 3.5
+     - 102.6
      - 0.436
-     - 0.187
+     - 0.186
    * - fs_hot_rc_low
-     - 90.4
-     - 80.1
-     - 90.4
+     - 81.5
+     - 81.5
+     - 58.3
      - 0
-     - 73.2
-     - 116.1
-     - 0.466
+     - 70.5
+     - 46.5
+     - 0.462
      - 0.272
 
 The short step is the steps deck's first case in hold. The rising
@@ -305,85 +307,108 @@ detector never fires on it.
      - X min (V)
      - X max (V)
    * - ff_hot_1v62
-     - 52.7
-     - 139.4
+     - 52.6
+     - 118.9
      - 1
-     - 0.327
+     - 0.347
      - 0.633
    * - ff_cold
      - 36.1
-     - 79.6
+     - 68.4
      - 2
-     - 0.461
+     - 0.468
      - 0.716
    * - fs_cold
-     - 31.3
-     - 127.5
+     - 31.4
+     - 112.0
      - 2
-     - 0.431
+     - 0.451
      - 0.751
    * - sf_cold
      - 38.8
-     - 102.0
+     - 105.1
      - 3
-     - 0.422
+     - 0.402
      - 0.700
    * - sf_hot
      - 53.5
-     - 103.6
+     - 100.8
      - 2
-     - 0.336
+     - 0.327
      - 0.621
    * - ss_cold_rc_low
-     - 49.1
-     - 119.1
+     - 49.2
+     - 117.8
      - 2
-     - 0.413
+     - 0.415
      - 0.734
    * - ss_hot_rc_low
-     - 63.8
-     - 107.4
+     - 63.9
+     - 104.1
      - 2
-     - 0.359
+     - 0.360
      - 0.659
    * - ff_hot_rc_high
-     - 42.5
-     - 118.1
+     - 42.3
+     - 91.4
      - 2
-     - 0.349
+     - 0.357
      - 0.647
    * - fs_hot_rc_low
-     - 64.3
-     - 176.2
+     - 64.2
+     - 166.3
      - 1
-     - 0.378
+     - 0.367
      - 0.671
 
 Worst crossings
 ---------------
 
-- wake_step_ns is 117.7 ns at worst (fs_cold, the falling step), against
+- wake_step_ns is 119.7 ns at worst (fs_cold, the falling step), against
   the 200 ns limit, and no crossing fires the other detector.
-- The short step settles within 64.3 ns (fs_hot_rc_low), against 200 ns.
+- The short step settles within 64.2 ns (fs_hot_rc_low), against 200 ns.
 - Phase margin is 59.8 deg at worst (ss_hot_rc_low), against 55 deg.
-- Gain margin misses its 10 dB limit at sf_cold with 9.99 dB, with the
-  switch open at CM 0.75 V. Every other crossing has at least 11.8 dB
-  (ff_hot_rc_high), and the closed switch gives at least 15.3 dB
-  (fs_cold, CM 0.75 V).
-- Vsw stays between 159.8 mV (ss_cold_rc_low) and 192.7 mV
-  (ff_hot_rc_high), inside the nominal 150 to 200 mV.
-- The short step overshoots by up to 176.2 mV (fs_hot_rc_low) and misses
-  the steps_overshoot row's 100 mV at every crossing but ff_cold. That
-  is the bare-node case of the design review (R16).
-- The step after a wake overshoots by up to 151.3 mV (ss_hot_rc_low,
-  rising). No row limits it.
+- Gain margin is 10.15 dB at worst (sf_cold, switch open, CM 0.75 V),
+  which meets the 10 dB limit by 0.15 dB. Every other crossing has at
+  least 12.0 dB (ff_hot_rc_high), and the closed switch gives at least
+  15.5 dB (fs_cold, CM 0.75 V).
+- Vsw stays between 165.0 mV (sf_cold) and 196.4 mV (ff_hot_rc_high),
+  inside the nominal 150 to 200 mV.
+- The short step overshoots by up to 166.3 mV (fs_hot_rc_low) and misses
+  the steps_overshoot row's 100 mV at every crossing but ff_cold and
+  ff_hot_rc_high. That is the bare-node case of the design review (R16).
+- The step after a wake overshoots by up to 141.6 mV (sf_hot, rising).
+  No row limits it.
 - The input range holds at the bottom with 168.8 mV across the pair
   (fs_hot_rc_low) and at the top with 308 mV across the tail (sf_cold).
-- Wake is 220.6 ns at worst (fs_cold), against 1500 ns. Detector delay
-  is at most 3.77 ns (fs_hot_rc_low) and release at most 2.28 ns
-  (ss_hot_rc_low).
+- Wake is 218.6 ns at worst (fs_cold), against 1500 ns. Detector delay
+  is at most 4.21 ns (fs_hot_rc_low) and release at most 2.39 ns
+  (ss_cold_rc_low).
 
 None of the crossings is a row of the configuration.
+
+Against the previous run
+------------------------
+
+The previous run was on 9336e37, with the loads 1.5, 2, 2 and 3 um wide
+at L 0.5 um. The loop figures other than gain margin, and with them the
+input range, are unchanged to the digits shown. The short step settles
+within 0.2 ns of before, with the same firings.
+
+- Vsw rose by 3.6 to 7.1 mV at every crossing. Its top, at
+  ff_hot_rc_high, is now 3.6 mV under the 200 mV limit.
+- Detector delay rose by 0.11 to 0.54 ns, most at fs_cold and
+  ss_cold_rc_low. Release moved by -0.05 to +0.18 ns.
+- The open-switch gain margin rose by 0.1 to 0.2 dB everywhere, so
+  sf_cold went from 9.99 dB, under the limit, to 10.15 dB.
+- Wake at sf_cold rose from 135.3 to 155.5 ns. Elsewhere it moved by at
+  most 5 ns.
+- The short step's overshoot fell at every crossing but sf_cold (102.0
+  to 105.1 mV), by up to 27 mV, and ff_hot_rc_high (91.4 mV) now meets
+  the 100 mV limit.
+- wake_step_ns moved by -8.9 to +5.5 ns. At fs_hot_rc_low the rising
+  step is now the slower one (81.5 ns), while before the falling step
+  was the slower at every crossing.
 
 Not run
 -------
@@ -392,4 +417,6 @@ Not run
 - The steps bench's other cases, switch closed and in hold, and its wake
   into an open switch.
 - The settle, idle, supply, trim, model and noise benches.
+- The detector threshold at CM 0.25 and 0.75 V, because the detector
+  bench runs at 0.5 V only.
 - The schematic core (``--schematic``).

@@ -249,10 +249,10 @@ schematic unless they say the extracted core.
      - The OUT-side boost limited once the error falls below Vsw.
      - Not built. The steps bench holds the steps at both ends, switch
        closed and in hold, and a wake into an open switch. With the
-       compact core and the power-down keepers (R22) the steps row is met
-       (worst 119.2 ns, fs_hot), but the switch-closed steps still fire
-       the other detector twice at fs_hot and the steps in hold overshoot
-       by 320 to 376 mV (steps_firings and steps_overshoot, listed in
+       compact core, the power-down keepers (R22) and the widened
+       detector loads (R25) the steps and steps_firings rows are met
+       (worst 120.8 ns, fs_hot, no other-edge firing), but the steps in
+       hold overshoot by 292 to 393 mV (steps_overshoot, listed in
        ``signoff/pending``).
    * - R17
      - A part whose offset lies beyond the trim range ended its search at
@@ -288,9 +288,9 @@ read again as a designer reads it, against the sentence the
 specification opens with. Figures in the failing cases are from CI's
 run of commit 547b806 and ``signoff sim`` on the same sources
 (extracted core, code 32, no mismatch). Figures in the last column are
-from ``signoff sim signoff/okaslew.toml`` on the sources of commit
-3234511 (extracted compact core, schematic bias and trim DAC, no
-mismatch) unless they name the mismatch run.
+from CI's run of commit 39bdb55 (extracted compact core with the widened
+detector loads, schematic bias and trim DAC), nominal unless they name
+the samples.
 
 .. list-table::
    :header-rows: 1
@@ -315,13 +315,12 @@ mismatch) unless they name the mismatch run.
        detectors' comparison node were simulated and not adopted (notes
        on the tapered boost trial and on the detector clamp trial). The
        release is still set by the detectors' speed.
-     - Settle bench, nominal: overshoot 5.6 (tt), 21.0 (ss_cold), 15.3
-       (ss_hot), 35.2 (ff_hot) and 122 mV (fs_hot, falling edge, with
-       one other-edge firing). Over 20 samples (``make plots`` run on
-       the same sources) the overshoot reaches 218 mV and the other
-       detector fires in 11 of 100 runs, both at fs_hot. Project rows
-       overshoot, settle_firings and steps_overshoot miss and are listed
-       in ``signoff/pending``.
+     - Settle bench, nominal: overshoot 22.6 (tt), 29.2 (ss_cold), 43.9
+       (ss_hot), 12.4 (ff_hot) and 45.5 mV (fs_hot), no other-edge
+       firing. Over 20 samples the overshoot reaches 160.6 mV and the
+       other detector fires in 2 of 100 runs, both at fs_hot. Project
+       rows overshoot, settle_firings and steps_overshoot miss and are
+       listed in ``signoff/pending``.
    * - R21
      - OUT's swing kicked PLOAD2 by 10 mV and PTAIL by 7 mV through
        gate-drain capacitance, and VOUT followed their 45 ns recovery
@@ -333,9 +332,9 @@ mismatch) unless they name the mismatch run.
        is not decoupled: a 100 pF trial capacitor on it left settling
        unchanged (note on the load line's tail).
      - Settle bench prints the PLOAD2 and PTAIL kicks per edge (PLOAD2
-       now 6.0 to 6.5 mV). settle_ns 72.2 (tt) to 108.0 ns (fs_hot).
-       Project row settle_tight (100 ns) misses at ss_hot (100.9) and
-       fs_hot (108.0), listed.
+       now 5.0 to 6.7 mV). settle_ns 72.5 (tt) to 108.7 ns (fs_hot).
+       Project row settle_tight (100 ns) misses at ss_hot (102.1) and
+       fs_hot (108.7), listed.
    * - R22
      - After PD fell the boost lines took 400 to 850 ns to return from
        the rails, and a step 300 ns after PD fell settled in 272 ns at
@@ -346,7 +345,7 @@ mismatch) unless they name the mismatch run.
        own diode switched out; no line is pulled to a rail. The detectors
        stay gated by PD, because the lines are ready when PD falls.
      - Wake bench: 149 to 186 ns (was 415 to 531). Project rows
-       wake_step (63 to 113 ns, 200 ns limit) and wake_step_firings (0),
+       wake_step (65 to 118 ns, 200 ns limit) and wake_step_firings (0),
        both met; pd_current at most 0.94 uA (ff_hot), met. The planted
        fault nbu_keeper_gate_on_pd is caught by wake_step_firings.
    * - R23
@@ -355,11 +354,29 @@ mismatch) unless they name the mismatch run.
      - Rz shortened from 20 to 13 um (about 3.3 kOhm); a capacitor on
        OUT barely helped (note on the gain margin in hold).
      - Loop bench, both switch states at three common modes: gain margin
-       11.5 (ss_cold) to 13.9 dB, phase margin 62.1 (ff_hot) to 71.7
-       degrees. Project row gain_margin, met.
+       11.6 (ss_cold) to 14.1 dB, phase margin 62.1 (ff_hot) to 71.7
+       degrees. Project row gain_margin, met. In the crossings the
+       open-switch gain margin falls to 10.15 dB at sf_cold (crossings
+       note).
    * - R24
      - ``make settle`` failed on a fresh clone, because its configuration
        names the extracted core and the model, which it did not build.
      - medium
-     - ``make settle`` depends on the netlists, the layout and the model.
+     - ``make settle`` depends on the netlists, the layout and the model,
+       and runs the settle bench at tt without mismatch samples, which
+       ``make test`` runs.
      - Run on a fresh clone, then ``make test`` (CI).
+   * - R25
+     - CI's run of commit 701988f failed the specification's boost_idle
+       row in one sample: at fs_hot, CM 0.25 V, the falling detector
+       fired at a 10 mV input. Its pair had 10 to 45 mV of Vsd there,
+       because the nfet_01v8_lvt diode loads held its drains at 0.56 to
+       0.60 V, and its threshold fell from 157 mV at mid-scale to 86 mV
+       at CM 0.25 V (nominal) and below 10 mV in that sample.
+     - high
+     - The detector loads widened to W 3 and 4 um at L 0.25, the same
+       gate area, since the Vgs of nfet_01v8_lvt falls with width and
+       not with a shorter L (note on the detector load trial).
+     - Idle bench, 20 samples at every corner: no firing, vsw_min
+       124.5 mV (ss_cold). The falling threshold at fs_hot, CM 0.25 V,
+       is 136 mV nominal (trial bench).
