@@ -9,11 +9,11 @@ bottom of the input range. The second stage is an nfet_01v8 common
 source, compensated by a cap_mim_m3_1 Miller capacitor with a
 res_high_po nulling resistor. Two asymmetric comparators, whose input
 devices have unequal channel lengths, watch the error between VIN and
-VOUT. When it exceeds their switching threshold (the lower of the two lies between 120 and
-188 mV over the five corners and 20 samples, idle bench in the run below) one of them
-gates a pair of boost current sources into the Miller node and the
-output, so a 0.5 V step slews at 43 to 114 V/us instead of about
-10 V/us unboosted. In the linear region the boost is idle. A bias mirror
+VOUT. When it exceeds their switching threshold (the lower of the two
+lies between 124 and 194 mV over the five corners and 20 samples, idle
+bench in the run below) one of them gates a pair of boost current
+sources into the Miller node and the output, so a 0.5 V step slews at
+47 to 99 V/us instead of about 10 V/us unboosted. In the linear region the boost is idle. A bias mirror
 fed by a 10 uA reference powers everything and takes the PD pin, and a
 6-bit current DAC steering into the cascode sources trims the offset
 once on the tester.
@@ -62,48 +62,59 @@ condition, source and run, and its plots. The short form is here. The
 core (OTA, detectors, boost) is drawn, and every figure below is
 simulated on its extracted netlist, with the bias block and trim DAC as
 schematics. The figures come from `signoff run signoff/okaslew.toml` in
-CI's run of commit 26e732f from a clean clone (its `spec/values.csv`), and
+CI's run of commit 04a892a from a clean clone (its `spec/values.csv`), and
 the core's own rows from `signoff run signoff/okaslew_core.toml` in the
 same run. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
 ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and fs_hot (fs, 1.62 V,
-85 C). Rows with a tt figure only run at tt.
+85 C). Rows with a tt figure only run at tt. Sampled rows give the
+worst of 20 fixed-seed samples at each corner.
 
 | Row | Limit | tt | Worst of the five corners | Status |
 |---|---|---|---|---|
-| settle_typ, both steps to 1 mV | at most 200 ns | 86.2 ns | | met |
-| settle_rise, 0.25 to 0.75 V | at most 200 ns | 86.2 ns | 121.6 ns (fs_hot) | met |
-| settle_fall, 0.75 to 0.25 V | at most 200 ns | 85.5 ns | 122.1 ns (fs_hot) | met |
-| phase_margin, boost idle | at least 55 deg | 73.4 deg | 66.9 deg (ff_hot) | met |
+| settle_typ, both steps to 1 mV | at most 200 ns | 72.5 ns | | met |
+| settle_rise, 0.25 to 0.75 V | at most 200 ns | 72.5 ns | 108.7 ns (fs_hot) | met |
+| settle_fall, 0.75 to 0.25 V | at most 200 ns | 28.3 ns | 67.2 ns (fs_hot) | met |
+| phase_margin, boost idle | at least 55 deg | 67.4 deg | 62.1 deg (ff_hot) | met |
 | boost_idle at 10 mV, 20 samples | 0 firings | 0 | 0 (100 runs) | met |
-| wake, PD edge to 1 mV | at most 1500 ns | 415 ns | 531 ns (ss_cold) | met |
-| vos_trimmed_typ, 20 samples | at most 1 mV | 0.19 mV | | met |
-| vos_trimmed, code held, 20 samples | at most 3 mV | 0.19 mV | 0.90 mV (ff_hot) | met |
-| vos_untrimmed, 20 samples | printed | -6.84 to 4.31 mV | | printed |
-| idle_current, reference included | at most 120 uA | 105.7 uA | | met |
-| model_settle, model against transistors | at most 15% | 6.0% | 11.2% (fs_hot) | met |
-| model_wake, project | at most 15% | 6.4% | 9.8% (ff_hot) | met |
-| settle_fast (stretch) | at most 120 ns | 86.2 ns | | met |
-| slew_rise (stretch) | at least 40 V/us | 80.0 V/us | 58.2 V/us (ss_cold) | met |
-| slew_fall (stretch) | at least 40 V/us | 61.7 V/us | 43.3 V/us (ss_cold) | met |
+| wake, PD edge to 1 mV | at most 1500 ns | 151.1 ns | 185.3 ns (fs_hot) | met |
+| vos_trimmed_typ, 20 samples | at most 1 mV | 0.17 mV | | met |
+| vos_trimmed, code held, 20 samples | at most 3 mV | 0.17 mV | 0.95 mV (ff_hot) | met |
+| vos_untrimmed, 20 samples | printed | -5.76 to 3.40 mV | | printed |
+| idle_current, reference included | at most 120 uA | 104.6 uA | | met |
+| model_settle, model against transistors | at most 15% | 5.2% | 17.7% (fs_hot) | missed, pending |
+| model_wake, project | at most 15% | 9.2% | 13.3% (ss_cold) | met |
+| settle_fast (stretch) | at most 120 ns | 72.5 ns | | met |
+| slew_rise (stretch) | at least 40 V/us | 69.3 V/us | 46.8 V/us (ss_cold) | met |
+| slew_fall (stretch) | at least 40 V/us | 67.3 V/us | 47.1 V/us (ss_cold) | met |
 | static_error_typ, project, 20 samples | at most 1 mV | 0.37 mV | | met |
-| static_error, project, 20 samples | at most 3 mV | 0.37 mV | 1.40 mV (fs_hot) | met |
-| vsw_min, project, 20 samples | at least 100 mV | 136.5 mV | 120.5 mV (ss_cold) | met |
-| steps, project | at most 200 ns | 122.1 ns | 233.8 ns (ss_cold) | missed, pending |
-| steps_firings, project | 0 | 0 | 2 (fs_hot) | missed, pending |
+| static_error, project, 20 samples | at most 3 mV | 0.37 mV | 1.85 mV (fs_hot) | met |
+| vsw_min, project, 20 samples | at least 100 mV | 138.4 mV | 124.5 mV (ss_cold) | met |
+| steps, project | at most 200 ns | 72.5 ns | 120.8 ns (fs_hot) | met |
+| steps_firings, project | 0 | 0 | 0 | met |
+| steps_overshoot, project | at most 100 mV | 342.3 mV | 392.9 mV (ss_cold) | missed, pending |
+| overshoot, project, 20 samples | at most 25 mV | 75.4 mV | 160.6 mV (fs_hot) | missed, pending |
+| settle_firings, project, 20 samples | 0 | 0 | 1 (fs_hot, 2 of 100 runs) | missed, pending |
+| settle_tight, project | at most 100 ns | 72.5 ns | 108.7 ns (fs_hot) | missed, pending |
+| gain_margin, switch open and closed, project | at least 10 dB | 12.8 dB | 11.6 dB (ss_cold) | met |
+| wake_step, step 300 ns after PD falls, project | at most 200 ns | 92.1 ns | 117.5 ns (ss_cold) | met |
+| wake_step_firings, project | 0 | 0 | 0 | met |
+| pd_current, PD high, IBIAS excluded, project | at most 1 uA | 0.23 uA | 0.94 uA (ff_hot) | met |
 | noise_poly_present, project | 1 | 1 | | met |
-| noise_integrated (estimate from `.noise`) | printed | 200.4 uV | | printed |
-| core_phase_margin, core configuration | at least 55 deg | 73.4 deg | 66.9 deg (ff_hot) | met |
+| noise_integrated (estimate from `.noise`) | printed | 178.5 uV | | printed |
+| core_phase_margin, core configuration | at least 55 deg | 67.4 deg | 62.1 deg (ff_hot) | met |
 
-The core measures 32,659 um2 (`okaslew_core.area_um2`), with zero DRC
-errors in both decks and an LVS match. On the schematic, in a
-`signoff sim` run of the settle and steps benches at the five corners
-made before the core was drawn, the edges overshoot by at most 5 mV and
-the steps rows are met. After extraction the detectors fire and release
-later: the rising edge overshoots by 79 to 146 mV and the falling one by
-40 to 182 mV, and the two steps rows miss (see the note on the drawn
-core). The crossings outside the locked corners, run through sign-off
-on the extracted compact core, are in `doc/crossings.rst`. There the
-gain margin with the switch open falls to 9.99 dB at sf_cold.
+The core measures 20,910 um2 (`okaslew_core.area_um2`), with zero DRC
+errors in both decks and an LVS match. Without mismatch the settle
+bench overshoots by 12.4 to 45.5 mV over the five corners, 22.6 mV at
+tt (see the step response in the datasheet). The detectors still
+release a few nanoseconds after the error falls below Vsw, and over the
+mismatch samples that overrun decides the overshoot rows (design
+review, R20).
+
+The crossings outside the locked corners, run through sign-off on the
+extracted core of commit 39bdb55, are in `doc/crossings.rst`. There the
+gain margin with the switch open falls to 10.15 dB at sf_cold, and the
+short hold-phase step overshoots by up to 166 mV.
 
 Items that are not met or not built yet are listed in `signoff/pending`,
 which CI prints. The design review and its coverage are in
@@ -132,7 +143,8 @@ every figure.
 `make firmware` (with `FIRMWARE_CORNER=tt` by default) extracts the
 Verilog-A model's parameters at one corner and runs 100 conversions of
 the firmware's duty cycle on it (wake, track, sample, sleep, with the
-multiplexer moving while the buffer sleeps), through `signoff sim` with
+multiplexer moving while the buffer sleeps, and in one conversion 300 ns
+after the wake instead), through `signoff sim` with
 the configuration `benches/firmware.toml`. It takes about two minutes a
 corner and is kept out of CI, and its results are in the datasheet. The model and its extraction are described in
 `doc/model.rst`.
@@ -149,8 +161,9 @@ that the datasheet quotes.
 
 `.ci/run` installs its packages, then runs `make test` with an empty
 HOME and prints the CPU time (user plus system, core-seconds) of
-`make test` and everything it starts. Its run of commit 26e732f from a
-clean clone on 8 cores used 4,710 core-seconds (4,661 s user, 49 s
-system) in 657 s, against the plan's budget of 8,000 core-seconds. It
-ends with `SIGNOFF OPEN` for `okaslew` (steps and steps_firings open,
-both listed) and `SIGNOFF PASS` for `okaslew_core`.
+`make test` and everything it starts. Its run of commit 04a892a from a
+clean clone on 8 cores used 5,867 core-seconds (5,797 s user, 70 s
+system) in 877 s, against the plan's budget of 8,000 core-seconds. It
+ends with `SIGNOFF OPEN` for `okaslew` (model_settle, steps_overshoot,
+overshoot, settle_firings and settle_tight open, all listed) and
+`SIGNOFF PASS` for `okaslew_core`.
