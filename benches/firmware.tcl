@@ -134,7 +134,7 @@ proc firmware::main {} {
     measure::report worst_conversion $worst_at %d
     measure::report worst_held_error_mv [expr {$worst_held * 1e3}]
     set level [lindex $levels $woken_move]
-    measure::report woken_move_step_mv [expr {([lindex $levels $woken_move] - [lindex $levels [expr {$woken_move - 1}]]) * 1e3}]
+    measure::report woken_move_step_mv [expr {($level - [lindex $levels [expr {$woken_move - 1}]]) * 1e3}]
     measure::report woken_move_out_error_mv [expr {abs([dict get $values out_$woken_move] - $level) * 1e3}]
     measure::report woken_move_held_error_mv [expr {abs([dict get $values held_$woken_move] - $level) * 1e3}]
 }
