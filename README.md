@@ -13,10 +13,11 @@ VOUT. When it exceeds their switching threshold (the lower of the two
 lies between 124 and 194 mV over the five corners and 20 samples, idle
 bench in the run below) one of them gates a pair of boost current
 sources into the Miller node and the output, so a 0.5 V step slews at
-47 to 99 V/us (the same run) instead of about 10 V/us unboosted. In the linear region the boost is idle. A bias mirror
-fed by a 10 uA reference powers everything and takes the PD pin, and a
-6-bit current DAC steering into the cascode sources trims the offset
-once on the tester.
+47 to 99 V/us at the five corners without mismatch (the same run)
+instead of about 10 V/us unboosted. In the linear region the boost is
+idle. A bias mirror fed by a 10 uA reference powers everything and
+takes the PD pin, and a 6-bit current DAC steering into the cascode
+sources trims the offset once on the tester.
 
 ```
                       +----------------------------------------------+
